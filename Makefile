@@ -1,0 +1,54 @@
+# IREF100N build and checks
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
+
+.PHONY: all tools rtl gmid sim test pytest signoff lint clean
+
+all: tools rtl gmid
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not installed (see README.md)"; exit 1; }; \
+	done
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "make: pytest is not installed for $(PYTHON)"; exit 1; }
+
+# trim logic for d_cosim (Icarus through ngspice's ivlng)
+rtl: build/rtl/trim_ctrl_cosim.vvp
+
+build/rtl/trim_ctrl_cosim.vvp: rtl/trim_ctrl.sv bench/trim_ctrl_cosim.sv | tools
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s trim_ctrl_cosim -o $@ rtl/trim_ctrl.sv bench/trim_ctrl_cosim.sv
+
+lint: | tools
+	yosys -q -p "read_slang rtl/trim_ctrl.sv; synth -top trim_ctrl; check -assert"
+
+gmid: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: tools/gmid.py | tools
+	$(PYTHON) tools/gmid.py build
+
+# whole-macro trim at tt: prints the code and IOUT
+sim: rtl
+	$(SIGNOFF) sim signoff/iref.toml macro --corner tt_27C_1v20
+
+pytest: | tools
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: own tests, then every configuration through signoff
+test: all lint pytest signoff
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

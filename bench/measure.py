@@ -1,0 +1,168 @@
+"""Figures of the IREF100N benches, computed from the data that the decks write."""
+import math
+
+TARGET_A = 100e-9
+CODES = 64
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _clean(name, values, count=2):
+    values = [float(value) for value in values]
+    if len(values) < count:
+        raise MeasureError(f"{name}: {len(values)} points, at least {count} needed")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{name}: a value is not a number")
+    return values
+
+
+def box_ppm(temps, currents, low=0.0, high=70.0):
+    """Box-method temperature coefficient, (Imax - Imin) / (Imean * (high - low)), in ppm/C."""
+    temps = _clean("box", temps, 3)
+    currents = _clean("box", currents, 3)
+    if len(temps) != len(currents):
+        raise MeasureError("box: temperatures and currents differ in length")
+    if min(temps) > low or max(temps) < high:
+        raise MeasureError(f"box: the sweep {min(temps)}..{max(temps)} C does not reach {low}..{high} C")
+    if min(currents) <= 0:
+        raise MeasureError("box: a current is not positive")
+    mean = sum(currents) / len(currents)
+    return (max(currents) - min(currents)) / (mean * (high - low)) * 1e6
+
+
+def line_pct_per_v(vdds, currents, nominal=1.2):
+    """(max - min of I) / I(nominal) / (supply span), in %/V."""
+    vdds = _clean("line", vdds, 3)
+    currents = _clean("line", currents, 3)
+    if len(vdds) != len(currents):
+        raise MeasureError("line: supplies and currents differ in length")
+    at_nominal = [current for vdd, current in zip(vdds, currents) if abs(vdd - nominal) < 1e-6]
+    if not at_nominal or at_nominal[0] <= 0:
+        raise MeasureError(f"line: no positive current at {nominal} V")
+    return (max(currents) - min(currents)) / at_nominal[0] / (max(vdds) - min(vdds)) * 100
+
+
+def t90_us(times, currents, start=0.0, settle=0.05):
+    """First time after start at which I reaches 90% of its final value, in us from start.
+
+    The final value is the last sample. It must lie within `settle` of the value at nine tenths
+    of the record, so that a current still rising is not taken as final."""
+    times = _clean("t90", times, 10)
+    currents = _clean("t90", currents, 10)
+    if len(times) != len(currents):
+        raise MeasureError("t90: times and currents differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("t90: time is not increasing")
+    final = currents[-1]
+    if final <= 0:
+        raise MeasureError("t90: the final current is not positive")
+    late = times[0] + 0.9 * (times[-1] - times[0])
+    earlier = next(current for time, current in zip(times, currents) if time >= late)
+    if abs(earlier - final) > settle * final:
+        raise MeasureError("t90: the current has not settled at the end of the record")
+    level = 0.9 * final
+    for k in range(1, len(times)):
+        if times[k] >= start and currents[k] >= level:
+            if currents[k - 1] >= level or times[k - 1] < start:
+                return max(times[k] - start, 0.0) * 1e6
+            share = (level - currents[k - 1]) / (currents[k] - currents[k - 1])
+            return (times[k - 1] + share * (times[k] - times[k - 1]) - start) * 1e6
+    raise MeasureError("t90: the current never reaches 90% of its final value")
+
+
+def trim_range(currents):
+    """Range down, range up and largest step of the 64 codes, in % of the range centre."""
+    currents = _clean("trim", currents, CODES)
+    if len(currents) != CODES:
+        raise MeasureError(f"trim: {len(currents)} codes, {CODES} expected")
+    centre = (currents[0] + currents[-1]) / 2
+    if centre <= 0:
+        raise MeasureError("trim: the range centre is not positive")
+    down = (centre - currents[0]) / centre * 100
+    up = (currents[-1] - centre) / centre * 100
+    step = max(high - low for low, high in zip(currents, currents[1:])) / centre * 100
+    return down, up, step
+
+
+def search_code(measure, target=TARGET_A, bits=6):
+    """Successive approximation on a rising measure(code), then the nearer of the two neighbours.
+
+    Returns (code, current at that code, codes tried)."""
+    seen = {}
+
+    def current(code):
+        if code not in seen:
+            value = float(measure(code))
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"search: code {code} gave {value}")
+            seen[code] = value
+        return seen[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if current(trial) <= target:
+            code = trial
+    best = code
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour < (1 << bits) and abs(current(neighbour) - target) < abs(current(best) - target):
+            best = neighbour
+    if current(min(best + 1, (1 << bits) - 1)) < current(max(best - 1, 0)):
+        raise MeasureError("search: the current falls with the code")
+    return best, current(best), sorted(seen)
+
+
+def window_pct(currents, target=TARGET_A):
+    """Largest |I / target - 1| over a grid, in %."""
+    currents = _clean("window", currents, 1)
+    return max(abs(current / target - 1) for current in currents) * 100
+
+
+def trim_error_pct(times, iout, iforce, done, threshold):
+    """|IOUT - Iforce| / Iforce in % after a SAR trim.
+
+    Iforce is the mean over the second half of the clock before DONE rises (the last bit), IOUT
+    the mean over the last fifth of the record, which must start after DONE."""
+    times = _clean("trim error", times, 10)
+    series = [_clean("trim error", values, 10) for values in (iout, iforce, done)]
+    if any(len(values) != len(times) for values in series):
+        raise MeasureError("trim error: columns differ in length")
+    iout, iforce, done = series
+    rise = next((t for t, level in zip(times, done) if level > threshold), None)
+    if rise is None:
+        raise MeasureError("trim error: DONE never rises")
+    last = times[-1]
+    out_from = last - (last - times[0]) / 5
+    if out_from <= rise:
+        raise MeasureError("trim error: the record ends too soon after DONE")
+    bit = 25e-6
+    forced = [i for t, i in zip(times, iforce) if rise - bit <= t < rise]
+    delivered = [i for t, i in zip(times, iout) if t >= out_from]
+    if not forced or not delivered:
+        raise MeasureError("trim error: no samples in a window")
+    forced_mean = sum(forced) / len(forced)
+    if forced_mean <= 0:
+        raise MeasureError("trim error: the forced current is not positive")
+    return abs(sum(delivered) / len(delivered) - forced_mean) / forced_mean * 100, rise
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file (x y pairs): the first x and every y."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * count:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, {2 * count} expected")
+            try:
+                values = [float(word) for word in words]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return [list(column) for column in zip(*rows)]

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Figures of a deck's run from the data it wrote in $SIGNOFF_DIR: python3 bench/post.py BENCH"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+
+def macro(folder, vdd):
+    times, iout, iforce, done, *bits = measure.read_columns(folder / "macro.dat", 9)
+    error, rise = measure.trim_error_pct(times, iout, iforce, done, vdd / 2)
+    code = sum(1 << bit for bit, level in enumerate(bits) if level[-1] > vdd / 2)
+    forced = [i for t, i in zip(times, iforce) if rise - 25e-6 <= t < rise]
+    delivered = [i for t, i in zip(times, iout) if t >= times[-1] - (times[-1] - times[0]) / 5]
+    return {"err_pct": error, "code": code, "done_us": rise * 1e6,
+            "iforce_na": sum(forced) / len(forced) * 1e9, "iout_na": sum(delivered) / len(delivered) * 1e9}
+
+
+def tc(folder, vdd):
+    temps, currents = measure.read_columns(folder / "tc.dat", 1)
+    return {"box_ppm": measure.box_ppm(temps, currents)}
+
+
+def line(folder, vdd):
+    vdds, currents = measure.read_columns(folder / "line.dat", 1)
+    return {"reg_pct_per_v": measure.line_pct_per_v(vdds, currents)}
+
+
+def startup(folder, vdd):
+    times, currents = measure.read_columns(folder / "startup.dat", 1)
+    figures = {"t90_us": measure.t90_us(times, currents), "final_na": currents[-1] * 1e9}
+    slow = folder / "startup_slow.dat"
+    if slow.exists():
+        times, currents = measure.read_columns(slow, 1)
+        figures["t90_slow_us"] = measure.t90_us(times, currents)
+    return figures
+
+
+def trimdac(folder, vdd):
+    codes, currents = measure.read_columns(folder / "trimdac.dat", 1)
+    if [int(round(code)) for code in codes] != list(range(measure.CODES)):
+        raise measure.MeasureError("trimdac: the codes are not 0 to 63 in order")
+    down, up, step = measure.trim_range(currents)
+    return {"range_down_pct": down, "range_up_pct": up, "step_max_pct": step}
+
+
+BENCHES = {"macro": macro, "tc": tc, "line": line, "startup": startup, "trimdac": trimdac}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post: SIGNOFF_DIR is not set")
+    try:
+        figures = BENCHES[sys.argv[1]](Path(folder), float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    except (OSError, measure.MeasureError) as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

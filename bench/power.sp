@@ -1,0 +1,29 @@
+IREF100N supply power with the comparator off, delivered output current excluded
+.include $ROOT/netlist/iref_core.spice
+.include $ROOT/netlist/iref_macro.spice
+.options method=gear reltol=1e-4
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* static logic levels at the reset code 32; the trim logic itself is not in this bench
+vhigh high 0 pwl(0 0 10u {vdd})
+vlow low 0 0
+
+rtester itest 0 10g
+vout iout load 0
+xload load load 0 0 sg13_lv_nmos w=2u l=4u
+
+xmacro vdd 0 iout itest low low low low low high low low low cmp iref_macro
+
+.control
+save i(vdd) i(vout) vdd
+tran 0.5u 300u
+meas tran supply avg i(vdd) from=250u to=300u
+meas tran delivered avg i(vout) from=250u to=300u
+meas tran supply_v avg v(vdd) from=250u to=300u
+let uw = supply_v * (-supply - delivered) * 1e6
+let na = (-supply - delivered) * 1e9
+echo "uw = $&uw"
+echo "core_na = $&na"
+.endc
+.end

@@ -1,0 +1,46 @@
+* IREF100N core: untrimmed IOUT over 0 to 70 C at the reset code
+.include $ROOT/netlist/iref_core.spice
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+vmeas iout load 0
+xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
+xload load load vss vss sg13_lv_nmos w=2u l=4u
+
+.options method=gear reltol=1e-4
+.save i(vmeas)
+
+.control
+let iout = vector(8)
+let index = 0
+foreach celsius 0 10 20 27 40 50 60 70
+  option temp = $celsius
+  tran 0.5u 300u
+  meas tran early avg i(vmeas) from=280u to=290u
+  meas tran late avg i(vmeas) from=290u to=300u
+
+  * a core still moving or stuck near zero gives no figure
+  if abs(late - early) > 3e-3 * abs(late) or abs(late) < 5e-9
+    echo "tc: IOUT not settled or not started at $celsius C"
+    let invalid = unsettled_run
+  end
+
+  let const.iout[const.index] = abs(late)
+  let const.index = const.index + 1
+  destroy all
+end
+
+setplot const
+let imax = vecmax(iout)
+let imin = vecmin(iout)
+let imean = mean(iout)
+let box_ppm = (imax - imin) / (imean * 70) * 1e6
+let iout_0c_na = iout[0] * 1e9
+let iout_27c_na = iout[3] * 1e9
+let iout_70c_na = iout[7] * 1e9
+echo "box_ppm = $&box_ppm"
+echo "iout_0c_na = $&iout_0c_na"
+echo "iout_27c_na = $&iout_27c_na"
+echo "iout_70c_na = $&iout_70c_na"
+.endc
+.end

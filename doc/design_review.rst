@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through it by hand. Nothing was simulated in the review itself. Findings R1 to R12
+were folded into the plan before the first circuit. S1 and S2 came from a second reading of the
+plan and were checked against the first-cut circuit. The last column says which run covers each
+case and whether that run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 Mohm tester resistance beside the forced 100 nA leaks 1.5 to 5 nA at the pin's
+       0.15 to 0.5 V, so the SAR lands 1.5 to 5% low.
+     - serious
+     - The tester is modelled as 100 nA with 10 Gohm and 20 pF beside it, and Iforce is the
+       current metered into the ITEST pin.
+     - bench/macro.sp (function_tt, function, sar_trim). Exists.
+   * - R2
+     - Deciding the MSB at the first clock after TRIM_EN, while the 20 pF pin is still charging,
+       clears the MSB and lands 9% off.
+     - serious
+     - trim_ctrl powers the comparator and waits 4 clocks (200 us) before the MSB, after
+       TRIM_EN rises or RST_N is released.
+     - bench/macro.sp exists. The self-checking logic bench is not built yet.
+   * - R3
+     - Turned-off trim units let the node behind an off switch rise to VDD, so short switches
+       leak 0.09 to 0.9 nA at ff and 70 C.
+     - serious
+     - Unused units are steered to a dump node near the output voltage, every switch is
+       long-channel, and an off path leaks at most 15 pA at ff, 70 C, 1.32 V.
+     - bench/trimdac.sp (leak_pa at ff_70C_1v32). Exists.
+   * - R4
+     - The mismatch budget left out M1 to M3, whose offsets reach VB with gain G.
+     - serious
+     - sigma_eff over every device with its gain, at most 1.5 mV. See S1 for the corrected gains.
+     - bench/trimsweep.py (mismatch_yield, 40 samples at ss). Exists.
+   * - R5
+     - No state put the SAR code on IOUT, so the tester could not check the trimmed current.
+     - serious
+     - After DONE with TRIM_EN high, the comparator is off and the SAR code drives IOUT.
+     - bench/macro.sp measures IOUT after DONE. Exists.
+   * - R6
+     - The comparator node recovers too slowly after a decision with a large difference, and
+       deciding at the inverter trip point moves the trim node away from the IOUT voltage.
+     - serious
+     - Auto-zero in the first half of each bit, common-gate input biased from a load replica,
+       comparator sampled by the SAR register at the end of each bit.
+     - bench/icomp.sp (decide_us, wrong_bits, node_mv). Exists.
+   * - R7
+     - Eq. (11) of Ueno et al. carries the opposite sign on VTH7 - VTH6 for this topology.
+     - serious
+     - Sizes follow dVTH = VTH4 + VTH6 - VTH5 - VTH7, and the tc bench decides.
+     - bench/tc.sp exists. The model is not built yet.
+   * - R8
+     - The 8% window booked the temperature term too low and left 0.8% for mismatch.
+     - serious
+     - 70 C times the box figure is budgeted (400 ppm/C at tt, 700 ppm/C elsewhere), rounding
+       at most 0.70%.
+     - bench/trimsweep.py and bench/tc.sp at every corner. Exist.
+   * - R9
+     - An undecided comparator level becomes x in the SAR register.
+     - minor
+     - One bridge threshold at VDD / 2, a reset on every register, the sampling flip-flop of R6.
+     - Reset test in Icarus: not built yet.
+   * - R10
+     - The logic's leakage is missing from the power row.
+     - minor
+     - The power bench will carry the synthesised logic as standard-cell transistors once the
+       flow exists.
+     - bench/power.sp exists without the logic; listed as pending.
+   * - R11
+     - The model bench reruns its own sweeps and takes about 100 s.
+     - minor
+     - Budget 100 s for it.
+     - Model not built yet.
+   * - R12
+     - A dVTH built from channel length alone moves by about 6 mV between ss and ff.
+     - risk
+     - dVTH comes from device pairs whose geometry terms track across corners.
+     - bench/tc.sp at three corners, bench/trimsweep.py. Exist.
+   * - S1
+     - With M3 in triode and M4 saturated at one VB, equal currents need G = 2 K3 / K4 above 2.
+       At G = 2 the pair sits at the edge of saturation and offsets reach VB without bound, so
+       the plan's G of at most 2 leaves no working point.
+     - serious
+     - G is about 3, VB - VTH comes from the full triode equation, and the mismatch weights
+       follow from it.
+     - Analysis in doc/design_notes.rst and bench/trimsweep.py (mismatch_yield). Exist.
+   * - S2
+     - The window row takes the code from an ideal search, so the SAR's own error (comparator
+       and mirror offset, node difference, settling, about 1.2%) is never combined with the
+       temperature and supply sweep.
+     - serious
+     - The project row trimmed_window_sar sweeps the grid at the searched code and one step to
+       either side, the code a SAR with that error can deliver.
+     - bench/trimsweep.py (window_sar_pct). Exists.

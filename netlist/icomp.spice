@@ -1,0 +1,100 @@
+* IREF100N trim comparator
+.subckt icomp vdd vss itest itrim en az cmp
+
+* enable and clock inverters
+xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xazbn azb az vss vss sg13_lv_nmos w=0.15u l=0.13u
+xazbp azb az vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xazdp azd azb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xazen azs azd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xazep azs azd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* test pair, one sink on each pin
+xst itest gs vss vss sg13_lv_nmos w=2u l=200u  ; gm/ID 6 at 180 nA (L 20u table at the same W/L, tt): L 200u for 0.15% pair sigma
+xsr itrim gs vss vss sg13_lv_nmos w=2u l=200u  ; copy of xst at the same drain voltage
+
+* common-gate inputs, both held at the replica voltage
+xct ctd vb itest vss sg13_lv_nmos w=16u l=100u  ; gm/ID 23 at 77 nA (L 20u table, tt): weak inversion, VDsat near 0.1 V
+xcr crd vb itrim vss sg13_lv_nmos w=16u l=100u  ; copy of xct
+
+* xcrc copies the diode xctc, so xct and xcr see the same drain voltage at every corner
+xctc gd gd ctd vss sg13_lv_nmos w=4u l=20u  ; gm/ID 24 at 77 nA (tables, tt)
+xcrc x gd crd vss sg13_lv_nmos w=4u l=20u  ; small: x swings 0.6 V and its gate is on gd
+
+* channel load replica and vb
+xpb vbx pf vdd vdd sg13_lv_pmos w=0.67u l=20u
+xfd vbx vbx vbm vss sg13_lv_nmos w=1.3u l=4u  ; a third of xvf at a third of its current
+xcb vbm vbm rep vss sg13_lv_nmos w=16u l=100u  ; copy of xct
+xrep rep rep vss vss sg13_lv_nmos w=2u l=4u  ; the channel load, fed about 115 nA by xcb and xpr
+xpr rep pf vdd vdd sg13_lv_pmos w=0.33u l=20u
+
+* vb follower: an itrim step kicks vb through the 4 pF gate of xcr, and an unbuffered vb moves the pin
+xvfen vfd enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xvf vfd vbx vb vss sg13_lv_nmos w=4u l=4u  ; gm/ID 27 at 200 nA (L 5u table, tt), L 4u keeps DIBL off vb
+xvs vb rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
+
+* mirror bias, about 77 nA
+xrb rbt en vss vss sg13_lv_nmos w=0.15u l=240u  ; triode MOS resistor, gate on en so that its gate leakage stops in power-down
+xrben pf en rbt vss sg13_lv_nmos w=0.3u l=0.13u
+xpf pf pf vdd vdd sg13_lv_pmos w=0.67u l=20u  ; gm/ID 8 at 77 nA (tables, tt)
+
+* pin loop
+xpt gd pf vdd vdd sg13_lv_pmos w=2u l=60u  ; gm/ID 8 (L 20u table, tt): with xpx, 0.2% pair sigma of 77 nA
+xfol vdd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
+xfs gs rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
+xrz zc en vss vss sg13_lv_nmos w=0.15u l=100u  ; about 2 MOhm
+xcz gd zc cap_cmim w=80u l=80u  ; 9.6 pF: the zero with xrz keeps the loop around the 20 pF pin damped
+
+* xst and xsr leak a few nA through their gates. The follower supplies it, so xpt feeds xct alone.
+
+* power-down
+xoff pf en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoffr rep enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffb vbx enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xclamp itest enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; xst becomes a diode for the forced current
+xclampr itrim enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; twin of xclamp: the two leak alike while on
+
+* decision node x: xpx in, xcr out
+xpx x pf vdd vdd sg13_lv_pmos w=2u l=60u  ; copy of xpt
+
+* first inverter, auto-zeroed. The input is a pMOS: an nMOS input leaks about 70 pA/um2 from x through its gate.
+xpa1 s1 x vdd vdd sg13_lv_pmos w=1u l=0.5u  ; gm/ID 21 at 300 nA (tables, tt)
+xna1 s1 rep n1 vss sg13_lv_nmos w=6u l=4u  ; 3 replica loads, gm/ID 27 (L 5u table, tt)
+xn1en n1 en vss vss sg13_lv_nmos w=1u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
+xaz x azs s1 vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, 0.2 fC into x
+xs1off s1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* second inverter
+xpa2 s2 s1 vdd vdd sg13_lv_pmos w=1u l=0.5u
+xna2 s2 rep n2 vss sg13_lv_nmos w=6u l=4u
+xn2en n2 en vss vss sg13_lv_nmos w=1u l=0.13u
+xhold s2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* latch, transparent while az is low. azs lags azb by two gates, so the latch closes before xaz does.
+xlp1 l1 s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlp2 qb az l1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xln2 qb azb l2 vss sg13_lv_nmos w=0.15u l=0.13u
+xln1 l2 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfp1 f1 cmp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xfp2 qb azb f1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xfn2 qb az f2 vss sg13_lv_nmos w=0.15u l=0.13u
+xfn1 f2 cmp vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* output, low while disabled
+xop1 o1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xop2 cmp enb o1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xon1 cmp qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xon2 cmp enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+cw1 x vss 10f  ; wire estimate
+cw2 gs vss 20f  ; wire estimate
+cw3 vb vss 20f  ; wire estimate
+cw4 pf vss 20f  ; wire estimate
+cw5 s1 vss 5f  ; wire estimate
+cw6 s2 vss 5f  ; wire estimate
+cw7 qb vss 2f  ; wire estimate
+cw8 cmp vss 5f  ; wire estimate
+
+.ends icomp

@@ -1,0 +1,221 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def columns(name, count=1):
+    return measure.read_columns(CASES / name, count)
+
+
+# box method
+
+def test_box_linear_rise_is_500_ppm():
+    temps, currents = columns("tc_linear.dat")
+    assert measure.box_ppm(temps, currents) == pytest.approx(500, rel=1e-6)
+
+
+def test_box_falling_and_reversed_give_the_same():
+    temps, currents = columns("tc_linear.dat")
+    falling = list(reversed(currents))
+    assert measure.box_ppm(temps, falling) == pytest.approx(500, rel=1e-6)
+    assert measure.box_ppm(list(reversed(temps)), currents) == pytest.approx(500, rel=1e-6)
+
+
+def test_box_bowl_uses_the_whole_span():
+    temps = [0, 35, 70]
+    currents = [100e-9, 98e-9, 100e-9]
+    mean = sum(currents) / 3
+    assert measure.box_ppm(temps, currents) == pytest.approx(2e-9 / (mean * 70) * 1e6)
+
+
+def test_box_short_sweep_fails():
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.box_ppm(*columns("tc_short.dat"))
+
+
+def test_box_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        columns("tc_garbled.dat")
+
+
+def test_box_negative_current_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.box_ppm([0, 35, 70], [1e-7, -1e-9, 1e-7])
+
+
+# line regulation
+
+def test_line_known_answer():
+    vdds, currents = columns("line_rising.dat")
+    assert measure.line_pct_per_v(vdds, currents) == pytest.approx(2.5 / 0.24, rel=1e-6)
+
+
+def test_line_falling_gives_the_same():
+    vdds, currents = columns("line_rising.dat")
+    assert measure.line_pct_per_v(vdds, list(reversed(currents))) == pytest.approx(2.5 / 0.24, rel=1e-6)
+
+
+def test_line_without_nominal_point_fails():
+    with pytest.raises(MeasureError, match="no positive current at 1.2"):
+        measure.line_pct_per_v(*columns("line_no_nominal.dat"))
+
+
+# start-up time
+
+def exponential(tau, delay=0.0, stop=100e-6, points=2001, final=100e-9):
+    times = [stop * k / (points - 1) for k in range(points)]
+    return times, [0.0 if t < delay else final * (1 - math.exp(-(t - delay) / tau)) for t in times]
+
+
+def test_t90_of_an_exponential():
+    times, currents = exponential(5e-6)
+    assert measure.t90_us(times, currents) == pytest.approx(5 * math.log(10), rel=2e-3)
+
+
+def test_t90_counts_a_delay():
+    times, currents = exponential(5e-6, delay=20e-6)
+    assert measure.t90_us(times, currents) == pytest.approx(20 + 5 * math.log(10), rel=2e-3)
+
+
+def test_t90_from_a_later_start():
+    times, currents = exponential(5e-6, delay=20e-6)
+    assert measure.t90_us(times, currents, start=10e-6) == pytest.approx(10 + 5 * math.log(10), rel=2e-3)
+
+
+def test_t90_unsettled_record_fails():
+    times, currents = exponential(200e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.t90_us(times, currents)
+
+
+def test_t90_dead_circuit_fails():
+    times = [k * 1e-6 for k in range(50)]
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.t90_us(times, [0.0] * 50)
+
+
+# trim range and step
+
+UNIT = 100e-9 / 102.5
+
+
+def test_trim_range_of_an_ideal_mirror():
+    down, up, step = measure.trim_range([UNIT * (71 + code) for code in range(64)])
+    assert down == pytest.approx(31.5 / 102.5 * 100)
+    assert up == pytest.approx(31.5 / 102.5 * 100)
+    assert step == pytest.approx(100 / 102.5)
+
+
+def test_trim_step_finds_a_wide_msb_step_and_not_a_negative_one():
+    currents = [UNIT * (71 + code + (1.5 if code >= 32 else 0)) for code in range(64)]
+    down, up, step = measure.trim_range(currents)
+    centre = (currents[0] + currents[-1]) / 2
+    assert step == pytest.approx(2.5 * UNIT / centre * 100)
+    currents = [UNIT * (71 + code - (1.5 if code >= 32 else 0)) for code in range(64)]
+    assert measure.trim_range(currents)[2] == pytest.approx(UNIT / ((currents[0] + currents[-1]) / 2) * 100)
+
+
+def test_trim_range_up_and_down_are_not_swapped():
+    currents = [UNIT * (60 + code) for code in range(64)]
+    down, up, _ = measure.trim_range(currents)
+    assert down == pytest.approx(up)
+    currents = [UNIT * (71 + 1.2 * code) for code in range(64)]
+    down, up, _ = measure.trim_range(currents)
+    centre = (currents[0] + currents[-1]) / 2
+    assert down == pytest.approx((centre - currents[0]) / centre * 100)
+    assert up == pytest.approx((currents[-1] - centre) / centre * 100)
+
+
+def test_trim_range_missing_code_fails():
+    with pytest.raises(MeasureError, match="64"):
+        measure.trim_range([UNIT * (71 + code) for code in range(63)])
+
+
+# code search and window
+
+def test_search_lands_on_the_nearest_code():
+    dac = lambda code: 70e-9 + code * 1e-9  # noqa: E731
+    assert measure.search_code(dac, 100e-9)[0] == 30
+    assert measure.search_code(dac, 100.4e-9)[0] == 30
+    assert measure.search_code(dac, 100.6e-9)[0] == 31
+    assert measure.search_code(dac, 10e-9)[0] == 0
+    assert measure.search_code(dac, 500e-9)[0] == 63
+
+
+def test_search_uses_few_runs():
+    dac = lambda code: 70e-9 + code * 1e-9  # noqa: E731
+    assert len(measure.search_code(dac, 100e-9)[2]) <= 8
+
+
+def test_search_on_a_falling_mirror_fails():
+    with pytest.raises(MeasureError, match="falls"):
+        measure.search_code(lambda code: 140e-9 - code * 1e-9, 100e-9)
+
+
+def test_search_on_a_dead_point_fails():
+    with pytest.raises(MeasureError, match="gave"):
+        measure.search_code(lambda code: float("nan"), 100e-9)
+
+
+def test_window_picks_the_worst_side():
+    assert measure.window_pct([92e-9, 100e-9, 107e-9]) == pytest.approx(8.0)
+    assert measure.window_pct([107e-9, 100e-9, 92e-9]) == pytest.approx(8.0)
+    assert measure.window_pct([93e-9, 108.5e-9]) == pytest.approx(8.5)
+
+
+# SAR trim error of the macro bench
+
+def macro_trace(delivered, forced=100e-9, done_at=650e-6, stop=900e-6, points=1801):
+    times = [stop * k / (points - 1) for k in range(points)]
+    done = [1.2 if t >= done_at else 0.0 for t in times]
+    iout = [0.0 if t < done_at else delivered for t in times]
+    iforce = [forced] * points
+    return times, iout, iforce, done
+
+
+def test_trim_error_known_answer_both_signs():
+    for delivered in (101e-9, 99e-9):
+        error, rise = measure.trim_error_pct(*macro_trace(delivered), threshold=0.6)
+        assert error == pytest.approx(1.0)
+        assert rise == pytest.approx(650e-6, abs=1e-6)
+
+
+def test_trim_error_without_done_fails():
+    times, iout, iforce, done = macro_trace(100e-9)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.trim_error_pct(times, iout, iforce, [0.0] * len(times), 0.6)
+
+
+def test_trim_error_short_record_fails():
+    with pytest.raises(MeasureError, match="too soon"):
+        measure.trim_error_pct(*macro_trace(100e-9, done_at=850e-6), threshold=0.6)
+
+
+# data files
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text(" 0 1 0 2\n 1 1 1 2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_columns(path, 1)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_columns(tmp_path / "absent.dat", 1)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("")
+    with pytest.raises(MeasureError, match="no data"):
+        measure.read_columns(path, 1)
