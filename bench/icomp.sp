@@ -1,8 +1,7 @@
 * icomp testbench
 
-* the tight abstol, vntol and chgtol avoid 'timestep too small' at the az edges
-.options method=gear reltol=1e-4 cshunt=1e-17 abstol=1e-14 vntol=1e-7 chgtol=1e-17
-.param vhalf={vdd/2} enable=1
+.options method=gear reltol=1e-4
+.param vhalf={vdd/2}
 .csparam vhalf={vdd/2}
 
 * supply, the comparator on its own meter
@@ -10,7 +9,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vmeas vdd vddc 0
 
 * control from kit buffers
-ven ena 0 pwl(0 0 20u 0 20.02u {vdd*enable})
+ven ena 0 pwl(0 0 20u 0 20.02u {vdd} 585u {vdd} 585.02u 0)
 vaz aza 0 pulse(0 {vdd} 220u 20n 20n 25u 50u 7)
 xben en ena vdd 0 sg13g2_buf_1
 xbaz az aza vdd 0 sg13g2_buf_1
@@ -21,9 +20,9 @@ rforce tp 0 10g
 cforce tp 0 20p
 vforce tp itest 0
 
-* trim current: 100 nA plus the bit's difference (nA) and the search's running value
+* trim current: 100 nA plus the bit's difference (nA) and the search's running value, steered away at power-down
 vdelta delta 0 pwl(0 0 220u 0 220.2u 30 270u 30 270.2u -0.25 320u -0.25 320.2u 0.25 370u 0.25 370.2u 0)
-von on 0 pwl(0 0 20u 0 21u {enable})
+von on 0 pwl(0 0 20u 0 21u 1 585u 1 586u 0)
 btrim 0 tr i = v(on) * (100 + v(delta) + v(acc)) * 1n
 rtrim tr 0 10g
 vtrim tr itrim 0
@@ -44,8 +43,8 @@ xbcmp cmpo cmp vdd 0 sg13g2_buf_1  ; the load cmp drives in the macro
 .save v(cmp) v(az) v(itrim) v(ld) v(acc) i(vmeas) i(vforce) i(vtrim)
 .control
 
-* power-up, 200 us wait, bits A, B and C from 220 us, then the search
-tran 1u 580u
+* power-up, 200 us wait, bits A, B and C from 220 us, the search, power-down at 585 us
+tran 1u 700u
 meas tran azf2 when v(az)=$&vhalf fall=2
 meas tran azf3 when v(az)=$&vhalf fall=3
 meas tran tdb when v(cmp)=$&vhalf fall=last from=295u to=320u
@@ -77,12 +76,12 @@ echo "on_ua = $&on_ua"
 echo "node_mv = $&node_mv"
 echo "offset_pct = $&offset_pct"
 
-* power-down: the same start with enable held low
-alterparam enable=0
-reset
-tran 1u 150u
-meas tran ioff avg i(vmeas) from=130u to=150u
+* power-down
+meas tran ioff avg i(vmeas) from=660u to=700u
+meas tran cmpoff max v(cmp) from=590u to=700u
 let off_na = ioff * 1e9
+let cmp_off_mv = cmpoff * 1e3
 echo "off_na = $&off_na"
+echo "cmp_off_mv = $&cmp_off_mv"
 .endc
 .end

@@ -13,6 +13,7 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 
 .control
 let iout = vector(5)
+let supply_at = vector(5)
 let index = 0
 foreach volts 1.08 1.14 1.2 1.26 1.32
   alterparam supply = $volts
@@ -28,15 +29,16 @@ foreach volts 1.08 1.14 1.2 1.26 1.32
   end
 
   let const.iout[const.index] = abs(late)
+  let const.supply_at[const.index] = $volts
   let const.index = const.index + 1
   destroy all
 end
 
+* regulation figure from bench/post.py, which reads line.dat
 setplot const
-let span = vecmax(iout) - vecmin(iout)
-let reg_pct_per_v = span / iout[2] / 0.24 * 100
+setscale supply_at
+wrdata line.dat iout
 let iout_1v2_na = iout[2] * 1e9
-echo "reg_pct_per_v = $&reg_pct_per_v"
 echo "iout_1v2_na = $&iout_1v2_na"
 .endc
 .end

@@ -10,10 +10,11 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 * The blocks of iref_core, placed here so that each loop can be opened between two of its nets.
 * The bias loop opens between the M2 cascode drain (pd) and the mirror diode (pb), the cell loop
 * between the trim mirror's fb output and the M6 diode. Each driver sees an AC ground through the
-* large capacitor and its returned current is read in series with it.
+* large capacitor and its returned current is read in series with it. The start-up block is left
+* out: at the operating point its kick gates rest at VSS, and without it the DC solver can be
+* steered to the running state by the nodesets below.
 xbmul vdd vss vb pb pd bmul
 xcell vdd vss vb pg fb stcell
-xstart vdd vss pb vb pg startup
 xdac vdd vss pg fbdrive vss vss vss vss vss c5 vss vss iout itrim ihalf trimdac
 
 lbias pd pb 1g
@@ -26,7 +27,11 @@ ccell fbdrive retcell 1
 vcell retcell 0 0
 icell vss fb dc 0 ac 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl6=1000 gminsteps=100 srcsteps=100
+
+* The self-biased core has more than one DC solution: start the operating point near the running state.
+.nodeset v(vb)=0.45 v(pb)=0.8 v(pd)=0.8 v(pg)=1.07 v(fb)=0.29 v(fbdrive)=0.29
+.nodeset v(xbmul.n1)=0.21 v(xbmul.n3)=0.077 v(xbmul.n2)=0.34 v(xcell.vp)=0.18 v(xcell.d5)=0.36
 
 .control
 let bias_db = 0
@@ -34,16 +39,16 @@ let cell_db = 0
 op
 let iout_na = i(vmeas) * 1e9
 echo "iout_op_na = $&iout_na"
-* an operating point in the zero-current state gives no figure
-if iout_na < 50
-  echo "stability: operating point is not the running state"
+* an operating point away from the running state gives no figure
+if iout_na < 30 or iout_na > 300
+  echo "stability: operating point is not the running state "
   let invalid = zero_current_state
 end
 
 ac dec 20 1 1g
 let bias_ratio = db(i(vbias))
 let const.bias_db = vecmax(bias_ratio)
-print bias_ratio[0] bias_ratio[20] bias_ratio[40] bias_ratio[60] bias_ratio[80] bias_ratio[100]
+
 destroy all
 
 alter ibias ac = 0

@@ -11,9 +11,10 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeas)
 
 .control
-let iout = vector(8)
+let iout = vector(9)
+let celsius_at = vector(9)
 let index = 0
-foreach celsius 0 10 20 27 40 50 60 70
+foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
   tran 0.5u 300u
   meas tran early avg i(vmeas) from=280u to=290u
@@ -26,19 +27,18 @@ foreach celsius 0 10 20 27 40 50 60 70
   end
 
   let const.iout[const.index] = abs(late)
+  let const.celsius_at[const.index] = $celsius
   let const.index = const.index + 1
   destroy all
 end
 
+* box figure from bench/post.py, which reads tc.dat
 setplot const
-let imax = vecmax(iout)
-let imin = vecmin(iout)
-let imean = mean(iout)
-let box_ppm = (imax - imin) / (imean * 70) * 1e6
+setscale celsius_at
+wrdata tc.dat iout
 let iout_0c_na = iout[0] * 1e9
 let iout_27c_na = iout[3] * 1e9
-let iout_70c_na = iout[7] * 1e9
-echo "box_ppm = $&box_ppm"
+let iout_70c_na = iout[8] * 1e9
 echo "iout_0c_na = $&iout_0c_na"
 echo "iout_27c_na = $&iout_27c_na"
 echo "iout_70c_na = $&iout_70c_na"

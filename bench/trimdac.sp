@@ -1,10 +1,11 @@
 trimdac: trim range, step, leakage, line and output resistance of the trim mirror
-.options acct
+.options gmin=1e-14
 .csparam vhigh = {vdd}
 
-* The bias nodes of the weak-inversion mirror defeat gmin and source stepping, so
-* every operating point starts near its solution. Behavioural sources are avoided
-* because they stall Newton here.
+* Each code is an operating point of its own. They converge directly only when they
+* start near pg and vcas, and with gmin below its default; a smaller gmin also leaves
+* the pA-level leakage figures alone. Behavioural sources stall Newton here, so the
+* bits come from plain DC sources.
 .nodeset v(pg)={vdd-0.3} v(xdac.vcas)={vdd-0.42} v(xdac.nb)=0.15
 
 * supply and the core's M5 current (rows are ratios, so one value serves every corner)
@@ -84,7 +85,7 @@ end
 * Off paths at code 63, where every output switch is closed: current into itrim
 * through the itrim switches of all 134 output units (tsel = 0), current into IOUT
 * through their iout switches (tsel = 1), and current into ihalf (rnd = 0). The
-* worst of these sums over off switches is printed.
+* worst of these sums over off switches is printed, and its share for one unit path.
 let leak_trim = abs(i(vtrim))
 let leak_half = abs(i(vhalf))
 alter vat dc = $&vhigh
@@ -128,12 +129,11 @@ else
   let iout_high = i(viout)
 end
 
+* range and step come from bench/post.py, which reads the 64 codes from trimdac.dat
 setplot const
-let icentre = (iout_code[0] + iout_code[63]) / 2
-let range_down_pct = (icentre - iout_code[0]) / icentre * 100
-let range_up_pct = (iout_code[63] - icentre) / icentre * 100
-let steps = iout_code[1,63] - iout_code[0,62]
-let step_max_pct = vecmax(steps) / icentre * 100
+let codes = vector(64)
+setscale codes
+wrdata trimdac.dat iout_code
 let leak_pa = leak_trim
 if leak_out > leak_pa
   let leak_pa = leak_out
@@ -142,15 +142,13 @@ if leak_half > leak_pa
   let leak_pa = leak_half
 end
 let leak_pa = leak_pa * 1e12
+let leak_path_pa = leak_pa / 134
 let node_pct = abs(itrim_high - itrim_low) / itrim_low * 100
 let line_pct_per_v = abs(iout_high - iout_low) / ((iout_high + iout_low) / 2) / 0.24 * 100
 
-echo "range_down_pct = $&range_down_pct"
-echo "range_up_pct = $&range_up_pct"
-echo "step_max_pct = $&step_max_pct"
 echo "leak_pa = $&leak_pa"
+echo "leak_path_pa = $&leak_path_pa"
 echo "line_pct_per_v = $&line_pct_per_v"
 echo "node_pct = $&node_pct"
-rusage time
 .endc
 .end

@@ -1,19 +1,37 @@
 * IREF100N trim comparator
 .subckt icomp vdd vss itest itrim en az cmp
 
-* enable and clock inverters
+* enable and clock inverters. The en pin drives two gates only: the load on en kicks the driving cell's input stage into non-convergence.
 xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xenxn enx enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xenxp enx enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xazbn azb az vss vss sg13_lv_nmos w=0.15u l=0.13u
 xazbp azb az vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xazdp azd azb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xazen azs azd vss vss sg13_lv_nmos w=0.15u l=0.13u
-xazep azs azd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* azs lags azb by a few ns so that the latch holds before xaz closes
+xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=2u
+xazdp azd azb vdd vdd sg13_lv_pmos w=0.3u l=2u
+xazen azs azd vss vss sg13_lv_nmos w=0.15u l=2u
+xazep azs azd vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * test pair, one sink on each pin
-xst itest gs vss vss sg13_lv_nmos w=2u l=200u  ; gm/ID 6 at 180 nA (L 20u table at the same W/L, tt): L 200u for 0.15% pair sigma
-xsr itrim gs vss vss sg13_lv_nmos w=2u l=200u  ; copy of xst at the same drain voltage
+xst1 itest gs st1 vss sg13_lv_nmos w=4u l=50u  ; gm/ID 5 at 180 nA, triode at VDS 0.23 V (L 20u table at the same W/L, tt)
+xst2 st1 gs st2 vss sg13_lv_nmos w=4u l=50u
+xst3 st2 gs st3 vss sg13_lv_nmos w=4u l=50u
+xst4 st3 gs st4 vss sg13_lv_nmos w=4u l=50u
+xst5 st4 gs st5 vss sg13_lv_nmos w=4u l=50u
+xst6 st5 gs st6 vss sg13_lv_nmos w=4u l=50u
+xst7 st6 gs st7 vss sg13_lv_nmos w=4u l=50u
+xst8 st7 gs vss vss sg13_lv_nmos w=4u l=50u
+xsr1 itrim gs sr1 vss sg13_lv_nmos w=4u l=50u  ; copy of xst
+xsr2 sr1 gs sr2 vss sg13_lv_nmos w=4u l=50u
+xsr3 sr2 gs sr3 vss sg13_lv_nmos w=4u l=50u
+xsr4 sr3 gs sr4 vss sg13_lv_nmos w=4u l=50u
+xsr5 sr4 gs sr5 vss sg13_lv_nmos w=4u l=50u
+xsr6 sr5 gs sr6 vss sg13_lv_nmos w=4u l=50u
+xsr7 sr6 gs sr7 vss sg13_lv_nmos w=4u l=50u
+xsr8 sr7 gs vss vss sg13_lv_nmos w=4u l=50u
 
 * common-gate inputs, both held at the replica voltage
 xct ctd vb itest vss sg13_lv_nmos w=16u l=100u  ; gm/ID 23 at 77 nA (L 20u table, tt): weak inversion, VDsat near 0.1 V
@@ -36,43 +54,54 @@ xvf vfd vbx vb vss sg13_lv_nmos w=4u l=4u  ; gm/ID 27 at 200 nA (L 5u table, tt)
 xvs vb rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
 
 * mirror bias, about 77 nA
-xrb rbt en vss vss sg13_lv_nmos w=0.15u l=240u  ; triode MOS resistor, gate on en so that its gate leakage stops in power-down
-xrben pf en rbt vss sg13_lv_nmos w=0.3u l=0.13u
+xrb rbt enx vss vss sg13_lv_nmos w=0.15u l=240u  ; triode MOS resistor, gate on en so that its gate leakage stops in power-down
+xrben pf enx rbt vss sg13_lv_nmos w=0.3u l=0.13u
 xpf pf pf vdd vdd sg13_lv_pmos w=0.67u l=20u  ; gm/ID 8 at 77 nA (tables, tt)
 
 * pin loop
-xpt gd pf vdd vdd sg13_lv_pmos w=2u l=60u  ; gm/ID 8 (L 20u table, tt): with xpx, 0.2% pair sigma of 77 nA
-xfol vdd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
-xfs gs rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
-xrz zc en vss vss sg13_lv_nmos w=0.15u l=100u  ; about 2 MOhm
+xpt1 pt1 pf vdd vdd sg13_lv_pmos w=4u l=20u  ; gm/ID 8 at 77 nA (L 20u table, tt)
+xpt2 pt2 pf pt1 vdd sg13_lv_pmos w=4u l=20u
+xpt3 pt3 pf pt2 vdd sg13_lv_pmos w=4u l=20u
+xpt4 pt4 pf pt3 vdd sg13_lv_pmos w=4u l=20u
+xpt5 pt5 pf pt4 vdd sg13_lv_pmos w=4u l=20u
+xpt6 gd pf pt5 vdd sg13_lv_pmos w=4u l=20u
+xfol vdd gd gs vss sg13_lv_nmos w=9u l=1u  ; gm/ID 30 at 600 nA (tables, tt)
+xfs gs rep vss vss sg13_lv_nmos w=12u l=4u  ; 6 replica loads
+xrz zc enx vss vss sg13_lv_nmos w=0.15u l=100u  ; about 2 MOhm
 xcz gd zc cap_cmim w=80u l=80u  ; 9.6 pF: the zero with xrz keeps the loop around the 20 pF pin damped
 
 * xst and xsr leak a few nA through their gates. The follower supplies it, so xpt feeds xct alone.
 
 * power-down
-xoff pf en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoff pf enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffr rep enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffb vbx enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffg gd enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; gd rests at the diode voltage of xst, near its operating point
 xclamp itest enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; xst becomes a diode for the forced current
 xclampr itrim enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; twin of xclamp: the two leak alike while on
 
 * decision node x: xpx in, xcr out
-xpx x pf vdd vdd sg13_lv_pmos w=2u l=60u  ; copy of xpt
+xpx1 px1 pf vdd vdd sg13_lv_pmos w=4u l=20u  ; copy of xpt
+xpx2 px2 pf px1 vdd sg13_lv_pmos w=4u l=20u
+xpx3 px3 pf px2 vdd sg13_lv_pmos w=4u l=20u
+xpx4 px4 pf px3 vdd sg13_lv_pmos w=4u l=20u
+xpx5 px5 pf px4 vdd sg13_lv_pmos w=4u l=20u
+xpx6 x pf px5 vdd sg13_lv_pmos w=4u l=20u
 
 * first inverter, auto-zeroed. The input is a pMOS: an nMOS input leaks about 70 pA/um2 from x through its gate.
 xpa1 s1 x vdd vdd sg13_lv_pmos w=1u l=0.5u  ; gm/ID 21 at 300 nA (tables, tt)
 xna1 s1 rep n1 vss sg13_lv_nmos w=6u l=4u  ; 3 replica loads, gm/ID 27 (L 5u table, tt)
-xn1en n1 en vss vss sg13_lv_nmos w=1u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
+xn1en n1 enx vss vss sg13_lv_nmos w=1u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
 xaz x azs s1 vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, 0.2 fC into x
-xs1off s1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs1off s1 enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * second inverter
 xpa2 s2 s1 vdd vdd sg13_lv_pmos w=1u l=0.5u
 xna2 s2 rep n2 vss sg13_lv_nmos w=6u l=4u
-xn2en n2 en vss vss sg13_lv_nmos w=1u l=0.13u
+xn2en n2 enx vss vss sg13_lv_nmos w=1u l=0.13u
 xhold s2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* latch, transparent while az is low. azs lags azb by two gates, so the latch closes before xaz does.
+* latch, transparent while az is low
 xlp1 l1 s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlp2 qb az l1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xln2 qb azb l2 vss sg13_lv_nmos w=0.15u l=0.13u

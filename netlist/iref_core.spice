@@ -3,7 +3,7 @@
 
 xbmul vdd vss vb pb pb bmul
 xcell vdd vss vb pg fb stcell
-xstart vdd vss pb vb pg startup
+xstart vdd vss pb vb pg fb startup
 xdac vdd vss pg fb c0 c1 c2 c3 c4 c5 tsel rnd iout itrim ihalf trimdac
 
 .ends iref_core

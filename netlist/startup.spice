@@ -1,56 +1,79 @@
-* start-up: pulls pb and pg low while the bias loop runs below its own current
-.subckt startup vdd vss pb vb pg
+* IREF100N start-up: pulls pb and pg low while VB or fb sits below its trip point
+.subckt startup vdd vss pb vb pg fb
 
-* VB low: a long diode-connected stack above the VB-gated stack holds this pull-up to about 1 nA once the core runs
-xpd1 d1 u1 vdd vdd sg13_lv_pmos w=0.15u l=10u
-xpd2 d2 u1 d1 vdd sg13_lv_pmos w=0.15u l=10u
-xpd3 d3 u1 d2 vdd sg13_lv_pmos w=0.15u l=10u
-xpd4 d4 u1 d3 vdd sg13_lv_pmos w=0.15u l=10u
-xpd5 d5 u1 d4 vdd sg13_lv_pmos w=0.15u l=10u
-xpd6 d6 u1 d5 vdd sg13_lv_pmos w=0.15u l=10u
-xpd7 d7 u1 d6 vdd sg13_lv_pmos w=0.15u l=10u
-xpd8 d8 u1 d7 vdd sg13_lv_pmos w=0.15u l=10u
-xpd9 d9 u1 d8 vdd sg13_lv_pmos w=0.15u l=10u
-xpd10 u1 u1 d9 vdd sg13_lv_pmos w=0.15u l=10u
-xpu1 g1 vb u1 vdd sg13_lv_pmos w=0.15u l=10u
-xpu2 g2 vb g1 vdd sg13_lv_pmos w=0.15u l=10u
-xpu3 g3 vb g2 vdd sg13_lv_pmos w=0.15u l=10u
-xpu4 g4 vb g3 vdd sg13_lv_pmos w=0.15u l=10u
-xpu5 g5 vb g4 vdd sg13_lv_pmos w=0.15u l=10u
-xpu6 g6 vb g5 vdd sg13_lv_pmos w=0.15u l=10u
-xpu7 g7 vb g6 vdd sg13_lv_pmos w=0.15u l=10u
-xpu8 g8 vb g7 vdd sg13_lv_pmos w=0.15u l=10u
-xpu9 g9 vb g8 vdd sg13_lv_pmos w=0.15u l=10u
-xpu10 ka vb g9 vdd sg13_lv_pmos w=0.15u l=10u
-xsn1 ka vb a1 vss sg13_lv_nmos w=0.15u l=10u
-xsn2 a1 vb a2 vss sg13_lv_nmos w=0.15u l=10u
-xsn3 a2 vb a3 vss sg13_lv_nmos w=0.15u l=10u
-xsn4 a3 vb a4 vss sg13_lv_nmos w=0.15u l=10u
-xsn5 a4 vb a5 vss sg13_lv_nmos w=0.15u l=10u
-xsn6 a5 vb a6 vss sg13_lv_nmos w=0.15u l=10u
-xsn7 a6 vb a7 vss sg13_lv_nmos w=0.15u l=10u
-xsn8 a7 vb a8 vss sg13_lv_nmos w=0.15u l=10u
-xsn9 a8 vb a9 vss sg13_lv_nmos w=0.15u l=10u
-xsn10 a9 vb a10 vss sg13_lv_nmos w=0.15u l=10u
-xsn11 a10 vb a11 vss sg13_lv_nmos w=0.15u l=10u
-xsn12 a11 vb a12 vss sg13_lv_nmos w=0.15u l=10u
-xsn13 a12 vb a13 vss sg13_lv_nmos w=0.15u l=10u
-xsn14 a13 vb a14 vss sg13_lv_nmos w=0.15u l=10u
-xsn15 a14 vb a15 vss sg13_lv_nmos w=0.15u l=10u
-xsn16 a15 vb a16 vss sg13_lv_nmos w=0.15u l=10u
-xsn17 a16 vb a17 vss sg13_lv_nmos w=0.15u l=10u
-xsn18 a17 vb a18 vss sg13_lv_nmos w=0.15u l=10u
-xsn19 a18 vb a19 vss sg13_lv_nmos w=0.15u l=10u
-xsn20 a19 vb a20 vss sg13_lv_nmos w=0.15u l=10u
-xsn21 a20 vb a21 vss sg13_lv_nmos w=0.15u l=10u
-xsn22 a21 vb vss vss sg13_lv_nmos w=0.15u l=10u
+* shared pull-up head, 10 x (0.15u x 10u) pMOS diode in series
+* Each sense pull-up runs through it, so it carries little current once the core runs.
+xhead_1 head_1 u1 vdd vdd sg13_lv_pmos w=0.15u l=10u
+xhead_2 head_2 u1 head_1 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_3 head_3 u1 head_2 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_4 head_4 u1 head_3 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_5 head_5 u1 head_4 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_6 head_6 u1 head_5 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_7 head_7 u1 head_6 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_8 head_8 u1 head_7 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_9 head_9 u1 head_8 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_10 u1 u1 head_9 vdd sg13_lv_pmos w=0.15u l=10u
 
+* bias loop sense: ka is high while VB is low
+xpua_1 ka vb pua_1 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_2 pua_1 vb pua_2 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_3 pua_2 vb pua_3 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_4 pua_3 vb pua_4 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_5 pua_4 vb pua_5 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_6 pua_5 vb pua_6 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_7 pua_6 vb pua_7 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_8 pua_7 vb pua_8 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_9 pua_8 vb pua_9 vdd sg13_lv_pmos w=0.15u l=10u
+xpua_10 pua_9 vb u1 vdd sg13_lv_pmos w=0.15u l=10u
+xpda_1 ka vb pda_1 vss sg13_lv_nmos w=0.15u l=10u
+xpda_2 pda_1 vb pda_2 vss sg13_lv_nmos w=0.15u l=10u
+xpda_3 pda_2 vb pda_3 vss sg13_lv_nmos w=0.15u l=10u
+xpda_4 pda_3 vb pda_4 vss sg13_lv_nmos w=0.15u l=10u
+xpda_5 pda_4 vb pda_5 vss sg13_lv_nmos w=0.15u l=10u
+xpda_6 pda_5 vb pda_6 vss sg13_lv_nmos w=0.15u l=10u
+xpda_7 pda_6 vb pda_7 vss sg13_lv_nmos w=0.15u l=10u
+xpda_8 pda_7 vb pda_8 vss sg13_lv_nmos w=0.15u l=10u
+xpda_9 pda_8 vb pda_9 vss sg13_lv_nmos w=0.15u l=10u
+xpda_10 pda_9 vb pda_10 vss sg13_lv_nmos w=0.15u l=10u
+xpda_11 pda_10 vb pda_11 vss sg13_lv_nmos w=0.15u l=10u
+xpda_12 pda_11 vb vss vss sg13_lv_nmos w=0.15u l=10u
 
-* kick
-xk1a pb ka k1 vss sg13_lv_nmos w=0.15u l=0.2u
-xk1b k1 ka vss vss sg13_lv_nmos w=0.15u l=5u
-xk2a pg ka k2 vss sg13_lv_nmos w=0.15u l=0.2u
-xk2b k2 ka vss vss sg13_lv_nmos w=0.15u l=5u
+* cell loop sense: kb is high while fb is low, because the cell loop has a zero-current state of its own
+xpub_1 kb fb pub_1 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_2 pub_1 fb pub_2 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_3 pub_2 fb pub_3 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_4 pub_3 fb pub_4 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_5 pub_4 fb pub_5 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_6 pub_5 fb pub_6 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_7 pub_6 fb pub_7 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_8 pub_7 fb pub_8 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_9 pub_8 fb pub_9 vdd sg13_lv_pmos w=0.15u l=10u
+xpub_10 pub_9 fb u1 vdd sg13_lv_pmos w=0.15u l=10u
+xpdb_1 kb fb pdb_1 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_2 pdb_1 fb pdb_2 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_3 pdb_2 fb pdb_3 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_4 pdb_3 fb pdb_4 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_5 pdb_4 fb pdb_5 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_6 pdb_5 fb pdb_6 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_7 pdb_6 fb pdb_7 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_8 pdb_7 fb pdb_8 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_9 pdb_8 fb pdb_9 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_10 pdb_9 fb pdb_10 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_11 pdb_10 fb pdb_11 vss sg13_lv_nmos w=0.15u l=10u
+xpdb_12 pdb_11 fb vss vss sg13_lv_nmos w=0.15u l=10u
+
+* kick paths
+* Two minimum-length devices in each path block leakage when ka or kb rests a few tens of mV above VSS.
+xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xka1_3 ka1_2 ka vss vss sg13_lv_nmos w=0.15u l=5u
+xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_3 ka2_2 ka vss vss sg13_lv_nmos w=0.15u l=5u
+xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_3 kb2_2 kb vss vss sg13_lv_nmos w=0.15u l=5u
 
 cw1 ka vss 5f  ; wire estimate
+cw2 kb vss 5f  ; wire estimate
 .ends startup
