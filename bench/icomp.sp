@@ -1,6 +1,7 @@
 * icomp testbench
 
-.options method=gear reltol=1e-4
+* trtol and abstol are tightened so that the power-down edge runs through
+.options method=gear reltol=1e-4 trtol=1 abstol=1e-14
 .param vhalf={vdd/2}
 .csparam vhalf={vdd/2}
 
@@ -9,8 +10,9 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vmeas vdd vddc 0
 
 * control from kit buffers
-ven ena 0 pwl(0 0 20u 0 20.02u {vdd} 585u {vdd} 585.02u 0)
-vaz aza 0 pulse(0 {vdd} 220u 20n 20n 25u 50u 7)
+* The buffers get 2 ns edges at their inputs: with 20 ns ones ngspice stopped in half of the mismatch runs.
+ven ena 0 pwl(0 0 20u 0 20.002u {vdd} 585u {vdd} 585.002u 0)
+vaz aza 0 pulse(0 {vdd} 220u 2n 2n 25u 50u 7)
 xben en ena vdd 0 sg13g2_buf_1
 xbaz az aza vdd 0 sg13g2_buf_1
 

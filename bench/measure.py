@@ -86,10 +86,11 @@ def trim_range(currents):
     return down, up, step
 
 
-def search_code(measure, target=TARGET_A, bits=6):
-    """Successive approximation on a rising measure(code), then the nearer of the two neighbours.
+def search_code(measure, target=TARGET_A, start=32, base=71, codes=CODES):
+    """Code whose measure(code) lies nearest the target, for a mirror that gives (base + code) units.
 
-    Returns (code, current at that code, codes tried)."""
+    One run at the start code gives the unit, which points at the first guess; the search then
+    steps to a nearer neighbour while there is one. Returns (code, current, codes tried)."""
     seen = {}
 
     def current(code):
@@ -100,18 +101,18 @@ def search_code(measure, target=TARGET_A, bits=6):
             seen[code] = value
         return seen[code]
 
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if current(trial) <= target:
-            code = trial
-    best = code
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour < (1 << bits) and abs(current(neighbour) - target) < abs(current(best) - target):
-            best = neighbour
-    if current(min(best + 1, (1 << bits) - 1)) < current(max(best - 1, 0)):
+    guess = round(target / current(start) * (base + start) - base)
+    code = min(max(guess, 0), codes - 1)
+    for _ in range(codes):
+        nearer = [n for n in (code - 1, code + 1)
+                  if 0 <= n < codes and abs(current(n) - target) < abs(current(code) - target)]
+        if not nearer:
+            break
+        code = min(nearer, key=lambda n: abs(current(n) - target))
+    low, high = max(code - 1, 0), min(code + 1, codes - 1)
+    if current(high) <= current(low):
         raise MeasureError("search: the current falls with the code")
-    return best, current(best), sorted(seen)
+    return code, current(code), sorted(seen)
 
 
 def window_pct(currents, target=TARGET_A):

@@ -15,7 +15,8 @@ TRIM_VDD = 1.08
 TEMPS = (0, 27, 70)
 VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
-STOP_US = 150
+STOP_US = 300
+SETTLED = 3e-3
 RAMP_US = 10
 
 DECK = """* trimsweep point code={code} temp={temp} vdd={vdd}
@@ -38,8 +39,10 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 
 .control
 save i(vout)
-tran 0.2u {stop}u
+tran 2u {stop}u
+meas tran iout_early avg i(vout) from={early}u to={average}u
 meas tran iout_a avg i(vout) from={average}u to={stop}u
+echo "point_early = $&iout_early"
 echo "point_iout = $&iout_a"
 .endc
 .end
@@ -55,17 +58,21 @@ def run_point(folder, header, code, temp, vdd):
     name = f"point_c{code}_t{temp}_v{vdd:.2f}"
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl(0 0 {RAMP_US}u {vdd if code >> bit & 1 else 0})" for bit in range(6))
     deck = DECK.format(code=code, temp=temp, vdd=vdd, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 20)
+                       root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 10, early=STOP_US - 20)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     found = re.search(r"^point_iout = (\S+)", log, re.M)
+    early = re.search(r"^point_early = (\S+)", log, re.M)
     failed = re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", log, re.M)
     if result.returncode != 0 or failed or not found:
         raise MeasureError(f"trimsweep: simulation {path} failed (see {name}.log)")
-    return float(found[1])
+    current = float(found[1])
+    if not early or abs(float(early[1]) - current) > SETTLED * abs(current):
+        raise MeasureError(f"trimsweep: IOUT has not settled in {path}")
+    return current
 
 
 def main():
@@ -74,22 +81,29 @@ def main():
             sys.exit(f"trimsweep: {name} is not set; run through 'signoff sim' or 'signoff run'")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = header_text()
+    # The mismatch samples skip the neighbouring codes, whose figure only the nominal run reports.
+    shifts = (0,) if os.environ.get("SIGNOFF_SEED") else (-1, 0, 1)
     try:
-        code, trimmed, tried = search_code(lambda c: run_point(folder, header, c, TRIM_TEMP, TRIM_VDD))
+        points = {}
+
+        def trim_point(c):
+            points[(c, TRIM_TEMP, TRIM_VDD)] = run_point(folder, header, c, TRIM_TEMP, TRIM_VDD)
+            return points[(c, TRIM_TEMP, TRIM_VDD)]
+
+        code, trimmed, tried = search_code(trim_point)
         grid = {}
-        for shift in (-1, 0, 1):
-            neighbour = min(max(code + shift, 0), 63)
+        for neighbour in sorted({min(max(code + shift, 0), 63) for shift in shifts}):
             for temp in TEMPS:
                 for vdd in VDDS:
-                    if (neighbour, temp, vdd) not in grid:
-                        grid[(neighbour, temp, vdd)] = run_point(folder, header, neighbour, temp, vdd)
+                    key = (neighbour, temp, vdd)
+                    grid[key] = points[key] if key in points else run_point(folder, header, neighbour, temp, vdd)
     except MeasureError as error:
         sys.exit(str(error))
 
     own = [current for (c, _, _), current in grid.items() if c == code]
     window = window_pct(own)
     sar_window = max(window_pct([i for (c, _, _), i in grid.items() if c == neighbour])
-                     for neighbour in {min(max(code + shift, 0), 63) for shift in (-1, 0, 1)})
+                     for neighbour in {c for (c, _, _) in grid})
     worst = max(((temp, vdd) for (c, temp, vdd) in grid if c == code),
                 key=lambda point: abs(grid[(code, *point)] / TARGET_A - 1))
     print(f"code = {code}")
@@ -101,7 +115,8 @@ def main():
     print(f"worst_temp = {worst[0]}")
     print(f"worst_vdd = {worst[1]}")
     print(f"window_pct = {window:.4f}")
-    print(f"window_sar_pct = {sar_window:.4f}")
+    if len(shifts) > 1:
+        print(f"window_sar_pct = {sar_window:.4f}")
     print(f"pass = {1 if window <= WINDOW_PCT else 0}")
 
 

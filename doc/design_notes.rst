@@ -72,7 +72,40 @@ Off current
    bench).
 
 Offset in mismatch
-   In a 5-sample mismatch run at tt the comparator's input offset spread over -0.69 to +0.94%
-   (icomp bench), and in the whole-macro run two of ten samples trimmed 2.1 and 3.0% away from
-   the forced current. The sink pair runs near triode at the replica voltage, so a pin-voltage
-   difference turns straight into current offset.
+   In a 5-sample mismatch run at tt the first comparator's input offset spread over -0.69 to
+   +0.94% (icomp bench), and in the whole-macro run two of ten samples trimmed 2.1 and 3.0% away
+   from the forced current. Summing the pairs showed that the kit's width and length errors
+   (4 nm and 2 nm a device, which do not shrink with area) dominated, not VTH: on 2 um wide
+   devices they are 0.2% of current each, however long the channel. The sinks and the pMOS
+   mirror pair are now chains of series segments, each with its own draw, and the sink area is
+   doubled. The budget falls from 0.63% to 0.26% sigma, and ten samples at tt gave 0.22% sigma
+   over the nine that ran (icomp bench).
+
+Oscillating pin loop with larger sinks
+   Four times the sink area made the pin loop oscillate with a 25 us period, so the sinks grew
+   only by two.
+
+Ringing at ss after a large bit
+   At ss the bit after a 30 nA difference decided after 24.9 us, and wrongly. A shorter zero
+   resistor (l 70 um instead of 100 um) fixed it. At l 50 um ss was fine but ff slowed to 21 us.
+
+Latch race at az rising
+   The auto-zero switch closed together with the latch, so cmp flipped during auto-zero, and the
+   bench's offset search read -0.88% where the offset was -0.10%. Long-channel delay inverters
+   on az order the two.
+
+Current after power-down
+   The gate follower stayed on while its nodes discharged, so the off current sat at 17 to 37 nA.
+   A switch now ties the follower's gate to its source when off. What remained was gate leakage
+   of long inverters with their gates at VDD; resizing them gave 0.89 nA off at tt.
+
+Test pin flying at start-up
+   Before the sinks turned on, the bench's trim source drove itrim up to 3 V. A small pMOS clamp
+   holds it within VDD + 0.4 V.
+
+Timestep too small at slow logic edges
+   ngspice stopped with "timestep too small" when a kit buffer's input crossed slowly, or on
+   slow comparator transitions. Solver options (klu, itl4, chgtol, vntol, gmin, rshunt, cshunt,
+   trap, maxord, xmu) and a latch keeper did not help. The bench drives the buffers with 2 ns
+   edges and uses trtol = 1 and abstol = 1e-14. One of ten mismatch samples still stops at
+   351 us, and it is kept in the run as a failing sample.

@@ -1,37 +1,42 @@
 * IREF100N trim comparator
 .subckt icomp vdd vss itest itrim en az cmp
 
-* enable and clock inverters. The en pin drives two gates only: the load on en kicks the driving cell's input stage into non-convergence.
-xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
-xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xenxn enx enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xenxp enx enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* enable and clock inverters
+* Long channels soften the internal enable edges: with 0.13u ones the power-down edge stopped ngspice
+* with 'timestep too small'. The enable gates of the blocks below hang on enx, not on the pin.
+xenbn enb en vss vss sg13_lv_nmos w=0.15u l=1u
+xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=1u
+xenxn enx enb vss vss sg13_lv_nmos w=0.15u l=1u
+xenxp enx enb vdd vdd sg13_lv_pmos w=0.6u l=1u
 xazbn azb az vss vss sg13_lv_nmos w=0.15u l=0.13u
 xazbp azb az vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* azs lags azb by a few ns so that the latch holds before xaz closes
+* azs lags azb by a few ns so that the latch holds before xaz closes. Gates that sit at 1.2 V
+* in power-down are kept small: they leak about 1 nA/um2.
 xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=2u
 xazdp azd azb vdd vdd sg13_lv_pmos w=0.3u l=2u
 xazen azs azd vss vss sg13_lv_nmos w=0.15u l=2u
-xazep azs azd vdd vdd sg13_lv_pmos w=0.3u l=2u
+xazep azs azd vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * test pair, one sink on each pin
-xst1 itest gs st1 vss sg13_lv_nmos w=4u l=50u  ; gm/ID 5 at 180 nA, triode at VDS 0.23 V (L 20u table at the same W/L, tt)
-xst2 st1 gs st2 vss sg13_lv_nmos w=4u l=50u
-xst3 st2 gs st3 vss sg13_lv_nmos w=4u l=50u
-xst4 st3 gs st4 vss sg13_lv_nmos w=4u l=50u
-xst5 st4 gs st5 vss sg13_lv_nmos w=4u l=50u
-xst6 st5 gs st6 vss sg13_lv_nmos w=4u l=50u
-xst7 st6 gs st7 vss sg13_lv_nmos w=4u l=50u
-xst8 st7 gs vss vss sg13_lv_nmos w=4u l=50u
-xsr1 itrim gs sr1 vss sg13_lv_nmos w=4u l=50u  ; copy of xst
-xsr2 sr1 gs sr2 vss sg13_lv_nmos w=4u l=50u
-xsr3 sr2 gs sr3 vss sg13_lv_nmos w=4u l=50u
-xsr4 sr3 gs sr4 vss sg13_lv_nmos w=4u l=50u
-xsr5 sr4 gs sr5 vss sg13_lv_nmos w=4u l=50u
-xsr6 sr5 gs sr6 vss sg13_lv_nmos w=4u l=50u
-xsr7 sr6 gs sr7 vss sg13_lv_nmos w=4u l=50u
-xsr8 sr7 gs vss vss sg13_lv_nmos w=4u l=50u
+* Each sink is 8 segments in series. The models draw a width error of 4 nm per device, whatever
+* its area, and the segments average it: 0.05% of current a sink instead of 0.14% for one device.
+xst1 itest gs st1 vss sg13_lv_nmos w=2.8u l=35u  ; 2.8/280 in all, gm/ID 5.1 at 177 nA (operating point, tt), triode edge at VDS 0.23 V
+xst2 st1 gs st2 vss sg13_lv_nmos w=2.8u l=35u
+xst3 st2 gs st3 vss sg13_lv_nmos w=2.8u l=35u
+xst4 st3 gs st4 vss sg13_lv_nmos w=2.8u l=35u
+xst5 st4 gs st5 vss sg13_lv_nmos w=2.8u l=35u
+xst6 st5 gs st6 vss sg13_lv_nmos w=2.8u l=35u
+xst7 st6 gs st7 vss sg13_lv_nmos w=2.8u l=35u
+xst8 st7 gs vss vss sg13_lv_nmos w=2.8u l=35u
+xsr1 itrim gs sr1 vss sg13_lv_nmos w=2.8u l=35u  ; copy of xst
+xsr2 sr1 gs sr2 vss sg13_lv_nmos w=2.8u l=35u
+xsr3 sr2 gs sr3 vss sg13_lv_nmos w=2.8u l=35u
+xsr4 sr3 gs sr4 vss sg13_lv_nmos w=2.8u l=35u
+xsr5 sr4 gs sr5 vss sg13_lv_nmos w=2.8u l=35u
+xsr6 sr5 gs sr6 vss sg13_lv_nmos w=2.8u l=35u
+xsr7 sr6 gs sr7 vss sg13_lv_nmos w=2.8u l=35u
+xsr8 sr7 gs vss vss sg13_lv_nmos w=2.8u l=35u
 
 * common-gate inputs, both held at the replica voltage
 xct ctd vb itest vss sg13_lv_nmos w=16u l=100u  ; gm/ID 23 at 77 nA (L 20u table, tt): weak inversion, VDsat near 0.1 V
@@ -59,15 +64,15 @@ xrben pf enx rbt vss sg13_lv_nmos w=0.3u l=0.13u
 xpf pf pf vdd vdd sg13_lv_pmos w=0.67u l=20u  ; gm/ID 8 at 77 nA (tables, tt)
 
 * pin loop
-xpt1 pt1 pf vdd vdd sg13_lv_pmos w=4u l=20u  ; gm/ID 8 at 77 nA (L 20u table, tt)
-xpt2 pt2 pf pt1 vdd sg13_lv_pmos w=4u l=20u
-xpt3 pt3 pf pt2 vdd sg13_lv_pmos w=4u l=20u
-xpt4 pt4 pf pt3 vdd sg13_lv_pmos w=4u l=20u
-xpt5 pt5 pf pt4 vdd sg13_lv_pmos w=4u l=20u
-xpt6 gd pf pt5 vdd sg13_lv_pmos w=4u l=20u
-xfol vdd gd gs vss sg13_lv_nmos w=9u l=1u  ; gm/ID 30 at 600 nA (tables, tt)
-xfs gs rep vss vss sg13_lv_nmos w=12u l=4u  ; 6 replica loads
-xrz zc enx vss vss sg13_lv_nmos w=0.15u l=100u  ; about 2 MOhm
+xpt1 pt1 pf vdd vdd sg13_lv_pmos w=3u l=15u  ; 3/90 in all, gm/ID 8 at 77 nA (L 20u table, tt), 6 segments against the width error
+xpt2 pt2 pf pt1 vdd sg13_lv_pmos w=3u l=15u
+xpt3 pt3 pf pt2 vdd sg13_lv_pmos w=3u l=15u
+xpt4 pt4 pf pt3 vdd sg13_lv_pmos w=3u l=15u
+xpt5 pt5 pf pt4 vdd sg13_lv_pmos w=3u l=15u
+xpt6 gd pf pt5 vdd sg13_lv_pmos w=3u l=15u
+xfol vdd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
+xfs gs rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
+xrz zc enx vss vss sg13_lv_nmos w=0.15u l=70u  ; about 1.7 MOhm: 2.5 MOhm rang for 25 us at ss, 1.2 MOhm was slow at ff
 xcz gd zc cap_cmim w=80u l=80u  ; 9.6 pF: the zero with xrz keeps the loop around the 20 pF pin damped
 
 * xst and xsr leak a few nA through their gates. The follower supplies it, so xpt feeds xct alone.
@@ -79,14 +84,15 @@ xoffb vbx enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffg gd enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; gd rests at the diode voltage of xst, near its operating point
 xclamp itest enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; xst becomes a diode for the forced current
 xclampr itrim enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; twin of xclamp: the two leak alike while on
+xtop itrim vdd vdd vdd sg13_lv_pmos w=0.15u l=10u  ; keeps itrim within VDD + 0.4 V until the sinks start, as the trim mirror would
 
 * decision node x: xpx in, xcr out
-xpx1 px1 pf vdd vdd sg13_lv_pmos w=4u l=20u  ; copy of xpt
-xpx2 px2 pf px1 vdd sg13_lv_pmos w=4u l=20u
-xpx3 px3 pf px2 vdd sg13_lv_pmos w=4u l=20u
-xpx4 px4 pf px3 vdd sg13_lv_pmos w=4u l=20u
-xpx5 px5 pf px4 vdd sg13_lv_pmos w=4u l=20u
-xpx6 x pf px5 vdd sg13_lv_pmos w=4u l=20u
+xpx1 px1 pf vdd vdd sg13_lv_pmos w=3u l=15u  ; copy of xpt
+xpx2 px2 pf px1 vdd sg13_lv_pmos w=3u l=15u
+xpx3 px3 pf px2 vdd sg13_lv_pmos w=3u l=15u
+xpx4 px4 pf px3 vdd sg13_lv_pmos w=3u l=15u
+xpx5 px5 pf px4 vdd sg13_lv_pmos w=3u l=15u
+xpx6 x pf px5 vdd sg13_lv_pmos w=3u l=15u
 
 * first inverter, auto-zeroed. The input is a pMOS: an nMOS input leaks about 70 pA/um2 from x through its gate.
 xpa1 s1 x vdd vdd sg13_lv_pmos w=1u l=0.5u  ; gm/ID 21 at 300 nA (tables, tt)

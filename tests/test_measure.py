@@ -151,9 +151,17 @@ def test_search_lands_on_the_nearest_code():
     assert measure.search_code(dac, 500e-9)[0] == 63
 
 
+def test_search_walks_past_a_wrong_guess():
+    # a mirror whose top bit is 4 units heavy: the guess from code 32 lands short
+    dac = lambda code: (71 + code + (4 if code >= 32 else 0)) * 1e-9  # noqa: E731
+    code, current, _ = measure.search_code(dac, 100e-9)
+    assert code == 29
+    assert current == pytest.approx(100e-9)
+
+
 def test_search_uses_few_runs():
     dac = lambda code: 70e-9 + code * 1e-9  # noqa: E731
-    assert len(measure.search_code(dac, 100e-9)[2]) <= 8
+    assert len(measure.search_code(dac, 100e-9)[2]) <= 4
 
 
 def test_search_on_a_falling_mirror_fails():
