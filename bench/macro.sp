@@ -1,9 +1,9 @@
 IREF100N whole macro: power-up, SAR trim against the forced test current, delivery into the load
 .include $ROOT/netlist/iref_core.spice
 .include $ROOT/netlist/iref_macro.spice
-* Tight truncation and absolute tolerances: with the defaults some mismatch samples stop with
-* 'timestep too small' on the test pin about 10 us after the comparator turns on.
-.options method=gear reltol=1e-4 trtol=1 abstol=1e-14
+* reltol 1e-5: at 1e-4 some mismatch samples stop with 'timestep too small' on the test pin
+* about 10 us after the comparator turns on, whatever abstol, trtol or gmin are set to.
+.options method=gear reltol=1e-5
 
 * supply and tester pins
 vdd vdd 0 pwl(0 0 10u {vdd})

@@ -30,12 +30,7 @@ def line(folder, vdd):
 
 def startup(folder, vdd):
     times, currents = measure.read_columns(folder / "startup.dat", 1)
-    figures = {"t90_us": measure.t90_us(times, currents), "final_na": currents[-1] * 1e9}
-    slow = folder / "startup_slow.dat"
-    if slow.exists():
-        times, currents = measure.read_columns(slow, 1)
-        figures["t90_slow_us"] = measure.t90_us(times, currents)
-    return figures
+    return {"t90_us": measure.t90_us(times, currents), "final_na": currents[-1] * 1e9}
 
 
 def trimdac(folder, vdd):

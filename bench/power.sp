@@ -9,7 +9,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vhigh high 0 pwl(0 0 10u {vdd})
 vlow low 0 0
 
-rtester itest 0 10g
+* ITEST is tied to VSS in use
+vtester itest 0 0
 vout iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=4u
 

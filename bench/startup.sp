@@ -7,13 +7,13 @@ vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e15
 .save i(vmeas)
 
 .control
-tran 0.05u 300u uic
-meas tran early avg i(vmeas) from=280u to=290u
-meas tran final avg i(vmeas) from=290u to=300u
+tran 0.05u 400u uic
+meas tran early avg i(vmeas) from=380u to=390u
+meas tran final avg i(vmeas) from=390u to=400u
 if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9
   echo "startup: IOUT still moving at the end of the run"
   let invalid = unsettled_run

@@ -7,7 +7,7 @@ vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e15
 .save i(vmeas)
 
 .control
@@ -16,9 +16,9 @@ let celsius_at = vector(9)
 let index = 0
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
-  tran 0.5u 300u
-  meas tran early avg i(vmeas) from=280u to=290u
-  meas tran late avg i(vmeas) from=290u to=300u
+  tran 0.5u 400u
+  meas tran early avg i(vmeas) from=380u to=390u
+  meas tran late avg i(vmeas) from=390u to=400u
 
   * a core still moving or stuck near zero gives no figure
   if abs(late - early) > 3e-3 * abs(late) or abs(late) < 5e-9

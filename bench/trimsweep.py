@@ -15,7 +15,7 @@ TRIM_VDD = 1.08
 TEMPS = (0, 27, 70)
 VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
-STOP_US = 300
+STOP_US = 400
 SETTLED = 3e-3
 RAMP_US = 10
 
@@ -31,8 +31,8 @@ DECK = """* trimsweep point code={code} temp={temp} vdd={vdd}
 vdd vdd 0 pwl(0 0 {ramp}u {vdd})
 {codes}
 vlow low 0 0
-rtest itest 0 10g
-ctest itest 0 20p
+* ITEST is tied to VSS in use
+vtest itest 0 0
 vout iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=4u
 xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref_macro

@@ -4,6 +4,48 @@ Design notes
 Each failure we met while designing the first cut, with its cause and the fix that went in. Every
 figure here is from the schematic, and the bench and corner that gave it are named.
 
+Core (bmul, stcell, startup)
+----------------------------
+
+Triode resistor with no working point
+   With M3 in triode and M4 saturated at one VB and equal currents, K3 (x V - V^2 / 2) =
+   (K4 / 2) x^2 gives x^2 - G V x + G V^2 / 2 = 0 with G = 2 K3 / K4 (x = VB - VTH, V = VDS3).
+   It has real roots only for G of 2 or more, and at G = 2 the pair sits at the edge of
+   saturation, where offsets reach VB without bound. We use G = 4 (12 against 24 identical
+   units). The triode root is x = r V with r = (G + sqrt(G (G - 2))) / 2 = 3.41, so an offset of
+   M1 or M2 reaches VB with weight r, one of M3 with sqrt(G / (G - 2)) = 1.41 and one of M4 with
+   2.41, and M5 to M7 count once. With sM = 3.9 mV um / sqrt(W L) that gives sigma_eff = 1.46 mV.
+   G of 3 or less made the bias loop settle too slowly.
+
+Threshold difference from geometry alone
+   The first cut ran every device in weak inversion and moved by 236% over 0 to 70 C. The kit's
+   constant-current VGS falls about 0.91 mV/K for every length and width we tried, so geometry
+   gave only offsets that do not depend on temperature, and zeroing the coefficient needed about
+   130 mV more dVTH0 than geometry gives. M5 now runs in moderate inversion (gm/ID 14) and M7 is
+   built from short units, which cancels the coefficient at tt and ss (tc bench).
+
+M6 and M1 out of saturation
+   The M6 diode sat at 13 to 40 mV of VGS and the M1 diode at 68 mV at ff and 70 C, so both
+   left saturation and the current rose at the hot end. M6 is built from narrow fingers, which
+   lift its threshold, and M1 and M2 are 4-device stacks.
+
+Slow settling of the bias loop
+   The bias loop's return ratio is about 0.77, close to G / (2 r), so it settles slowly, and the
+   large VB and gate capacitances added to it. M3 and M4 were cut in area and the start-up is
+   allowed to overshoot.
+
+Start-up leakage at ff and 70 C
+   Kick gates resting at about 0.04 V injected enough current at ff and 70 C to add 2000 ppm/C.
+   Each kick path now has two short devices in series.
+
+Zero-current state of the cell loop
+   At ss a start-up that sensed only VB left the M5/M6/M7 loop at 0.4 nA. The start-up now also
+   senses fb.
+
+Several operating points
+   The core has more than one DC solution, so every bench starts it in a transient from a
+   supply ramp.
+
 Trim mirror (trimdac)
 ---------------------
 

@@ -39,6 +39,8 @@ xpda_11 pda_10 vb pda_11 vss sg13_lv_nmos w=0.15u l=10u
 xpda_12 pda_11 vb vss vss sg13_lv_nmos w=0.15u l=10u
 
 * cell loop sense: kb is high while fb is low, because the cell loop has a zero-current state of its own
+* The pull-down is 1u wide so that kb rests near VSS even with fb at 0.25 V (ff, 70 C), where a
+* half-on kick leaked a supply-dependent current into pg.
 xpub_1 kb fb pub_1 vdd sg13_lv_pmos w=0.15u l=10u
 xpub_2 pub_1 fb pub_2 vdd sg13_lv_pmos w=0.15u l=10u
 xpub_3 pub_2 fb pub_3 vdd sg13_lv_pmos w=0.15u l=10u
@@ -49,30 +51,31 @@ xpub_7 pub_6 fb pub_7 vdd sg13_lv_pmos w=0.15u l=10u
 xpub_8 pub_7 fb pub_8 vdd sg13_lv_pmos w=0.15u l=10u
 xpub_9 pub_8 fb pub_9 vdd sg13_lv_pmos w=0.15u l=10u
 xpub_10 pub_9 fb u1 vdd sg13_lv_pmos w=0.15u l=10u
-xpdb_1 kb fb pdb_1 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_2 pdb_1 fb pdb_2 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_3 pdb_2 fb pdb_3 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_4 pdb_3 fb pdb_4 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_5 pdb_4 fb pdb_5 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_6 pdb_5 fb pdb_6 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_7 pdb_6 fb pdb_7 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_8 pdb_7 fb pdb_8 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_9 pdb_8 fb pdb_9 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_10 pdb_9 fb pdb_10 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_11 pdb_10 fb pdb_11 vss sg13_lv_nmos w=0.15u l=10u
-xpdb_12 pdb_11 fb vss vss sg13_lv_nmos w=0.15u l=10u
+xpdb_1 kb fb pdb_1 vss sg13_lv_nmos w=1u l=10u
+xpdb_2 pdb_1 fb pdb_2 vss sg13_lv_nmos w=1u l=10u
+xpdb_3 pdb_2 fb pdb_3 vss sg13_lv_nmos w=1u l=10u
+xpdb_4 pdb_3 fb pdb_4 vss sg13_lv_nmos w=1u l=10u
+xpdb_5 pdb_4 fb pdb_5 vss sg13_lv_nmos w=1u l=10u
+xpdb_6 pdb_5 fb pdb_6 vss sg13_lv_nmos w=1u l=10u
+xpdb_7 pdb_6 fb pdb_7 vss sg13_lv_nmos w=1u l=10u
+xpdb_8 pdb_7 fb pdb_8 vss sg13_lv_nmos w=1u l=10u
+xpdb_9 pdb_8 fb pdb_9 vss sg13_lv_nmos w=1u l=10u
+xpdb_10 pdb_9 fb pdb_10 vss sg13_lv_nmos w=1u l=10u
+xpdb_11 pdb_10 fb pdb_11 vss sg13_lv_nmos w=1u l=10u
+xpdb_12 pdb_11 fb vss vss sg13_lv_nmos w=1u l=10u
 
 * kick paths
 * Two minimum-length devices in each path block leakage when ka or kb rests a few tens of mV above VSS.
-xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.15u l=0.13u
-xka1_3 ka1_2 ka vss vss sg13_lv_nmos w=0.15u l=5u
-xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.15u l=0.13u
-xka2_3 ka2_2 ka vss vss sg13_lv_nmos w=0.15u l=5u
-xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.15u l=0.13u
-xkb2_3 kb2_2 kb vss vss sg13_lv_nmos w=0.15u l=5u
+* The 0.5u x 1u tail lets a kick carry tens of nA at ss and 0 C, so a slow supply ramp starts as well.
+xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.5u l=0.13u
+xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.5u l=0.13u
+xka1_3 ka1_2 ka vss vss sg13_lv_nmos w=0.5u l=1u
+xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.5u l=0.13u
+xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.5u l=0.13u
+xka2_3 ka2_2 ka vss vss sg13_lv_nmos w=0.5u l=1u
+xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.5u l=0.13u
+xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.5u l=0.13u
+xkb2_3 kb2_2 kb vss vss sg13_lv_nmos w=0.5u l=1u
 
 cw1 ka vss 5f  ; wire estimate
 cw2 kb vss 5f  ; wire estimate
