@@ -89,8 +89,9 @@ def trim_range(currents):
 def search_code(measure, target=TARGET_A, start=32, base=71, codes=CODES):
     """Code whose measure(code) lies nearest the target, for a mirror that gives (base + code) units.
 
-    One run at the start code gives the unit, which points at the first guess; the search then
-    steps to a nearer neighbour while there is one. Returns (code, current, codes tried)."""
+    One run at the start code gives the unit, which points at the first guess. A guess within
+    0.45 unit of the target is taken; otherwise the search steps to a nearer neighbour while there
+    is one. Returns (code, current, codes tried)."""
     seen = {}
 
     def current(code):
@@ -101,8 +102,12 @@ def search_code(measure, target=TARGET_A, start=32, base=71, codes=CODES):
             seen[code] = value
         return seen[code]
 
-    guess = round(target / current(start) * (base + start) - base)
+    unit = current(start) / (base + start)
+    guess = round(target / unit - base)
     code = min(max(guess, 0), codes - 1)
+    # Within 0.45 unit of the target no neighbour can be nearer, since every step is close to a unit.
+    if 0 < code < codes - 1 and abs(current(code) - target) <= 0.45 * unit:
+        return code, current(code), sorted(seen)
     for _ in range(codes):
         nearer = [n for n in (code - 1, code + 1)
                   if 0 <= n < codes and abs(current(n) - target) < abs(current(code) - target)]

@@ -26,7 +26,7 @@ DECK = """* trimsweep point code={code} temp={temp} vdd={vdd}
 .include {netlist}
 .include {root}/netlist/iref_core.spice
 .include {root}/netlist/iref_macro.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 vdd vdd 0 pwl(0 0 {ramp}u {vdd})
 {codes}

@@ -28,7 +28,7 @@ Pins
      - 100 nA sourced into the channel's nMOS mirror input, pin between 0.2 V and VDD - 0.4 V
    * - ITEST
      - current in
-     - the tester's forced current (100 nA into the pin) during trim
+     - the tester's forced current (100 nA into the pin) during trim; tied to VSS in use
    * - TRIM_EN
      - in
      - high for production trim, low in use
@@ -51,14 +51,16 @@ Pins
 Trim
 ----
 
-The tester forces 100 nA into ITEST, raises TRIM_EN and clocks CLK at 20 kHz. Two clocks later
-the comparator turns on and the trim output is steered to it. The SAR waits four more clocks
+The tester forces 100 nA into ITEST, raises TRIM_EN and clocks CLK at 20 kHz. TRIM_EN passes
+a two-stage synchroniser, and at the third rising CLK edge the comparator turns on and the trim
+output is steered to it. The SAR waits four more clocks
 (200 us) while the 20 pF of the test pin settles, then decides one bit a clock from the MSB. The
 comparator is auto-zeroed while CLK is high and sampled at the next rising edge. During the search
 half a unit is added to the test side, so the search lands on the nearest code. After the sixth
 bit DONE rises, the comparator turns off and the SAR code drives IOUT, where the tester can check
 the current. The tester then blows FUSE = CODE xor 100000 and lowers TRIM_EN. A whole trim takes
-13 clocks (650 us) from TRIM_EN.
+13 clocks (650 us) from TRIM_EN. RST_N low at any time returns the SAR to its start with the
+comparator off.
 
 The output is I5 (71 + code) / 100, where I5 is the core current of about 97 nA. One step is
 1/102.5 of the centre current (0.98%), and codes 0 and 63 sit 30.7% below and above the centre.

@@ -46,6 +46,49 @@ Several operating points
    The core has more than one DC solution, so every bench starts it in a transient from a
    supply ramp.
 
+Line regulation of the bias mirror
+   The first cut moved by 6.7 to 9.7 %/V (line bench). Holding one block at a time on a fixed
+   supply at tt showed bmul's uncascoded pMOS mirror giving about 3.7 of 4.5 %/V, since a mirror
+   ratio that moves with VDD reaches VB and then the exponent of M5. A low-voltage cascode on all
+   three mirror branches brought tt and ss to 1.6 %/V. At ff the start-up's kick device, half on
+   at 0.11 V, and the trim mirror still add about 2.3 %/V each, and ff reads 4.7 %/V.
+
+Cascode bias that died with the core
+   The first cascode bias was mirrored from M1, so in the zero-current state it floated to VDD,
+   the cascodes were off and the kick on pb could not reach the loop. The bias now comes from a
+   long sink with its gate at VDD, which does not depend on the core current.
+
+Unsettled line points
+   The old 300 us runs had not settled to 0.5%, which alone inflated the line figure. The line
+   bench now holds 1.08 V to 400 us and steps the supply in 60 mV steps every 150 us, with a
+   settle check on each step.
+
+Timestep too small after the ramp
+   tc, line and start-up runs at tt and ss stopped just after the supply ramp. A 1e15 ohm shunt
+   (rshunt) fixes it. At 1e12 ohm the shunt itself moved the tt line figure from 1.57 to
+   2.07 %/V, so the smaller value is kept only in the stability bench.
+
+Loop gain from a bare operating point
+   A DC solve of the core could not find the running state, so the stability bench starts a
+   closed copy of the core in a transient and holds the broken copy's two break points at the
+   settled voltages. The return ratio is the current returned into the holding source over the
+   current the driving source delivers, and each loop is measured with the other held at its
+   operating point.
+
+Slow supply ramp
+   Widening the kick paths made the 1 ms ramp start at most corners. Widening the fb-sense
+   pull-down then improved ff (line 5.9 to 4.7 %/V, temperature coefficient 1522 to 1169 ppm/C)
+   but stopped the slow start at ss and 0 C. The locked rows won, and the slow ramp is listed as
+   open.
+
+Untrimmed current at ff (open)
+   At ff the core gives 52 to 57 nA over 0 to 70 C against 93 nA at tt and 129 nA at ss (tc
+   bench), so the trim's +30.7% cannot reach 100 nA there and the whole-macro rows fail at ff.
+   The likely cause is the short-unit M7: its threshold follows the kit's length term, which is
+   scaled by 1.38 at ss and 0.68 at ff, so the threshold difference does not track across
+   corners. This has not been isolated yet. The planned fix builds the difference from pairs
+   whose geometry terms move together (length against width, or body effect).
+
 Trim mirror (trimdac)
 ---------------------
 

@@ -160,8 +160,17 @@ def test_search_walks_past_a_wrong_guess():
 
 
 def test_search_uses_few_runs():
-    dac = lambda code: 70e-9 + code * 1e-9  # noqa: E731
-    assert len(measure.search_code(dac, 100e-9)[2]) <= 4
+    dac = lambda code: (71 + code) * 1e-9  # noqa: E731
+    assert measure.search_code(dac, 100.2e-9)[2] == [29, 32]
+    assert len(measure.search_code(lambda code: 70e-9 + code * 1e-9, 100e-9)[2]) <= 4
+
+
+def test_search_does_not_stop_at_a_guess_half_a_step_off():
+    dac = lambda code: (71 + code + (0.6 if code >= 29 else 0)) * 1e-9  # noqa: E731
+    code, current, tried = measure.search_code(dac, 100e-9)
+    assert code == 29
+    assert current == pytest.approx(100.6e-9)
+    assert len(tried) > 2
 
 
 def test_search_on_a_falling_mirror_fails():

@@ -59,4 +59,19 @@ which holds both rules.
 
 ## Not done yet
 
-NOT_DONE
+Everything that is not built or not met stands in signoff/pending, which CI prints after each
+run. In short:
+
+- The core misses three locked rows at ff, 70 C, 1.32 V: its untrimmed current is about 55 nA,
+  which the trim's +30.7% cannot bring to 100 nA (so function and sar_trim miss at ff), its
+  temperature coefficient is above 1000 ppm/C and its line regulation above 3%/V there.
+- The comparator's offset and the trim search are met at tt; the mismatch rows are in the table.
+- Not built yet: the layouts of bmul, stcell and trimdac, the Python model of errors and noise,
+  the self-checking logic bench and reset test, the OpenROAD flow on trim_ctrl, and the planted
+  faults that come with those parts. The power row carries no logic leakage until the flow
+  exists.
+- The 1 ms supply ramp has no bench yet; a scratch run of the second core cut did not start on
+  it at ss and 0 C.
+
+doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
+cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
