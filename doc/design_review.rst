@@ -91,8 +91,9 @@ case and whether that run exists yet.
        At G = 2 the pair sits at the edge of saturation and offsets reach VB without bound, so
        the plan's G of at most 2 leaves no working point.
      - serious
-     - G is about 3, VB - VTH comes from the full triode equation, and the mismatch weights
-       follow from it.
+     - G = 4 (12 against 24 identical units in series, so it holds at every corner).
+       VB - VTH = 3.41 VDS3 comes from the full triode equation, and the mismatch weights follow
+       from it (3.41 for M1 and M2, 1.41 for M3, 2.41 for M4): sigma_eff 1.46 mV by the formula.
      - Analysis in doc/design_notes.rst and bench/trimsweep.py (mismatch_yield). Exist.
    * - S2
      - The window row takes the code from an ideal search, so the SAR's own error (comparator
