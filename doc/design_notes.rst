@@ -83,11 +83,46 @@ Slow supply ramp
 
 Untrimmed current at ff (open)
    At ff the core gives 52 to 57 nA over 0 to 70 C against 93 nA at tt and 129 nA at ss (tc
-   bench), so the trim's +30.7% cannot reach 100 nA there and the whole-macro rows fail at ff.
-   The likely cause is the short-unit M7: its threshold follows the kit's length term, which is
-   scaled by 1.38 at ss and 0.68 at ff, so the threshold difference does not track across
-   corners. This has not been isolated yet. The planned fix builds the difference from pairs
-   whose geometry terms move together (length against width, or body effect).
+   bench, schematic), so the trim's +30.7% cannot reach 100 nA there. The cause is M6, not M7.
+   The kit's threshold of a single device at 27 C moves from tt to ff by -77 mV for M6's 0.15u
+   fingers, against -47 mV for M7's short units and -32 to -35 mV for M4 and M5, so
+   VTH4 + VTH6 - VTH5 - VTH7 falls by 33 mV at ff and rises by 33 mV at ss. The core's own
+   operating point (ngspice reads vth of each unit at 27 C) agrees, with -55 mV at tt and -88 mV
+   at ff, and it also shows M6 left with 39 mV of VGS at ff and 70 C, which lifts the hot end
+   (1169 ppm/C at ff). The corner shift of a unit depends on its geometry alone (the same within
+   1 mV at 27 and 70 C and at VSB of 0 and 0.19 V), so we size against that table. The
+   attempts below fix the ff current but not yet the temperature coefficient at ss, so the
+   sizes above are still the ones in the netlists.
+
+M6 with wider fingers
+   Building M6 from 0.5u x 10u fingers (W/L still 0.45) kept VTH6 at tt and made the threshold
+   combination track within about 5 mV over the corners. At 27 C the current became 86 nA at tt,
+   87 nA at ss and 71 nA at ff, but the box figure rose to 1120 ppm/C at tt and 1965 ppm/C at ss
+   (three-temperature runs of the tc bench's deck, schematic), since the narrow fingers had also
+   been cancelling a temperature slope that differs between corners.
+
+M6 and M5 from one unit
+   With M6 built from M5's 2u x 10u unit, dVTH reduces to VTH4 - VTH7, which moves by +12 mV at
+   ff and -14 mV at ss and so offsets the mobility terms. At 27 C the core gave 89, 81 and 82 nA
+   at tt, ss and ff, but 1336, 2563 and 392 ppm/C (same runs). Probing 0 and 70 C
+   showed VB rising by 17 mV at ss and falling by 7 mV at ff, so the spread is in the bias.
+
+Gate leakage on VB
+   A bare M3/M4 pair with VDS3 forced and the M4 current mirrored from M3 repeats the VB slopes,
+   and they depend only on the gate area per bias current. With 120 and 240 um2 of 1u x 10u
+   units, VB rises by 21 mV at ss and 6 mV at ff from 0 to 70 C, and with 30 and 60 um2 it rises
+   by 22 and 16 mV. At ff and 70 C about 4 nA of the 67 nA in M3 (6%) never reaches the top of
+   M4, of which the M3 gates alone leak 1.3 nA (10 pA/um2 at VB). Near G = 4 that error moves VB
+   by about 1.2 times as much in relative terms. Smaller M3 and M4 need a longer M1 (two strings
+   of 8 units) to hold sigma_eff.
+
+Smaller bias area with stronger M5 inversion
+   M3 as 12 units of 0.5u x 5u, M4 as two strings of 48 of them, M1 as two strings of 8 units,
+   K2/K1 of 16 and M5 of 1u x 10u (sigma_eff 1.47 mV) gave 96, 97 and 82 nA at 27 C and 401 ppm/C
+   at tt. The tc bench at ss_0C_1v08 read 1102 ppm/C (93 to 101 nA), and at ff_70C_1v32 it
+   stopped with "timestep too small" during the ramp at 0 C (schematic). A stronger M5 lowers
+   the coefficient at tt and ss but pushes ff negative, so the remaining lever is the leakage on
+   VB itself.
 
 Trim mirror (trimdac)
 ---------------------

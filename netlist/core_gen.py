@@ -73,7 +73,8 @@ def stcell():
     lines += stack("m5", "d5", "vb", "vp", "vss", n, "2u", "10u", 5)
     lines += ["",
               "* M6 diode fed by fb (I6 = I5/4): 10 x (9u x 2u, 60 fingers of 0.15u) in series, gm/ID 30 (tables, tt)",
-              "* The narrow fingers lift VTH6 and with it VGS6 (0.17 V at tt), which keeps the diode saturated."]
+              "* The narrow fingers raise VGS6 (0.17 V at tt) and keep the diode saturated at tt and ss, but their",
+              "* width term moves VTH6 by 77 mV between tt and ff, which sets the low current at ff."]
     lines += stack("m6", "fb", "fb", "vp", "vss", n, "9u", "2u", 10, "ng=60")
     lines += ["",
               "* M7 carries I5 + I6: 64 x (4u x 1u, 4 fingers) in series, gm/ID 15 (tables, tt)",
