@@ -194,3 +194,12 @@ Timestep too small at slow logic edges
    trap, maxord, xmu) and a latch keeper did not help. The bench drives the buffers with 2 ns
    edges and uses trtol = 1 and abstol = 1e-14. One of ten mismatch samples still stops at
    351 us, and it is kept in the run as a failing sample.
+
+Pin loop still moving at the first bit
+   At ss, 27 C and 1.08 V the whole-macro run trimmed to code 32 with 24.1% error, because the
+   forced-pin current still swung between 0.5 and 350 nA when the MSB was decided (macro bench,
+   schematic). The zero capacitor's ground end floated while off and was pulled to ground at en,
+   which dragged gd to about 0 V, and gd then climbed 0.8 V on the 60 nA of the pin-loop mirror.
+   Both ends of the zero are now grounded while off, and half of the capacitor returns to VDD
+   through its own resistor, so it lifts gd by about 0.4 V at en. The same run now lands code 9
+   with 0.16% error, and the icomp bench at the same point makes no wrong bit instead of one.

@@ -72,8 +72,18 @@ xpt5 pt5 pf pt4 vdd sg13_lv_pmos w=3u l=15u
 xpt6 gd pf pt5 vdd sg13_lv_pmos w=3u l=15u
 xfol vdd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
 xfs gs rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
-xrz zc enx vss vss sg13_lv_nmos w=0.15u l=70u  ; about 1.7 MOhm: 2.5 MOhm rang for 25 us at ss, 1.2 MOhm was slow at ff
-xcz gd zc cap_cmim w=80u l=80u  ; 9.6 pF: the zero with xrz keeps the loop around the 20 pF pin damped
+
+* pin loop zero
+* The zero capacitor is split into a half to ground and a half to VDD with the same time constant
+* as the old 1.7 MOhm with 9.6 pF (2.5 MOhm rang at ss, 1.2 MOhm was slow at ff), so the loop sees
+* the same zero. Both halves are grounded while off, and at en the VDD half lifts gd by about 0.4 V
+* towards its operating point. With the whole capacitor to ground, gd started 0.5 V low, climbed
+* on the 60 nA of xpt, and at ss, 27 C the pin was still swinging at the first bit. Note that the
+* VDD half couples supply steps into gd.
+xrz zc enx vss vss sg13_lv_nmos w=0.15u l=120u  ; 2.9 MOhm at ss, 27 C
+xcz gd zc cap_cmim w=61u l=61u  ; 5.6 pF
+xrzp zp enb vdd vdd sg13_lv_pmos w=0.15u l=46u  ; 4.4 MOhm at ss, 27 C, near the time constant of xrz with xcz
+xczp gd zp cap_cmim w=52u l=52u  ; 4.1 pF
 
 * xst and xsr leak a few nA through their gates. The follower supplies it, so xpt feeds xct alone.
 
@@ -81,7 +91,9 @@ xcz gd zc cap_cmim w=80u l=80u  ; 9.6 pF: the zero with xrz keeps the loop aroun
 xoff pf enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffr rep enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffb vbx enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xoffg gd enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; gd rests at the diode voltage of xst, near its operating point
+xzoff zc enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xzpoff zp enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffg gd enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; gd rests at the diode voltage of xst, 0.45 V below its operating point
 xclamp itest enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; xst becomes a diode for the forced current
 xclampr itrim enb gs vss sg13_lv_nmos w=0.15u l=0.13u  ; twin of xclamp: the two leak alike while on
 xtop itrim vdd vdd vdd sg13_lv_pmos w=0.15u l=10u  ; keeps itrim within VDD + 0.4 V until the sinks start, as the trim mirror would
