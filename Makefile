@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all tools rtl gmid sim test pytest signoff lint clean
+.PHONY: all tools rtl gmid sim test pytest signoff lint plots clean
 
 all: tools rtl gmid
 
@@ -49,6 +49,10 @@ signoff: all
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# datasheet plots from the last signoff run (needs matplotlib; not part of CI)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 """Figures of the IREF100N benches, computed from the data that the decks write."""
+import bisect
 import math
 
 TARGET_A = 100e-9
@@ -126,11 +127,41 @@ def window_pct(currents, target=TARGET_A):
     return max(abs(current / target - 1) for current in currents) * 100
 
 
+def time_mean(times, values, start, stop):
+    """Mean of a sampled waveform over [start, stop] by the trapezoid rule.
+
+    The simulator's samples bunch up at edges, so a plain sample mean weights a short glitch
+    by its step count, not its duration."""
+    times = _clean("time mean", times)
+    values = _clean("time mean", values)
+    if len(times) != len(values):
+        raise MeasureError("time mean: columns differ in length")
+    if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
+        raise MeasureError("time mean: time runs backwards")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"time mean: window {start:g} to {stop:g} outside the record")
+
+    def at(t):
+        k = bisect.bisect_right(times, t)
+        if k >= len(times):
+            return values[-1]
+        t0, t1 = times[k - 1], times[k]
+        if t1 == t0:
+            return values[k]
+        return values[k - 1] + (values[k] - values[k - 1]) * (t - t0) / (t1 - t0)
+
+    points = [(start, at(start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, at(stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def trim_error_pct(times, iout, iforce, done, threshold):
     """|IOUT - Iforce| / Iforce in % after a SAR trim.
 
-    Iforce is the mean over the second half of the clock before DONE rises (the last bit), IOUT
-    the mean over the last fifth of the record, which must start after DONE."""
+    Iforce is the time mean over the second half of the clock before DONE rises (the last bit),
+    IOUT the time mean over the last fifth of the record, which must start after DONE."""
     times = _clean("trim error", times, 10)
     series = [_clean("trim error", values, 10) for values in (iout, iforce, done)]
     if any(len(values) != len(times) for values in series):
@@ -144,14 +175,13 @@ def trim_error_pct(times, iout, iforce, done, threshold):
     if out_from <= rise:
         raise MeasureError("trim error: the record ends too soon after DONE")
     bit = 25e-6
-    forced = [i for t, i in zip(times, iforce) if rise - bit <= t < rise]
-    delivered = [i for t, i in zip(times, iout) if t >= out_from]
-    if not forced or not delivered:
-        raise MeasureError("trim error: no samples in a window")
-    forced_mean = sum(forced) / len(forced)
+    if rise - bit < times[0]:
+        raise MeasureError("trim error: DONE rises before a whole bit is recorded")
+    forced_mean = time_mean(times, iforce, rise - bit, rise)
+    delivered_mean = time_mean(times, iout, out_from, last)
     if forced_mean <= 0:
         raise MeasureError("trim error: the forced current is not positive")
-    return abs(sum(delivered) / len(delivered) - forced_mean) / forced_mean * 100, rise
+    return abs(delivered_mean - forced_mean) / forced_mean * 100, rise
 
 
 def read_columns(path, count):

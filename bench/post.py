@@ -12,10 +12,10 @@ def macro(folder, vdd):
     times, iout, iforce, done, *bits = measure.read_columns(folder / "macro.dat", 9)
     error, rise = measure.trim_error_pct(times, iout, iforce, done, vdd / 2)
     code = sum(1 << bit for bit, level in enumerate(bits) if level[-1] > vdd / 2)
-    forced = [i for t, i in zip(times, iforce) if rise - 25e-6 <= t < rise]
-    delivered = [i for t, i in zip(times, iout) if t >= times[-1] - (times[-1] - times[0]) / 5]
+    forced = measure.time_mean(times, iforce, rise - 25e-6, rise)
+    delivered = measure.time_mean(times, iout, times[-1] - (times[-1] - times[0]) / 5, times[-1])
     return {"err_pct": error, "code": code, "done_us": rise * 1e6,
-            "iforce_na": sum(forced) / len(forced) * 1e9, "iout_na": sum(delivered) / len(delivered) * 1e9}
+            "iforce_na": forced * 1e9, "iout_na": delivered * 1e9}
 
 
 def tc(folder, vdd):

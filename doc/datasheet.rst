@@ -68,4 +68,36 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 97 nA.
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The figures below come from the schematic with estimated wire loads, in the signoff run of
+RUN_STAMP (``signoff run signoff/iref.toml``, build/signoff/iref/spec/table.md). Each
+corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V
+and 70 C) unless the condition says otherwise. Figures marked with an asterisk miss their limit
+and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss
+     - ff
+     - Limit
+CHAR_ROWS
+
+.. figure:: iout_untrimmed.png
+
+   Untrimmed IOUT at the reset code over temperature (tc bench, schematic).
+
+.. figure:: trim_transfer.png
+
+   IOUT against the trim code, relative to the centre of the range (trimdac bench, schematic).
+
+.. figure:: macro_trim_tt.png
+
+   Whole-macro trim at tt, 27 C, 1.2 V: IOUT and the current into ITEST. The comparator turns
+   on at 150 us, the bits are decided from 350 us and IOUT is delivered after DONE at 650 us
+   (macro bench, schematic).
+
+Not characterised yet: output noise and the yield projection (the model is not built), the
+1 ms supply ramp, and any extracted layout.

@@ -238,3 +238,12 @@ Pin loop still moving at the first bit
    Both ends of the zero are now grounded while off, and half of the capacitor returns to VDD
    through its own resistor, so it lifts gd by about 0.4 V at en. The same run now lands code 9
    with 0.16% error, and the icomp bench at the same point makes no wrong bit instead of one.
+
+Benches and measurement
+-----------------------
+
+Sample mean of the forced current
+   The macro bench's trim error took a plain mean of the simulator's samples of Iforce over the
+   last bit. Samples bunch up at the auto-zero edge, where the pin dips for about 20 ns, so the
+   dip counted as if it lasted microseconds and the ss_0C_1v08 figure read 0.97% where the time
+   mean gives 0.25% (macro bench, schematic). Both windows now use a trapezoid time mean.

@@ -206,6 +206,17 @@ def test_trim_error_known_answer_both_signs():
         assert rise == pytest.approx(650e-6, abs=1e-6)
 
 
+def test_trim_error_ignores_dense_samples_of_a_short_dip():
+    times, iout, iforce, done = macro_trace(101e-9)
+    # 0.02 us at 50 nA inside the last bit, sampled 199 times
+    dip = [(640.1e-6 + k * 1e-10, 0.0, 50e-9, 0.0) for k in range(1, 200)]
+    edges = [(640.1e-6, 0.0, 100e-9, 0.0), (640.12e-6 + 1e-12, 0.0, 100e-9, 0.0)]
+    rows = sorted(list(zip(times, iout, iforce, done)) + dip + edges)
+    times, iout, iforce, done = (list(column) for column in zip(*rows))
+    error, _ = measure.trim_error_pct(times, iout, iforce, done, threshold=0.6)
+    assert error == pytest.approx(1.04, abs=0.02)
+
+
 def test_trim_error_without_done_fails():
     times, iout, iforce, done = macro_trace(100e-9)
     with pytest.raises(MeasureError, match="never rises"):
@@ -215,6 +226,37 @@ def test_trim_error_without_done_fails():
 def test_trim_error_short_record_fails():
     with pytest.raises(MeasureError, match="too soon"):
         measure.trim_error_pct(*macro_trace(100e-9, done_at=850e-6), threshold=0.6)
+
+
+# time mean
+
+def test_time_mean_of_a_ramp():
+    times = [0.0, 0.5, 2.0]
+    values = [0.0, 0.5, 2.0]
+    assert measure.time_mean(times, values, 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.time_mean(times, values, 0.25, 0.75) == pytest.approx(0.5)
+
+
+def test_time_mean_weights_time_not_samples():
+    dip = [0.5 + k * 1e-6 for k in range(100)]
+    times = [0.0, 0.5 - 1e-9] + dip + [0.5 + 100e-6, 1.0]
+    values = [100.0, 100.0] + [0.0] * 100 + [100.0, 100.0]
+    # the 100 samples at zero cover 0.1 ms of the 1 s window
+    assert measure.time_mean(times, values, 0.0, 1.0) == pytest.approx(99.99, abs=1e-3)
+
+
+def test_time_mean_outside_the_record_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.time_mean([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+
+
+def test_time_mean_garbled_input_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.time_mean([0.0, 1.0], [1.0, float("nan")], 0.0, 1.0)
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.time_mean([0.0, 1.0, 0.5], [1.0, 1.0, 1.0], 0.0, 0.5)
+    with pytest.raises(MeasureError, match="length"):
+        measure.time_mean([0.0, 0.5, 1.0], [1.0, 1.0], 0.0, 1.0)
 
 
 # data files
