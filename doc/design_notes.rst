@@ -245,5 +245,6 @@ Benches and measurement
 Sample mean of the forced current
    The macro bench's trim error took a plain mean of the simulator's samples of Iforce over the
    last bit. Samples bunch up at the auto-zero edge, where the pin dips for about 20 ns, so the
-   dip counted as if it lasted microseconds and the ss_0C_1v08 figure read 0.97% where the time
-   mean gives 0.25% (macro bench, schematic). Both windows now use a trapezoid time mean.
+   dip counted as if it lasted microseconds. At ss_0C_1v08 the error read 0.97% with a sample
+   mean of 99.37 nA, where the time mean of the same record is 100.08 nA (macro bench,
+   schematic). Both windows now use a trapezoid time mean.

@@ -36,6 +36,7 @@ RESULTS_TABLE
 | `make` | builds everything from source: the trim logic for d_cosim (build/rtl) and the gm/ID tables (build/gmid) |
 | `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
+| `make plots` | redraws the datasheet plots from the last signoff run (needs matplotlib) |
 
 `bash .ci/run` installs what CI needs (pytest) and calls `make test`.
 
@@ -62,15 +63,18 @@ which holds both rules.
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- The core misses three locked rows at ff, 70 C, 1.32 V: its untrimmed current is about 55 nA,
-  which the trim's +30.7% cannot bring to 100 nA (so function and sar_trim miss at ff), its
-  temperature coefficient is above 1000 ppm/C and its line regulation above 3%/V there.
-- The comparator's offset and the trim search are met at tt; the mismatch rows are in the table.
+- Five locked rows and one of the project's miss at ff. The untrimmed current there is 52 to
+  57 nA, which the trim's +30.7% cannot bring to 100 nA, so function, sar_trim, trimmed_window
+  and trimmed_window_sar miss at ff.
+  The temperature coefficient there is above 1000 ppm/C and the line regulation above 3 %/V.
+  The cause is isolated (the narrow fingers of M6 move its threshold 77 mV from tt to ff), and
+  four recorded resizings fixed the ff current but broke the temperature coefficient at ss
+  (doc/design_notes.rst).
 - Not built yet: the layouts of bmul, stcell and trimdac, the Python model of errors and noise,
   the self-checking logic bench and reset test, the OpenROAD flow on trim_ctrl, and the planted
   faults that come with those parts. The power row carries no logic leakage until the flow
   exists.
-- The 1 ms supply ramp has no bench yet; a scratch run of the second core cut did not start on
+- The 1 ms supply ramp has no bench yet. A scratch run of the second core cut did not start on
   it at ss and 0 C.
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
