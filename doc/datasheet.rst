@@ -68,11 +68,13 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 97 nA.
 Characteristics
 ---------------
 
-The figures below come from the schematic with estimated wire loads, in the signoff run of
-RUN_STAMP (``signoff run signoff/iref.toml``, build/signoff/iref/spec/table.md). Each
+The figures below come from the schematic with estimated wire loads, in the signoff run started
+2026-12-24 07:19 UTC (finished 07:45 UTC) on commit 3c1add2 (``signoff run signoff/iref.toml``,
+build/signoff/iref/spec/table.md); tools/results_table.py types the rows out of that run. Each
 corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V
-and 70 C) unless the condition says otherwise. Figures marked with an asterisk miss their limit
-and are listed in signoff/pending.
+and 70 C) unless the condition says otherwise; the start-up rows show the worse of 0 and 70 C.
+Figures marked with an asterisk miss their limit and are listed in signoff/pending. Rows of
+parts not built yet (the model, the logic bench and the flow) are left out.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +85,138 @@ and are listed in signoff/pending.
      - ss
      - ff
      - Limit
-CHAR_ROWS
+   * - function_tt
+     - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
+     - 0.157
+     -
+     -
+     - ≤ 2 %
+   * - function
+     - The same whole-macro run at every corner's own supply and temperature
+     - 0.157
+     - 0.251
+     - 23.2*
+     - ≤ 2 %
+   * - sar_trim
+     - SAR trim lands within 2% of the forced current at 27 C and 1.08 V, at every process corner (whole macro, transistors)
+     - 0.164
+     - 0.181
+     - 29.5*
+     - ≤ 2 %
+   * - sar_trim_mismatch
+     - The SAR trim row in a short fixed-seed mismatch run at the typical corner: comparator offset and the test-current mirror
+     - 0.903 (worst of 10 samples)
+     -
+     -
+     - ≤ 2 %
+   * - trimmed_window
+     - Code chosen at 27 C and 1.08 V by a code search on IOUT, then max \|IOUT/100 nA - 1\| over 0, 27, 70 C (and any points between) and 1.08, 1.2, 1.32 V
+     - 1.5
+     - 0.782
+     - 32.8*
+     - ≤ 8 %
+   * - mismatch_yield
+     - Share of 40 fixed-seed mismatch samples at the slow corner that meet the 8% window after their own trim at 27 C (at least 38 of 40); worst point 1.08 V, 0 C
+     -
+     - 1 (mean of 40 samples)
+     -
+     - ≥ 0.95
+   * - tc_untrimmed
+     - Untrimmed IOUT at the reset code over 0 to 70 C by the box method: (Imax - Imin) / (Imean * 70 C)
+     - 257
+     - 163
+     - 1169*
+     - ≤ 1000 ppm/C
+   * - line_regulation
+     - (max - min of IOUT over 1.08 to 1.32 V) / IOUT(1.2 V) / 0.24 V, at 27 C
+     - 1.58
+     - 1.62
+     - 4.66*
+     - ≤ 3 %/V
+   * - startup_time
+     - From the start of a 10 us supply ramp (0 V to the corner's supply, all nodes at 0 V) until IOUT first reaches 90% of its final value
+     - 13.2
+     - 20.4
+     - 10.7
+     - ≤ 50 us
+   * - startup_no_zero_state
+     - IOUT at the end of the same run: the core leaves the zero-current state
+     - 91.6
+     - 128
+     - 52.2
+     - ≥ 50 nA
+   * - loop_stability
+     - Largest magnitude over frequency of the return ratio of each self-biasing loop of the core, broken at its operating point: below 0 dB the positive-feedback loop can neither oscillate nor latch
+     - -1.68
+     - -1.63
+     - -1.87
+     - ≤ 0 dB
+   * - power
+     - Supply power at 1.2 V, 27 C, typical, comparator off, from a settled transient: VDD * (I(VDD) - IOUT), the output current delivered into its load excluded
+     - 0.493
+     -
+     -
+     - ≤ 1.5 uW
+   * - trim_range_down
+     - (Ic - I(code 0)) / Ic, with Ic = (I(0) + I(63)) / 2 the centre of the trim range
+     - 30.7
+     - 30.7
+     - 30.7
+     - ≥ 30 %
+   * - trim_range_up
+     - (I(code 63) - Ic) / Ic
+     - 30.7
+     - 30.7
+     - 30.7
+     - ≥ 30 %
+   * - trim_step
+     - Largest step between neighbouring codes, (I(k+1) - I(k)) / Ic, over all 63 steps
+     - 0.975
+     - 0.976
+     - 0.975
+     - ≤ 1 %
+   * - trimmed_window_sar
+     - The trimmed window at the searched code and one step to either side, the code that a SAR with its own comparator, mirror and settling error can deliver
+     - 2.39
+     - 2.02
+     - 33.3*
+     - ≤ 8 %
+   * - trim_leak
+     - Leakage of one off trim path, the worst of the output, comparator and half-unit switches at code 63
+     - 0.233
+     - 0.0365
+     - 2.26
+     - ≤ 15 pA
+   * - comparator_decision
+     - Time from the end of auto-zero until the comparator resolves a quarter step (0.25 nA), right after a bit decided with a 30 nA difference
+     - 0.116
+     - 0.0494
+     - 15.3
+     - ≤ 25 us
+   * - comparator_bits
+     - Wrong decisions over the three bits of the comparator bench (+30 nA, -0.25 nA, +0.25 nA)
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+   * - comparator_on
+     - Comparator supply current while on (trim only)
+     - 2.47
+     - 2.03
+     - 2.62
+     - ≤ 5 uA
+   * - comparator_off
+     - Comparator supply current with en low
+     - 0.9
+     -
+     -
+     - ≤ 1 nA
+   * - comparator_offset
+     - Input-referred offset of the comparator and test mirror, in % of 100 nA
+     - 0.123
+     - -0.113
+     - 0.108
+     - ≥ -0.4, ≤ 0.4 %
 
 .. figure:: iout_untrimmed.png
 

@@ -227,8 +227,10 @@ Timestep too small at slow logic edges
    ngspice stopped with "timestep too small" when a kit buffer's input crossed slowly, or on
    slow comparator transitions. Solver options (klu, itl4, chgtol, vntol, gmin, rshunt, cshunt,
    trap, maxord, xmu) and a latch keeper did not help. The bench drives the buffers with 2 ns
-   edges and uses trtol = 1 and abstol = 1e-14. One of ten mismatch samples still stops at
-   351 us, and it is kept in the run as a failing sample.
+   edges and uses trtol = 1 and abstol = 1e-14. One of ten mismatch samples still stopped at
+   351 us. Since the pin-loop change below, all ten ran to the end in the signoff run started
+   2026-12-24 07:19 UTC (worst 0.90%, macro bench, schematic); the cause of the earlier stop
+   was not isolated, so a sample may stop again after a change to the comparator.
 
 Pin loop still moving at the first bit
    At ss, 27 C and 1.08 V the whole-macro run trimmed to code 32 with 24.1% error, because the

@@ -69,7 +69,7 @@ def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "iref"
     spec = folder / "spec"
     stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
-    run = f"signoff run of {stamp:%Y-%m-%d %H:%M} UTC"
+    run = f"signoff run finished {stamp:%Y-%m-%d %H:%M} UTC"
     untrimmed(spec, run)
     trim(spec, run)
     macro(spec, run)

@@ -27,7 +27,50 @@ comes from fuse pins.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic with estimated wire loads (no block is drawn yet), from `signoff run
+signoff/iref.toml` started 2026-12-24 07:19 UTC (finished 07:45 UTC) on commit 3c1add2, verdict
+SIGNOFF OPEN (not signed off). tools/results_table.py types the table out of that run's
+build/signoff/iref. Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08
+V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C and 1.08 V, line_regulation at 27 C, and
+the start-up rows, which show the worse of 0 and 70 C. The rows and their wording are in
+signoff/iref.limits.toml, and from trimmed_window_sar on in the project's signoff/iref.toml. An
+asterisk marks a miss; every miss and every part not built is on signoff/pending.
+
+<!-- tools/results_table.py, run finished 2026-12-24 07:45 UTC -->
+| Row | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|
+| function_tt | ≤ 2 % | 0.157 |  |  | schematic |
+| function | ≤ 2 % | 0.157 | 0.251 | 23.2* | schematic |
+| sar_trim | ≤ 2 % | 0.164 | 0.181 | 29.5* | schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.903 (worst of 10 samples) |  |  | schematic |
+| trimmed_window | ≤ 8 % | 1.5 | 0.782 | 32.8* | schematic |
+| mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | 257 | 163 | 1169* | schematic |
+| line_regulation | ≤ 3 %/V | 1.58 | 1.62 | 4.66* | schematic |
+| startup_time | ≤ 50 us | 13.2 | 20.4 | 10.7 | schematic |
+| startup_no_zero_state | ≥ 50 nA | 91.6 | 128 | 52.2 | schematic |
+| loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.87 | schematic |
+| power | ≤ 1.5 uW | 0.493 |  |  | schematic |
+| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
+| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
+| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.975 | schematic |
+| model_agreement | ≤ 1.5 % | not built |  |  |  |
+| model_yield | printed | not built |  |  |  |
+| output_noise | printed | not built |  |  |  |
+| logic_bench | ≤ 0 | not built |  |  |  |
+| logic_checks | ≥ 64 | not built |  |  |  |
+| logic_reset | ≤ 0 | not built |  |  |  |
+| logic_setup_slack | ≥ 0 ns | not built |  |  |  |
+| logic_hold_slack | ≥ 0 ns | not built |  |  |  |
+| logic_derate | ≥ 5 % | not built |  |  |  |
+| logic_route | ≤ 0 | not built |  |  |  |
+| trimmed_window_sar | ≤ 8 % | 2.39 | 2.02 | 33.3* | schematic |
+| trim_leak | ≤ 15 pA | 0.233 | 0.0365 | 2.26 | schematic |
+| comparator_decision | ≤ 25 us | 0.116 | 0.0494 | 15.3 | schematic |
+| comparator_bits | ≤ 0 | 0 | 0 | 0 | schematic |
+| comparator_on | ≤ 5 uA | 2.47 | 2.03 | 2.62 | schematic |
+| comparator_off | ≤ 1 nA | 0.9 |  |  | schematic |
+| comparator_offset | ≥ -0.4, ≤ 0.4 % | 0.123 | -0.113 | 0.108 | schematic |
 
 ## Use
 
