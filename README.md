@@ -93,6 +93,7 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 | Yosys with read_slang | synthesis check of the trim logic |
 | Python 3 with pytest | gm/ID tables, trim search, measurements and their tests |
 | IHP SG13G2 PDK under $PDK_ROOT | models and standard cells |
+| matplotlib | the datasheet plots (`make plots`); not used by CI |
 
 ## Layout rules
 
