@@ -98,10 +98,13 @@ module trim_ctrl (
   end
 
   // outputs
-  assign cmp_en = (state == SETTLE) || (state == SEARCH);
+  // TRIM_EN gates the comparator controls as it arrives, not through the synchroniser: in use the
+  // clock is stopped and the state register powers up in any state, which must not turn the
+  // comparator on or steer the trim output away from IOUT.
+  assign cmp_en = trim_en && ((state == SETTLE) || (state == SEARCH));
   assign rnd    = cmp_en;
-  assign az     = (state == SEARCH) && (phase_rise != phase_fall);
-  assign done   = (state == FINISHED);
+  assign az     = cmp_en && (state == SEARCH) && (phase_rise != phase_fall);
+  assign done   = trim_en && (state == FINISHED);
   // fuse code in use also while the clock is stopped
   assign code   = (state == IDLE || !trim_en) ? (fuse ^ CENTRE) : sar;
 
