@@ -78,6 +78,39 @@ echo "on_ua = $&on_ua"
 echo "node_mv = $&node_mv"
 echo "offset_pct = $&offset_pct"
 
+* forced-pin settling in bits B and C
+* The spread of the 1 us time means of the pin current over the second half of each bit. The
+* means come from the running charge, because the simulator may take no point inside a window.
+let pinq = integ(i(vforce))
+let pin_worst = 0
+let bit = 0
+while bit < 2
+  let t0 = 295e-6 + bit * 50e-6
+  let k = 0
+  let lo = 1
+  let hi = -1
+  while k < 25
+    let ta = t0 + k * 1e-6
+    let tb = ta + 1e-6
+    meas tran qa find pinq at=$&ta
+    meas tran qb find pinq at=$&tb
+    let pinwin = (qb - qa) / 1e-6
+    if pinwin < lo
+      let lo = pinwin
+    end
+    if pinwin > hi
+      let hi = pinwin
+    end
+    let k = k + 1
+  end
+  if hi - lo > pin_worst
+    let pin_worst = hi - lo
+  end
+  let bit = bit + 1
+end
+let pin_settle_pct = pin_worst / 100n * 100
+echo "pin_settle_pct = $&pin_settle_pct"
+
 * power-down
 meas tran ioff avg i(vmeas) from=660u to=700u
 meas tran cmpoff max v(cmp) from=590u to=700u

@@ -241,6 +241,39 @@ Pin loop still moving at the first bit
    through its own resistor, so it lifts gd by about 0.4 V at en. The same run now lands code 9
    with 0.16% error, and the icomp bench at the same point makes no wrong bit instead of one.
 
+Off current at ff
+   At ff, 70 C, 1.32 V the powered-down comparator drew 20.2 nA (icomp bench, schematic). The
+   operating point at the end of the run showed where: 7.3 nA through the follower into the
+   forced pin, 4.9 nA in the enable inverters and 5.5 nA in the auto-zero delay inverters. In
+   this kit a long nMOS leaks more than a short one, both through its channel and through a gate
+   held at VDD. For a 0.3 um wide device at ff, 70 C, 1.32 V the channel leaks 0.30 nA at
+   L = 0.13 um and 3.4 nA at 1 um, and the gate 0.05 and 1.7 nA. Off pMOS go the other way, with
+   0.97 nA at 0.13 um and 42 pA at 1 um. So the follower got a 0.3u x 1u pMOS switch in its
+   drain, the vb follower's switch became 0.3u x 1u, the long nMOS of the enable inverters were
+   replaced by stacked pairs of short devices, xazdn became short, xazen got a short foot on
+   enx, and the inverters' enable switches were narrowed. The bench now reads 0.15 nA off at tt,
+   0.02 nA at ss and 2.3 nA at ff (schematic).
+
+Solver stops after the off-current change
+   Several cuts of that change stopped ngspice with 'timestep too small' a few ns after an az
+   edge, at ff or in one or two of five mismatch samples at tt: a single 0.13u or 0.5u nMOS in
+   the enable inverters, and short nMOS for the delay devices of the az chain. The delay device
+   xazen is long again (with its foot), and en and enb carry 5 fF wire estimates like the other
+   routed nets. With that every corner and all five samples run to the end.
+
+Forced-pin settling (open)
+   The current into ITEST moves by 6.1% of 100 nA over the second half of bit B at tt, 5.9% at
+   ss and 4.2% at ff (pin_settle_pct, icomp bench, schematic), against 0.2%. The decision node x
+   swings by 0.3 to 0.6 V in a bit, and at the next auto-zero it snaps back to the trip point.
+   When x falls, xcrc goes into triode and its gate capacitance kicks gd by up to 127 mV, and
+   when x rises the xpx stack leaves saturation and kicks pf by 20 mV, which moves the pin-loop
+   current and vb. The pin loop then rings with a period near 40 us through the next bit.
+   Anti-parallel 0.15u x 2u pMOS diodes across the first inverter held x within about 10 mV and
+   cut bit B at tt to 3.4%, but the flip of the second inverter still kicked the pin, the
+   decision at ss slowed from 0.04 to 24.1 us and the ff run stopped with 'timestep too small',
+   so the clamp is not in. A fix needs the pin side isolated from x, for example a separate
+   follower for the trim-side sinks and a bias for xcrc that x cannot reach.
+
 Benches and measurement
 -----------------------
 

@@ -103,3 +103,29 @@ case and whether that run exists yet.
      - The project row trimmed_window_sar sweeps the grid at the searched code and one step to
        either side, the code a SAR with that error can deliver.
      - bench/trimsweep.py (window_sar_pct). Exists.
+   * - V5
+     - comparator_off was judged at tt only. At ff, 70 C, 1.32 V the powered-down comparator
+       drew 20.2 nA, 7.3 nA of it through the follower into ITEST.
+     - serious
+     - A pMOS switch opens the follower's drain while off, the enable inverters use short
+       nMOS pairs and the auto-zero delay has a foot on enx. comparator_off (1 nA) stays at tt,
+       and comparator_off_corners holds 5 nA at every corner (2.3 nA at ff, schematic).
+     - bench/icomp.sp (off_na) at every corner. Exists.
+   * - W4
+     - 1 nA off cannot hold at ff, since gate leakage of gates at VDD rises at least 2.4 times
+       from tt.
+     - moderate
+     - 1 nA at tt, 5 nA at every corner, no channel current while off, and no gate held at VDD
+       larger than a short switch.
+     - bench/icomp.sp (off_na) at every corner. Exists.
+   * - V11
+     - At ff the forced current still moved between 104.6 and 95.4 nA within the last bit.
+     - minor
+     - The icomp bench measures the pin settling in bits B and C (pin_settle_pct) at every
+       corner against 0.2%. It is not met yet and is listed as pending.
+     - bench/icomp.sp (pin_settle_pct). Exists, row unmet.
+   * - W5
+     - A pin settling of 0.5% a bit overruns the SAR's 2% in mismatch.
+     - minor
+     - 0.2% a bit, as comparator_pin_settle.
+     - bench/icomp.sp (pin_settle_pct). Exists, row unmet.

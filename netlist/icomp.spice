@@ -2,20 +2,27 @@
 .subckt icomp vdd vss itest itrim en az cmp
 
 * enable and clock inverters
-* Long channels soften the internal enable edges: with 0.13u ones the power-down edge stopped ngspice
+* Long pMOS soften the internal enable edges: with 0.13u ones the power-down edge stopped ngspice
 * with 'timestep too small'. The enable gates of the blocks below hang on enx, not on the pin.
-xenbn enb en vss vss sg13_lv_nmos w=0.15u l=1u
+* The nMOS are pairs of short devices instead. In this kit a long nMOS leaks more, through its
+* channel and, with its gate at VDD, through its gate: 0.15u x 1u drew 3.7 and 1.1 nA at ff, 70 C,
+* 1.32 V. A single 0.13u nMOS stopped ngspice at ff.
+xenbn1 enb en enbs vss sg13_lv_nmos w=0.15u l=0.13u
+xenbn2 enbs en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=1u
-xenxn enx enb vss vss sg13_lv_nmos w=0.15u l=1u
+xenxn1 enx enb enxs vss sg13_lv_nmos w=0.15u l=0.13u
+xenxn2 enxs enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xenxp enx enb vdd vdd sg13_lv_pmos w=0.6u l=1u
 xazbn azb az vss vss sg13_lv_nmos w=0.15u l=0.13u
 xazbp azb az vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* azs lags azb by a few ns so that the latch holds before xaz closes. Gates that sit at 1.2 V
-* in power-down are kept small: they leak about 1 nA/um2.
-xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=2u
+* azs lags azb by a few ns so that the latch holds before xaz closes. xazen keeps its long
+* channel for that delay, and a short foot opens it while off, where it drew 3 nA at ff, 70 C.
+* With short nMOS in this chain ngspice stopped at az edges in two of five mismatch samples.
+xazdn azd azb vss vss sg13_lv_nmos w=0.15u l=0.13u  ; short: its gate sits at VDD while off
 xazdp azd azb vdd vdd sg13_lv_pmos w=0.3u l=2u
-xazen azs azd vss vss sg13_lv_nmos w=0.15u l=2u
+xazen azs azd azes vss sg13_lv_nmos w=0.15u l=2u
+xazef azes enx vss vss sg13_lv_nmos w=0.3u l=0.13u
 xazep azs azd vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * test pair, one sink on each pin
@@ -54,7 +61,7 @@ xrep rep rep vss vss sg13_lv_nmos w=2u l=4u  ; the channel load, fed about 115 n
 xpr rep pf vdd vdd sg13_lv_pmos w=0.33u l=20u
 
 * vb follower: an itrim step kicks vb through the 4 pF gate of xcr, and an unbuffered vb moves the pin
-xvfen vfd enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xvfen vfd enb vdd vdd sg13_lv_pmos w=0.3u l=1u  ; off pMOS leak least when long: 0.97 nA for 0.3u x 0.13u at ff, 70 C, 42 pA at 1u
 xvf vfd vbx vb vss sg13_lv_nmos w=4u l=4u  ; gm/ID 27 at 200 nA (L 5u table, tt), L 4u keeps DIBL off vb
 xvs vb rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
 
@@ -70,7 +77,8 @@ xpt3 pt3 pf pt2 vdd sg13_lv_pmos w=3u l=15u
 xpt4 pt4 pf pt3 vdd sg13_lv_pmos w=3u l=15u
 xpt5 pt5 pf pt4 vdd sg13_lv_pmos w=3u l=15u
 xpt6 gd pf pt5 vdd sg13_lv_pmos w=3u l=15u
-xfol vdd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
+xfolen fd enb vdd vdd sg13_lv_pmos w=0.3u l=1u  ; opens the follower while off: with its drain on VDD it leaked 7 nA into the forced pin at ff, 70 C
+xfol fd gd gs vss sg13_lv_nmos w=3u l=1u  ; gm/ID 30 at 200 nA (tables, tt)
 xfs gs rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
 
 * pin loop zero
@@ -109,14 +117,14 @@ xpx6 x pf px5 vdd sg13_lv_pmos w=3u l=15u
 * first inverter, auto-zeroed. The input is a pMOS: an nMOS input leaks about 70 pA/um2 from x through its gate.
 xpa1 s1 x vdd vdd sg13_lv_pmos w=1u l=0.5u  ; gm/ID 21 at 300 nA (tables, tt)
 xna1 s1 rep n1 vss sg13_lv_nmos w=6u l=4u  ; 3 replica loads, gm/ID 27 (L 5u table, tt)
-xn1en n1 enx vss vss sg13_lv_nmos w=1u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
+xn1en n1 enx vss vss sg13_lv_nmos w=0.3u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
 xaz x azs s1 vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, 0.2 fC into x
 xs1off s1 enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * second inverter
 xpa2 s2 s1 vdd vdd sg13_lv_pmos w=1u l=0.5u
 xna2 s2 rep n2 vss sg13_lv_nmos w=6u l=4u
-xn2en n2 enx vss vss sg13_lv_nmos w=1u l=0.13u
+xn2en n2 enx vss vss sg13_lv_nmos w=0.3u l=0.13u
 xhold s2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * latch, transparent while az is low
@@ -131,7 +139,7 @@ xfn1 f2 cmp vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output, low while disabled
 xop1 o1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xop2 cmp enb o1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xop2 cmp enb o1 vdd sg13_lv_pmos w=0.6u l=0.5u
 xon1 cmp qb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xon2 cmp enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
@@ -143,5 +151,7 @@ cw5 s1 vss 5f  ; wire estimate
 cw6 s2 vss 5f  ; wire estimate
 cw7 qb vss 2f  ; wire estimate
 cw8 cmp vss 5f  ; wire estimate
+cw9 en vss 5f  ; wire estimate
+cw10 enb vss 5f  ; wire estimate
 
 .ends icomp
