@@ -17,6 +17,7 @@ REFERENCE_UNITS = 100
 FEEDBACK_UNITS = 25
 BASE_UNITS = 71
 BIAS_UNITS = 2
+DUMMY_UNITS = 16
 BITS = 6
 
 
@@ -82,6 +83,11 @@ def build():
     out.append(pmos("cfb", "fb", "vcas", "dfb", CASCODE, FEEDBACK_UNITS) + "  ; same cascode as the output")
     out.append("")
 
+    out.append("* dummies of the drawn unit array (layout/draw_core.py): a row above and below")
+    out.append("* each of its 5 columns, and 6 places left over on the 5x53 grid")
+    out += [pmos(f"dum{i:03d}", "vdd", "pg", "vdd", UNIT) for i in range(DUMMY_UNITS)]
+    out.append("")
+
     out.append("* base, 71 units")
     out += units("base", "dbase", BASE_UNITS)
     out.append(pmos("sbo", "iout", "gbo", "dbase", CASCODE, BASE_UNITS))
@@ -128,14 +134,6 @@ def build():
     out.append(pmos("cb", "vcas", "vcas", "xc", CASCODE, BIAS_UNITS) + "  ; replica of the switches")
     out.append("")
 
-    out.append("* wire estimates")
-    out.append("cw1 pg vss 200f  ; wire estimate")
-    out.append("cw2 vcas vss 100f  ; wire estimate")
-    out.append("cw3 dump vss 50f  ; wire estimate")
-    for k in range(BITS):
-        out.append(f"cwd{k} d{k} vss {5 * 2 ** k}f  ; wire estimate")
-    out.append("cwb dbase vss 100f  ; wire estimate")
-    out.append("")
     out.append(".ends trimdac")
     return "\n".join(out) + "\n"
 

@@ -1,0 +1,595 @@
+# Draws the leaf blocks of the IREF100N core from IHP's SG13_dev PCells.
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
+#
+# Blocks go to build/gds/BLOCK.gds. Pass -rd blocks=trimdac to draw some of them only.
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS_DIR = ROOT / "build" / "gds"
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+M1 = (8, 0)
+M2 = (10, 0)
+M3 = (30, 0)
+M3_PIN = (30, 2)
+M3_TEXT = (30, 25)
+M4 = (50, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+NWELL = (31, 0)
+
+# Every line is kept below the kit's wide-metal widths (0.3 um on Metal1, 0.39 um above),
+# so the plain spacings hold everywhere.
+WIRE = 0.2
+TRACK_PITCH = 0.45
+VIA = 0.19
+DEVICE_GAP = 0.8
+TAP_SPACING = 34.0
+
+
+class LayoutError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"draw_core: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value):
+    return int(round(value * 200)) * 5
+
+
+# Netlist reading
+
+def read_subckt(path, name):
+    devices = []
+    ports = None
+    inside = False
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0].lower() != "x":
+            raise LayoutError(f"{path.name}: {words[0]} is no kit device and cannot be drawn")
+        params = dict(re.findall(r"(\w+)=(\S+)", line))
+        nodes = [w for w in words[1:] if "=" not in w]
+        devices.append({
+            "name": words[0],
+            "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
+            "model": nodes[4],
+            "w": params["w"], "l": params["l"],
+            "m": int(params.get("m", "1")),
+        })
+    if ports is None:
+        raise LayoutError(f"{path.name} holds no subcircuit {name}")
+    return ports, devices
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+# Drawing
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.pcells = {}
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.top.shapes(self.layer(spec)).insert(
+            pya.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def centred(self, spec, x, y, width, height):
+        self.box(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, text, x, y):
+        self.centred(M3_PIN, x, y, WIRE, WIRE)
+        self.top.shapes(self.layer(M3_TEXT)).insert(pya.Text(text, pya.Trans(snap(x), snap(y))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"PCell {name} is missing from SG13_dev; is KLAYOUT_PATH set to the kit's klayout folder?")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(snap(x), snap(y))))
+
+    def shapes_of(self, cell, spec):
+        index = self.layout.find_layer(*spec)
+        if index is None:
+            return []
+        return [shape.bbox() for shape in cell.shapes(index).each()]
+
+    def write(self, path):
+        self.top.flatten(-1, True)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def via(canvas, level, x, y):
+    canvas.centred({1: VIA1, 2: VIA2, 3: VIA3}[level], x, y, VIA, VIA)
+
+
+def via_patch(canvas, spec, x, y):
+    # narrow and tall: meets the minimum area beside neighbours at track pitch
+    canvas.centred(spec, x, y, 0.21, 0.7)
+
+
+class Device:
+    """One kit MOS, single finger, with the positions the wiring needs (um, local)."""
+
+    def __init__(self, canvas, model, w, l):
+        width, length = microns(w), microns(l)
+        kind = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}.get(model)
+        if kind is None:
+            raise LayoutError(f"no PCell for model {model}")
+        if width < 0.15 or length < 0.13:
+            raise LayoutError(f"{model} w={w} l={l} is below the kit's minimum size")
+        if width < 0.3 and abs(width * 100 - round(width * 100)) > 1e-6:
+            raise LayoutError(f"{model} w={w}: a finger under 0.3 um must be a multiple of 10 nm")
+        self.kind = kind
+        self.cell = canvas.pcell(kind, {"w": w, "l": l, "ng": 1})
+        dbu = canvas.layout.dbu
+        contacts = canvas.shapes_of(self.cell, CONT)
+        if len(contacts) < 2:
+            raise LayoutError(f"PCell {kind} w={w} l={l} came out without contacts; the size is not drawable")
+        left = min(c.left for c in contacts)
+        right = max(c.right for c in contacts)
+        self.left_x = (left + 80) * dbu
+        self.right_x = (right - 80) * dbu
+        pads = canvas.shapes_of(self.cell, M1)
+        self.pad_bottom = min(p.bottom for p in pads) * dbu
+        activ = canvas.shapes_of(self.cell, ACTIV)
+        self.width = max(a.right for a in activ) * dbu
+        self.top = max(a.top for a in activ) * dbu
+        poly = canvas.shapes_of(self.cell, POLY)
+        self.gate_x = (min(p.left for p in poly) + max(p.right for p in poly)) / 2 * dbu
+        self.poly_left = min(p.left for p in poly) * dbu
+        self.poly_right = max(p.right for p in poly) * dbu
+        self.poly_top = max(p.top for p in poly) * dbu
+        self.pitch = math.ceil((self.top + 0.22) * 50) / 50
+
+
+class Stack:
+    """Copies of one device in parallel, stacked upwards on one gate sheet.
+
+    The terminals come out on the top edge at y = TERMINAL_DROP below it: source,
+    gate, drain from left to right.
+    """
+
+    TERMINAL_DROP = 0.15
+    HEAD = 0.65
+
+    def __init__(self, device, count, source, gate, drain):
+        self.device = device
+        self.count = count
+        self.nets = (source, gate, drain)
+        self.width = device.width
+        self.height = (count - 1) * device.pitch + device.top + self.HEAD
+        self.kind = device.kind
+
+    def terminals(self):
+        d = self.device
+        return [(d.left_x, self.nets[0]), (d.gate_x, self.nets[1]), (d.right_x, self.nets[2])]
+
+    def draw(self, canvas, x, top):
+        d = self.device
+        y0 = top - self.height
+        for i in range(self.count):
+            canvas.place(d.cell, x, y0 + i * d.pitch)
+        active_top = y0 + (self.count - 1) * d.pitch + d.top
+        yt = top - self.TERMINAL_DROP
+
+        # source and drain bars
+        for px in (d.left_x, d.right_x):
+            canvas.box(M1, x + px - 0.08, y0 + d.pad_bottom, x + px + 0.08, yt)
+            canvas.centred(M1, x + px, yt, 0.21, 0.29)
+            via(canvas, 1, x + px, yt)
+
+        # gate contact above the sheet
+        gx = x + d.gate_x
+        canvas.box(POLY, gx - 0.15, active_top, gx + 0.15, top)
+        canvas.centred(CONT, gx, yt, 0.16, 0.16)
+        canvas.centred(M1, gx, yt, 0.21, 0.29)
+        via(canvas, 1, gx, yt)
+
+
+class Tap:
+    """Well or substrate tie, 1 um square, with one terminal on the top edge."""
+
+    def __init__(self, canvas, kind, net):
+        self.kind = "pmos" if kind == "ntap1" else "nmos"
+        self.cell = canvas.pcell(kind, {"w": "1u", "l": "1u"})
+        self.width = 1.0
+        self.height = 1.35
+        self.net = net
+
+    def terminals(self):
+        return [(0.5, self.net)]
+
+    def draw(self, canvas, x, top):
+        canvas.place(self.cell, x, top - 1.35)
+        yt = top - Stack.TERMINAL_DROP
+        canvas.box(M1, x + 0.395, top - 0.5, x + 0.605, yt + 0.145)
+        via(canvas, 1, x + 0.5, yt)
+
+
+# Rows and channels
+
+class Row:
+    def __init__(self, kind):
+        self.kind = kind
+        self.items = []
+        self.width = 0.0
+
+    def add(self, item):
+        x = self.width + (DEVICE_GAP if self.items else 0.0)
+        self.items.append((x, item))
+        self.width = x + item.width
+
+    @property
+    def height(self):
+        return max(item.height for _, item in self.items)
+
+    def terminals(self, x0):
+        for x, item in self.items:
+            for tx, net in item.terminals():
+                yield x0 + x + tx, net
+
+
+def fill_rows(canvas, items, kind, max_width):
+    tap_kind, tap_net = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
+    rows = []
+    row = None
+    last_tap = 0.0
+    for item in items:
+        if row is None or row.width + DEVICE_GAP + item.width > max_width:
+            if row is not None:
+                row.add(Tap(canvas, tap_kind, tap_net))
+            row = Row(kind)
+            rows.append(row)
+            row.add(Tap(canvas, tap_kind, tap_net))
+            last_tap = 0.0
+        if row.width + DEVICE_GAP + item.width - last_tap > TAP_SPACING:
+            row.add(Tap(canvas, tap_kind, tap_net))
+            last_tap = row.width
+        row.add(item)
+    if row is not None:
+        row.add(Tap(canvas, tap_kind, tap_net))
+    return rows
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one net a track, packed left to right.
+
+    Drops from below arrive on Metal2 and from above on Metal4, so the two sides
+    never block each other.
+    """
+
+    MARGIN = 0.6
+
+    def __init__(self):
+        self.below = []
+        self.above = []
+        self.risers = []
+        self.tracks = {}
+        self.count = 0
+
+    def nets(self):
+        return {net for _, net in self.below + self.above}
+
+    def assign(self):
+        spans = {}
+        for x, net in self.below + self.above + self.risers:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            low, high = low - 0.2, max(high + 0.2, low + 0.8)
+            for index, end in enumerate(ends):
+                if end + 0.5 <= low:
+                    ends[index] = high
+                    break
+            else:
+                index = len(ends)
+                ends.append(high)
+            self.tracks[net] = (index, low, high)
+        self.count = len(ends)
+
+    @property
+    def height(self):
+        return 2 * self.MARGIN + max(self.count - 1, 0) * TRACK_PITCH
+
+    def track_y(self, net):
+        return self.top - self.MARGIN - self.tracks[net][0] * TRACK_PITCH
+
+    def draw(self, canvas, top, below_top):
+        self.top = top
+        for net, (index, low, high) in self.tracks.items():
+            canvas.box(M3, low, self.track_y(net) - WIRE / 2, high, self.track_y(net) + WIRE / 2)
+        for x, net in self.below:
+            y = self.track_y(net)
+            yt = below_top - Stack.TERMINAL_DROP
+            canvas.box(M2, x - WIRE / 2, yt - 0.145, x + WIRE / 2, y + 0.145)
+            via(canvas, 2, x, y)
+        for x, net, y_from in self.above_from:
+            y = self.track_y(net)
+            canvas.box(M4, x - WIRE / 2, y - 0.145, x + WIRE / 2, y_from + 0.145)
+            via(canvas, 3, x, y)
+
+
+# The trim mirror
+
+ARRAY_NETS = ["pg", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5", "vdd"]
+ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
+                "d0": "b0", "d1": "b1", "d2": "b2", "d3": "b3", "d4": "b4", "d5": "b5"}
+ARRAY_COLUMNS = 5
+STACK_LIMIT = 16
+
+
+def centroid_plan(counts, columns, rows):
+    """Point-symmetric placement of the unit drains on a columns x rows grid.
+
+    Every group takes mirrored pairs about the centre, spread evenly over the
+    grid. At most one group is odd and takes the centre; two more odd groups
+    share one mirrored pair. What is left becomes dummies (drain on vdd).
+    """
+    centre = (columns // 2, rows // 2)
+    total = columns * rows
+    odd = sorted((net for net, count in counts.items() if count % 2), key=lambda net: counts[net])
+    if total % 2 == 0 or len(odd) not in (1, 3):
+        raise LayoutError(f"no common-centroid plan for {counts} on {columns}x{rows}")
+    plan = {centre: odd[0]}
+    pairs = {net: count // 2 for net, count in counts.items()}
+    shared = odd[1:]
+    spare = (total - 1) // 2 - sum(pairs.values()) - (1 if shared else 0)
+    if spare < 0:
+        raise LayoutError(f"{sum(counts.values())} units do not fit on {columns}x{rows}")
+    pairs["vdd"] = spare
+    slots = [(c, r) for r in range(rows) for c in range(columns) if (r, c) < (centre[1], centre[0])]
+    if shared:
+        first = slots.pop(len(slots) - 1)
+        plan[first] = shared[0]
+        plan[(columns - 1 - first[0], rows - 1 - first[1])] = shared[1]
+    given = {net: 0 for net in pairs}
+    for index, slot in enumerate(slots):
+        net = max(pairs, key=lambda n: (pairs[n] * (index + 1) / len(slots) - given[n], pairs[n]))
+        given[net] += 1
+        plan[slot] = net
+        plan[(columns - 1 - slot[0], rows - 1 - slot[1])] = net
+    for net, count in counts.items():
+        cells = [p for p, n in plan.items() if n == net]
+        if len(cells) != count:
+            raise LayoutError(f"plan gives {net} {len(cells)} units, not {count}")
+        cx = sum(p[0] for p in cells) / count - centre[0]
+        cy = sum(p[1] for p in cells) / count - centre[1]
+        if abs(cx) > 0.05 or abs(cy) > 0.05:
+            raise LayoutError(f"centroid of {net} is off by ({cx:.2f}, {cy:.2f}) places")
+    return plan
+
+
+def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
+    """Units in columns, one dummy row above and below each, drains to Metal2 tracks.
+
+    Returns the Metal4 drops (x, net, y) that leave the bottom edge and the width.
+    """
+    pitch = unit.pitch
+    track_x0 = unit.width + 0.6
+    column_pitch = track_x0 + (len(ARRAY_NETS) - 1) * TRACK_PITCH + 0.1 + 0.9 + 1.8
+    height = (rows + 1) * pitch + unit.top
+    drops = []
+    bottom = y0 - 1.2
+    for c in range(columns + 1):
+        # well tie left of every column, and one after the last
+        tx = x0 + c * column_pitch - 1.8
+        canvas.place(canvas.pcell("ntap1", {"w": "1u", "l": f"{snap(height) / 1000:g}u"}), tx, y0)
+        canvas.box(M1, tx + 0.395, bottom - 0.145, tx + 0.605, y0 + 0.5)
+        via(canvas, 1, tx + 0.5, bottom)
+        via_patch(canvas, M2, tx + 0.5, bottom)
+        via(canvas, 2, tx + 0.5, bottom)
+        via_patch(canvas, M3, tx + 0.5, bottom)
+        via(canvas, 3, tx + 0.5, bottom)
+        drops.append((tx + 0.5, "vdd", bottom))
+        if c == columns:
+            break
+
+        cx = x0 + c * column_pitch
+        for r in range(rows + 2):
+            y = y0 + r * pitch
+            canvas.place(unit.cell, cx, y)
+            net = "vdd" if r in (0, rows + 1) else plan[(c, r - 1)]
+            yc = y + unit.top / 2
+
+            # source to the well tie
+            canvas.box(M1, tx + 0.9, yc - 0.11, cx + unit.left_x + 0.08, yc + 0.11)
+
+            # drain to its track
+            track = cx + track_x0 + ARRAY_NETS.index(net) * TRACK_PITCH
+            canvas.box(M1, cx + unit.right_x - 0.08, yc - 0.11, track + 0.145, yc + 0.11)
+            via(canvas, 1, track, yc)
+
+        # gate sheet contact, to the pg track
+        top_row = y0 + (rows + 1) * pitch
+        gy = top_row + unit.top + 0.5
+        gx = cx + unit.poly_right - 0.4
+        canvas.box(POLY, gx - 0.15, top_row + unit.top, gx + 0.15, gy + 0.15)
+        canvas.centred(CONT, gx, gy, 0.16, 0.16)
+        pg_track = cx + track_x0
+        canvas.box(M1, gx - 0.13, gy - 0.11, pg_track + 0.145, gy + 0.11)
+        via(canvas, 1, pg_track, gy)
+
+        for index, net in enumerate(ARRAY_NETS):
+            x = cx + track_x0 + index * TRACK_PITCH
+            top = gy + 0.145 if net == "pg" else top_row + unit.top / 2 + 0.145
+            canvas.box(M2, x - WIRE / 2, bottom - 0.35, x + WIRE / 2, top)
+            via(canvas, 2, x, bottom)
+            via_patch(canvas, M3, x, bottom)
+            via(canvas, 3, x, bottom)
+            drops.append((x, net, bottom))
+
+    canvas.box(NWELL, x0 - 2.4, y0 - 0.6, x0 + columns * column_pitch - 0.2, y0 + height + 0.6)
+    width = columns * column_pitch - 0.8 + 1.8
+    return drops, width, height
+
+
+def draw_trimdac():
+    canvas = Canvas("trimdac")
+    ports, devices = read_subckt(ROOT / "netlist" / "trimdac.spice", "trimdac")
+
+    # output mirror units on the array, the rest in rows below
+    units = [d for d in devices
+             if d["model"] == "sg13_lv_pmos" and d["w"] == "0.5u" and d["l"] == "20u"
+             and d["g"] == "pg" and d["s"] == "vdd" and d["d"] in ARRAY_GROUPS and d["m"] == 1]
+    dummies = [d for d in devices
+               if d["model"] == "sg13_lv_pmos" and d["w"] == "0.5u" and d["l"] == "20u"
+               and d["g"] == "pg" and d["s"] == "vdd" and d["d"] == "vdd" and d["m"] == 1]
+    others = [d for d in devices if d not in units and d not in dummies]
+    counts = {}
+    for d in units:
+        counts[d["d"]] = counts.get(d["d"], 0) + 1
+    if set(counts) != set(ARRAY_GROUPS):
+        raise LayoutError(f"unit groups {sorted(counts)} differ from {sorted(ARRAY_GROUPS)}")
+    total = sum(counts.values())
+    rows = math.ceil(total / ARRAY_COLUMNS)
+    rows += 1 - rows % 2
+    plan = centroid_plan(counts, ARRAY_COLUMNS, rows)
+    drawn_dummies = ARRAY_COLUMNS * (rows + 2) - total
+    if len(dummies) != drawn_dummies:
+        raise LayoutError(f"the array holds {drawn_dummies} dummies, the schematic {len(dummies)}")
+    unit = Device(canvas, "sg13_lv_pmos", "0.5u", "20u")
+
+    # periphery items in netlist order, parallel copies merged into stacks
+    merged = []
+    for d in others:
+        for item in merged:
+            if all(item[k] == d[k] for k in ("model", "w", "l", "d", "g", "s", "b")):
+                item["m"] += d["m"]
+                break
+        else:
+            merged.append(dict(d))
+    items = {"pmos": [], "nmos": []}
+    for d in merged:
+        if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
+            raise LayoutError(f"{d['name']}: bulk {d['b']} is not the well or substrate of this block")
+        device = Device(canvas, d["model"], d["w"], d["l"])
+        stacks = math.ceil(d["m"] / STACK_LIMIT)
+        for k in range(stacks):
+            count = d["m"] // stacks + (1 if k < d["m"] % stacks else 0)
+            items[device.kind].append(Stack(device, count, d["s"], d["g"], d["d"]))
+
+    # unit array on top
+    drops, array_width, array_height = draw_unit_array(canvas, unit, plan, ARRAY_COLUMNS, rows, 0.0, 0.0)
+    row_width = array_width - 2.5
+    device_rows = fill_rows(canvas, items["pmos"], "pmos", row_width) + fill_rows(canvas, items["nmos"], "nmos", row_width)
+
+    # one channel above every row
+    channels = [Channel() for _ in device_rows]
+    channels[0].above = [(x, net) for x, net, _ in drops]
+    channels[0].above_from = drops
+    for channel in channels[1:]:
+        channel.above_from = []
+    x0 = -1.8
+    for channel, row in zip(channels, device_rows):
+        channel.below = list(row.terminals(x0))
+
+    # nets in several channels, or ports, climb on Metal4 risers at the right edge
+    riser_x = x0 + array_width + 1.5
+    risers = {}
+    for net in sorted({n for ch in channels for n in ch.nets()}):
+        used = [i for i, ch in enumerate(channels) if net in ch.nets()]
+        if len(used) > 1:
+            risers[net] = (riser_x, used)
+            for i in used:
+                channels[i].risers.append((riser_x, net))
+            riser_x += TRACK_PITCH
+    for channel in channels:
+        channel.assign()
+
+    # stack downwards from the array
+    y = -1.2 - 0.5
+    placed = []
+    for channel, row in zip(channels, device_rows):
+        channel_top = y
+        row_top = channel_top - channel.height
+        channel.draw(canvas, channel_top, row_top)
+        for x, item in row.items:
+            item.draw(canvas, x0 + x, row_top)
+        if row.kind == "pmos":
+            canvas.box(NWELL, x0 - 0.6, row_top - row.height - 0.6, x0 + row.width + 0.6, row_top + 0.1)
+        placed.append((channel, row_top))
+        y = row_top - row.height - 1.2
+
+    for net, (x, used) in risers.items():
+        ys = [channels[i].track_y(net) for i in used]
+        canvas.box(M4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+        for yy in ys:
+            via(canvas, 3, x, yy)
+
+    # port labels on the first track of each port
+    for port in ports:
+        for channel in channels:
+            if port in channel.tracks:
+                _, low, _ = channel.tracks[port]
+                canvas.label(port, low + 0.2, channel.track_y(port))
+                break
+        else:
+            raise LayoutError(f"port {port} has no track to be labelled on")
+
+    bbox = canvas.top.bbox()
+    area = bbox.width() * bbox.height() * 1e-12
+    print(f"trimdac: {len(units)} units on {ARRAY_COLUMNS}x{rows} + dummy rows, "
+          f"{len(device_rows)} device rows, {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {area:.5f} mm2")
+    canvas.write(GDS_DIR / "trimdac.gds")
+
+
+BLOCKS = {"trimdac": draw_trimdac}
+
+
+def main():
+    wanted = globals().get("blocks") or os.environ.get("BLOCKS") or ",".join(BLOCKS)
+    for name in wanted.split(","):
+        if name not in BLOCKS:
+            fail(f"no drawing for block {name}; drawn blocks: {', '.join(BLOCKS)}")
+        try:
+            BLOCKS[name]()
+        except LayoutError as error:
+            fail(f"{name}: {error}")
+
+
+main()
