@@ -186,10 +186,34 @@ class Device:
         self.pitch = math.ceil((self.top + 0.22) * 50) / 50
 
 
-class Stack:
-    """Copies of one device in parallel, stacked upwards on one gate sheet.
+class Frame:
+    """Item-local coordinates, y measured from the item's bottom, mirrored when flipped."""
 
-    The terminals come out on the top edge at y = TERMINAL_DROP below it: source,
+    def __init__(self, canvas, x, bottom, height, flipped):
+        self.canvas = canvas
+        self.x = x
+        self.bottom = bottom
+        self.height = height
+        self.flipped = flipped
+
+    def y(self, local):
+        return self.bottom + (self.height - local if self.flipped else local)
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.canvas.box(spec, self.x + x1, self.y(y1), self.x + x2, self.y(y2))
+
+    def place(self, cell, x, y):
+        if self.flipped:
+            self.canvas.top.insert(pya.CellInstArray(
+                cell.cell_index(), pya.Trans(pya.Trans.M0, snap(self.x + x), snap(self.y(y)))))
+        else:
+            self.canvas.place(cell, self.x + x, self.y(y))
+
+
+class Stack:
+    """Copies of one device in parallel, stacked on one gate sheet.
+
+    The terminals come out on the head edge, TERMINAL_DROP inside it: source,
     gate, drain from left to right.
     """
 
@@ -208,30 +232,29 @@ class Stack:
         d = self.device
         return [(d.left_x, self.nets[0]), (d.gate_x, self.nets[1]), (d.right_x, self.nets[2])]
 
-    def draw(self, canvas, x, top):
+    def draw(self, frame):
         d = self.device
-        y0 = top - self.height
         for i in range(self.count):
-            canvas.place(d.cell, x, y0 + i * d.pitch)
-        active_top = y0 + (self.count - 1) * d.pitch + d.top
-        yt = top - self.TERMINAL_DROP
+            frame.place(d.cell, 0, i * d.pitch)
+        active_top = (self.count - 1) * d.pitch + d.top
+        yt = self.height - self.TERMINAL_DROP
 
         # source and drain bars
         for px in (d.left_x, d.right_x):
-            canvas.box(M1, x + px - 0.08, y0 + d.pad_bottom, x + px + 0.08, yt)
-            canvas.centred(M1, x + px, yt, 0.21, 0.29)
-            via(canvas, 1, x + px, yt)
+            frame.box(M1, px - 0.08, d.pad_bottom, px + 0.08, yt)
+            frame.box(M1, px - 0.105, yt - 0.145, px + 0.105, yt + 0.145)
+            frame.box(VIA1, px - VIA / 2, yt - VIA / 2, px + VIA / 2, yt + VIA / 2)
 
-        # gate contact above the sheet
-        gx = x + d.gate_x
-        canvas.box(POLY, gx - 0.15, active_top, gx + 0.15, top)
-        canvas.centred(CONT, gx, yt, 0.16, 0.16)
-        canvas.centred(M1, gx, yt, 0.21, 0.29)
-        via(canvas, 1, gx, yt)
+        # gate contact past the sheet
+        gx = d.gate_x
+        frame.box(POLY, gx - 0.15, active_top, gx + 0.15, self.height)
+        frame.box(CONT, gx - 0.08, yt - 0.08, gx + 0.08, yt + 0.08)
+        frame.box(M1, gx - 0.105, yt - 0.315, gx + 0.105, yt + 0.145)
+        frame.box(VIA1, gx - VIA / 2, yt - VIA / 2, gx + VIA / 2, yt + VIA / 2)
 
 
 class Tap:
-    """Well or substrate tie, 1 um square, with one terminal on the top edge."""
+    """Well or substrate tie, 1 um square, with one terminal on the head edge."""
 
     def __init__(self, canvas, kind, net):
         self.kind = "pmos" if kind == "ntap1" else "nmos"
@@ -243,11 +266,12 @@ class Tap:
     def terminals(self):
         return [(0.5, self.net)]
 
-    def draw(self, canvas, x, top):
-        canvas.place(self.cell, x, top - 1.35)
-        yt = top - Stack.TERMINAL_DROP
-        canvas.box(M1, x + 0.395, top - 0.5, x + 0.605, yt + 0.145)
-        via(canvas, 1, x + 0.5, yt)
+    def draw(self, frame):
+        # the tie is symmetric, so it goes in unmirrored
+        frame.canvas.place(self.cell, frame.x, frame.bottom + (0.35 if frame.flipped else 0.0))
+        yt = self.height - Stack.TERMINAL_DROP
+        frame.box(M1, 0.395, 0.85, 0.605, yt + 0.145)
+        frame.box(VIA1, 0.5 - VIA / 2, yt - VIA / 2, 0.5 + VIA / 2, yt + VIA / 2)
 
 
 # Rows and channels
@@ -255,6 +279,7 @@ class Tap:
 class Row:
     def __init__(self, kind):
         self.kind = kind
+        self.flipped = False
         self.items = []
         self.width = 0.0
 
@@ -308,6 +333,8 @@ class Channel:
         self.below = []
         self.above = []
         self.risers = []
+        self.above_from = []
+        self.below_edge = None
         self.tracks = {}
         self.count = 0
 
@@ -339,13 +366,12 @@ class Channel:
     def track_y(self, net):
         return self.top - self.MARGIN - self.tracks[net][0] * TRACK_PITCH
 
-    def draw(self, canvas, top, below_top):
-        self.top = top
+    def draw(self, canvas):
         for net, (index, low, high) in self.tracks.items():
             canvas.box(M3, low, self.track_y(net) - WIRE / 2, high, self.track_y(net) + WIRE / 2)
         for x, net in self.below:
             y = self.track_y(net)
-            yt = below_top - Stack.TERMINAL_DROP
+            yt = self.below_edge
             canvas.box(M2, x - WIRE / 2, yt - 0.145, x + WIRE / 2, y + 0.145)
             via(canvas, 2, x, y)
         for x, net, y_from in self.above_from:
@@ -360,7 +386,7 @@ ARRAY_NETS = ["pg", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5", "vdd"]
 ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
                 "d0": "b0", "d1": "b1", "d2": "b2", "d3": "b3", "d4": "b4", "d5": "b5"}
 ARRAY_COLUMNS = 5
-STACK_LIMIT = 16
+STACK_LIMIT = 6
 
 
 def centroid_plan(counts, columns, rows):
@@ -468,6 +494,14 @@ def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
     return drops, width, height
 
 
+def free_x(x, taken):
+    for step in range(10000):
+        for candidate in (x + step * 0.05, x - step * 0.05):
+            if all(abs(candidate - other) >= TRACK_PITCH for other in taken):
+                return snap(candidate) / 1000
+    raise LayoutError("no free place for a riser")
+
+
 def draw_trimdac():
     canvas = Canvas("trimdac")
     ports, devices = read_subckt(ROOT / "netlist" / "trimdac.spice", "trimdac")
@@ -518,42 +552,69 @@ def draw_trimdac():
     row_width = array_width - 2.5
     device_rows = fill_rows(canvas, items["pmos"], "pmos", row_width) + fill_rows(canvas, items["nmos"], "nmos", row_width)
 
-    # one channel above every row
-    channels = [Channel() for _ in device_rows]
-    channels[0].above = [(x, net) for x, net, _ in drops]
-    channels[0].above_from = drops
-    for channel in channels[1:]:
-        channel.above_from = []
+    # Rows face their channel: the first row and every even one look up, the odd ones
+    # are flipped and look down, so two rows share each channel below the first.
+    # Drops from below run on Metal2, from above on Metal4.
     x0 = -1.8
-    for channel, row in zip(channels, device_rows):
-        channel.below = list(row.terminals(x0))
+    channels = [Channel() for _ in range(len(device_rows) // 2 + 1)]
+    channels[0].above = [(x, net) for x, net, _ in drops]
+    for index, row in enumerate(device_rows):
+        row.flipped = index % 2 == 1
+        channel = channels[(index + 1) // 2]
+        if row.flipped:
+            channel.above += list(row.terminals(x0))
+        else:
+            channel.below += list(row.terminals(x0))
 
-    # nets in several channels, or ports, climb on Metal4 risers at the right edge
-    riser_x = x0 + array_width + 1.5
+    # nets in several channels climb on Metal4 risers near the middle of their pins,
+    # clear of every other Metal4 line
+    taken = [x for ch in channels for x, _ in ch.above]
     risers = {}
     for net in sorted({n for ch in channels for n in ch.nets()}):
         used = [i for i, ch in enumerate(channels) if net in ch.nets()]
-        if len(used) > 1:
-            risers[net] = (riser_x, used)
-            for i in used:
-                channels[i].risers.append((riser_x, net))
-            riser_x += TRACK_PITCH
+        if len(used) < 2:
+            continue
+        xs = sorted(x for i in used for x, n in channels[i].below + channels[i].above if n == net)
+        x = free_x(xs[len(xs) // 2], taken)
+        taken.append(x)
+        risers[net] = (x, used)
+        for i in used:
+            channels[i].risers.append((x, net))
     for channel in channels:
         channel.assign()
 
     # stack downwards from the array
+    channels[0].above_from = drops
     y = -1.2 - 0.5
-    placed = []
-    for channel, row in zip(channels, device_rows):
-        channel_top = y
-        row_top = channel_top - channel.height
-        channel.draw(canvas, channel_top, row_top)
+    channels[0].top = y
+    y -= channels[0].height
+    for index, row in enumerate(device_rows):
+        channel = channels[(index + 1) // 2]
+        if row.flipped:
+            bottom = y - row.height
+            channel.top = bottom
+            y = bottom - channel.height
+        else:
+            bottom = y - row.height
+            y = bottom - 1.2
+        edge = bottom + (Stack.TERMINAL_DROP if row.flipped else row.height - Stack.TERMINAL_DROP)
         for x, item in row.items:
-            item.draw(canvas, x0 + x, row_top)
+            item.draw(Frame(canvas, x0 + x, bottom + (0.0 if row.flipped else row.height - item.height),
+                            item.height, row.flipped))
+            for tx, net in item.terminals():
+                if row.flipped:
+                    xx = x0 + x + tx
+                    via_patch(canvas, M2, xx, edge)
+                    via(canvas, 2, xx, edge)
+                    via_patch(canvas, M3, xx, edge)
+                    via(canvas, 3, xx, edge)
+                    channel.above_from.append((xx, net, edge))
+        if not row.flipped:
+            channel.below_edge = edge
         if row.kind == "pmos":
-            canvas.box(NWELL, x0 - 0.6, row_top - row.height - 0.6, x0 + row.width + 0.6, row_top + 0.1)
-        placed.append((channel, row_top))
-        y = row_top - row.height - 1.2
+            canvas.box(NWELL, x0 - 0.6, bottom - 0.6, x0 + row.width + 0.6, bottom + row.height + 0.6)
+    for channel in channels:
+        channel.draw(canvas)
 
     for net, (x, used) in risers.items():
         ys = [channels[i].track_y(net) for i in used]
@@ -571,6 +632,9 @@ def draw_trimdac():
         else:
             raise LayoutError(f"port {port} has no track to be labelled on")
 
+    for index, row in enumerate(device_rows):
+        print(f"  row {row.kind} {row.width:.1f} x {row.height:.1f} um, {len(row.items)} items")
+    print("  channels " + ", ".join(f"{channel.count} tracks" for channel in channels))
     bbox = canvas.top.bbox()
     area = bbox.width() * bbox.height() * 1e-12
     print(f"trimdac: {len(units)} units on {ARRAY_COLUMNS}x{rows} + dummy rows, "
