@@ -3,11 +3,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
+TOOLS   := ngspice iverilog vvp yosys klayout $(SIGNOFF)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tools rtl gmid sim test pytest signoff lint plots clean
+.PHONY: all tools rtl gmid layout layout-png sim test pytest signoff lint plots clean
 
-all: tools rtl gmid
+all: tools rtl gmid layout
 
 tools:
 	@for tool in $(TOOLS); do \
@@ -29,6 +30,18 @@ gmid: build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: tools/gmid.py | tools
 	$(PYTHON) tools/gmid.py build
+
+# drawn blocks of the core (build/gds), from the kit's PCells
+LAYOUTS := build/gds/trimdac.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/draw_core.py netlist/%.spice | tools
+	$(KLAYOUT) -r layout/draw_core.py -rd blocks=$*
+
+# layout pictures for the docs (not part of CI)
+layout-png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do $(KLAYOUT) -r layout/snapshot.py -rd block=$$(basename $$gds .gds) || exit 1; done
 
 # whole-macro trim at tt: prints the code and IOUT
 sim: rtl
