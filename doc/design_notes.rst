@@ -250,3 +250,38 @@ Sample mean of the forced current
    dip counted as if it lasted microseconds. At ss_0C_1v08 the error read 0.97% with a sample
    mean of 99.37 nA, where the time mean of the same record is 100.08 nA (macro bench,
    schematic). Both windows now use a trapezoid time mean.
+
+Layout
+------
+
+The trim mirror is drawn by layout/draw_core.py from the kit's PCells. The 259 output-mirror
+units sit on a 5 x 53 grid in point-symmetric pairs with a dummy row above and below every
+column, and the rest of the block sits in rows of parallel stacks below it, wired through
+Metal3 channels. Figures below come from the extracted layout unless they say otherwise.
+
+Metal1 area at the gate contacts
+   The first DRC run (signoff run signoff/trimdac.toml --only drc) found 128 M1.d errors. The
+   Metal1 patch over each stack's gate contact was 0.21 x 0.29 um, below the 0.09 um2 minimum.
+   The patch now reaches 0.46 um down over the gate's poly, and the run is clean.
+
+Dummies on the gate sheet
+   The first LVS (signoff extract signoff/trimdac.toml trimdac) found one pMOS group more in
+   the layout than in the schematic. The array's dummies share the pg gate sheet with the units,
+   so with source and drain on vdd they are not shorted devices and are not dropped. The
+   generator now writes the 16 dummies into the schematic, and the layout script stops when the
+   count it draws differs from the schematic's.
+
+Centre place of the centroid plan
+   The first plan put the 25 fb units on the centre place and split the single bit-0 unit into a
+   mirrored pair with the base, which the script's centroid check refused (bit 0 one place off
+   the centre). The odd groups are now sorted by size, so the bit-0 unit takes the centre and fb
+   and the base share one mirrored pair, which moves their centroids by 1/25 and 1/71 place.
+
+Area over the budget
+   The block is 144.3 x 99.8 um, 0.0144 mm2, against about 0.008 mm2 in the plan. The first cut
+   was 0.0199 mm2 with one channel above every row and every riser at the right edge. Rows now
+   face each other in pairs across one channel, risers sit near the middle of their pins, and
+   switch stacks hold at most 6 fingers, which gave 0.0144 mm2. The unit array alone takes
+   about 0.0063 mm2 (5 columns of 28.1 um for 20.7 um of device), and the four channels hold 21,
+   24, 15 and 16 tracks. A smaller block needs the switches and drivers of each bit folded
+   beside their units, so most nets stay inside a slice instead of a shared channel.

@@ -76,7 +76,9 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything from source: the trim logic for d_cosim (build/rtl) and the gm/ID tables (build/gmid) |
+| `make` | builds everything from source: the trim logic for d_cosim (build/rtl), the gm/ID tables (build/gmid) and the drawn layouts (build/gds) |
+| `make layout` | draws the core's drawn blocks (now trimdac) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds |
+| `make layout-png` | redraws doc/trimdac_layout.png from the GDS with layout/snapshot.py; not used by CI |
 | `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
 | `make plots` | redraws the datasheet plots from the last signoff run (needs matplotlib) |
@@ -94,13 +96,29 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 | Python 3 with pytest | gm/ID tables, trim search, measurements and their tests |
 | IHP SG13G2 PDK under $PDK_ROOT | models and standard cells |
 | matplotlib | the datasheet plots (`make plots`); not used by CI |
+| KLayout 0.30 with IHP's SG13_dev PCells | layout/draw_core.py and the layout pictures |
 
-## Layout rules
+## Layout
 
-The core's layout is not drawn yet. When it is, the layout script builds LU.b (every N+ area
-outside a well within 20 um of a substrate tie) and the kit's wide-metal spacing in by
-construction, and no script of the project measures them: signoff's DRC runs the kit's deck,
-which holds both rules.
+trimdac is drawn (doc/trimdac_layout.png). Its 259 output-mirror units and 16 dummies sit on a
+common-centroid grid of 5 columns, and the switches, drivers, inverters and cascode bias sit in
+rows of stacks below it, wired through Metal3 channels. signoff/trimdac.toml runs DRC, LVS and
+extraction on it, and trim_step on the extracted netlist. Every bench of signoff/iref.toml
+simulates the extracted trim mirror (the [[cell]] entry with parasitics = "c"), so `make layout`
+must run first. bmul and stcell are still schematics with estimated wire loads.
+
+The layout script builds LU.a and LU.b (every P+ area in a well and every N+ area outside one
+within 20 um of a tie, with a tie at least every 34 um of row) and the kit's wide-metal spacing
+in by construction. No line is drawn wider than 0.3 um on Metal1 or 0.39 um above, so the
+wide-line spacings never apply. No script of the project measures these rules, since signoff's
+DRC runs the kit's deck, which holds them.
+
+| Figure | trimdac | From |
+|---|---|---|
+| Size | 144.3 x 99.8 um, 0.0144 mm2 | `make layout` |
+| trim_range_down, trim_range_up | 30.7, 30.7, 30.7 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
+| trim_step | 0.975, 0.976, 0.975 % | the same runs |
+| trim_leak | 0.156, 0.025, 1.68 pA | the same runs |
 
 ## Not done yet
 
@@ -114,7 +132,8 @@ run. In short:
   The cause is isolated (the narrow fingers of M6 move its threshold 77 mV from tt to ff), and
   four recorded resizings fixed the ff current but broke the temperature coefficient at ss
   (doc/design_notes.rst).
-- Not built yet: the layouts of bmul, stcell and trimdac, the Python model of errors and noise,
+- trimdac's layout takes 0.0144 mm2 against about 0.008 mm2 in the plan.
+- Not built yet: the layouts of bmul and stcell, the Python model of errors and noise,
   the self-checking logic bench and reset test, the OpenROAD flow on trim_ctrl, and the planted
   faults that come with those parts. The power row carries no logic leakage until the flow
   exists.
