@@ -37,7 +37,12 @@ LAYOUTS := build/gds/trimdac.gds
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/draw_core.py netlist/%.spice | tools
+	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/draw_core.py -rd blocks=$*
+
+# the layout follows a change of the netlist's generator
+netlist/trimdac.spice: netlist/trimdac_gen.py
+	$(PYTHON) netlist/trimdac_gen.py
 
 # layout pictures for the docs (not part of CI)
 layout-png: $(LAYOUTS)

@@ -285,3 +285,11 @@ Area over the budget
    about 0.0063 mm2 (5 columns of 28.1 um for 20.7 um of device), and the four channels hold 21,
    24, 15 and 16 tracks. A smaller block needs the switches and drivers of each bit folded
    beside their units, so most nets stay inside a slice instead of a shared channel.
+
+Schematic fault behind a drawn block
+   Once the benches simulate the extracted trim mirror, the planted dump-steering fault in
+   netlist/trimdac_gen.py no longer reached the simulation, and with the schematic patched
+   alone the extracted netlist kept other net names, so the trimdac bench stopped on its
+   nodesets instead of missing a row. The fault now builds with `make layout`, which
+   regenerates the netlist and redraws the block from it. The patched layout passes LVS against
+   the patched schematic and gives a trim range of 18.2% each way (trimdac bench, tt, extracted).
