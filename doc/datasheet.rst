@@ -9,7 +9,9 @@ Hirose, "A Current Reference Circuit Consisting of Subthreshold MOSFETs", Sectio
 and a 6-bit pMOS mirror scales it to the output. The code comes from a SAR during production test
 and from fuses in use.
 
-All figures here are from the schematic with estimated wire loads. No block is drawn yet.
+All figures here are from the schematic with estimated wire loads, from a run made before any
+block was drawn. The trim mirror (trimdac) is drawn since, and every bench now simulates its
+extracted layout. README.md gives its trim figures from the extracted layout.
 
 Pins
 ----

@@ -27,7 +27,7 @@ comes from fuse pins.
 
 ## Results
 
-Figures of the schematic with estimated wire loads (no block is drawn yet), from `signoff run
+Figures of the schematic with estimated wire loads (no block was drawn yet), from `signoff run
 signoff/iref.toml` started 2026-12-24 07:19 UTC (finished 07:45 UTC) on commit 3c1add2, verdict
 SIGNOFF OPEN (not signed off). tools/results_table.py types the table out of that run's
 build/signoff/iref. Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08
@@ -77,7 +77,7 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 | Command | What it does |
 |---|---|
 | `make` | builds everything from source: the trim logic for d_cosim (build/rtl), the gm/ID tables (build/gmid) and the drawn layouts (build/gds) |
-| `make layout` | draws the core's drawn blocks (now trimdac) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds |
+| `make layout` | draws the core's drawn blocks (now trimdac) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds, regenerating netlist/trimdac.spice first when its generator changed |
 | `make layout-png` | redraws doc/trimdac_layout.png from the GDS with layout/snapshot.py; not used by CI |
 | `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
