@@ -433,7 +433,7 @@ def centroid_plan(counts, columns, rows):
 def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
     """Units in columns, one dummy row above and below each, drains to Metal2 tracks.
 
-    Returns the Metal4 drops (x, net, y) that leave the bottom edge and the width.
+    Returns the Metal4 drops (x, net, y) that leave the bottom edge, the width and the height.
     """
     pitch = unit.pitch
     track_x0 = unit.width + 0.6
