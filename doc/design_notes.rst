@@ -81,7 +81,7 @@ Slow supply ramp
    but stopped the slow start at ss and 0 C. The locked rows won, and the slow ramp is listed as
    open.
 
-Untrimmed current at ff (open)
+Untrimmed current at ff
    At ff the core gives 52 to 57 nA over 0 to 70 C against 93 nA at tt and 129 nA at ss (tc
    bench, schematic), so the trim's +30.7% cannot reach 100 nA there. The cause is M6, not M7.
    The kit's threshold of a single device at 27 C moves from tt to ff by -77 mV for M6's 0.15u
@@ -90,9 +90,9 @@ Untrimmed current at ff (open)
    operating point (ngspice reads vth of each unit at 27 C) agrees, with -55 mV at tt and -88 mV
    at ff, and it also shows M6 left with 39 mV of VGS at ff and 70 C, which lifts the hot end
    (1169 ppm/C at ff). The corner shift of a unit depends on its geometry alone (the same within
-   1 mV at 27 and 70 C and at VSB of 0 and 0.19 V), so we size against that table. The
-   attempts below fix the ff current but not yet the temperature coefficient at ss, so the
-   sizes above are still the ones in the netlists.
+   1 mV at 27 and 70 C and at VSB of 0 and 0.19 V), so we size against that table. The four
+   attempts below fixed the ff current but not the temperature coefficient at ss. The fifth,
+   "Tracking from the bias outwards", is the one in the netlists.
 
 M6 with wider fingers
    Building M6 from 0.5u x 10u fingers (W/L still 0.45) kept VTH6 at tt and made the threshold
@@ -123,6 +123,25 @@ Smaller bias area with stronger M5 inversion
    stopped with "timestep too small" during the ramp at 0 C (schematic). A stronger M5 lowers
    the coefficient at tt and ss but pushes ff negative, so the remaining lever is the leakage on
    VB itself.
+
+Tracking from the bias outwards
+   The loop reads VGS5(I5) + VGS7(5 I5 / 4) - VGS6(I5 / 4) = VB, so the current follows
+   whatever part of VB's corner shift and temperature slope the left side does not repeat.
+   VB itself moved by +44 and -58 mV from tt to ss and ff (full core at 27 C), against
+   -33 mV for the threshold of its 1u x 10u units, and its slope over 0 to 70 C was
+   +0.26 mV/K at ss and -0.07 mV/K at ff. Part of that spread was gate leakage on VB. M3 and
+   M4 are now 0.5u x 5u units with the same W/L, a quarter of the gate area, which brought
+   the ff slope to +0.08 mV/K without moving the tt operating point.
+
+   With VB taken as given, we then sized the cell alone: a stcell deck with VB forced to the
+   bias's measured VB(T) at each corner and an ideal quarter mirror into fb solves in about a
+   second, so about 1,600 random geometries of M5, M6 and M7 were tried in scratch runs,
+   penalised for M5 above IC 5, M6 and M7 above IC 3 and VP under 0.12 V. The one kept builds M5
+   from 0.5u fingers, whose width term adds to M5's shift what VB gains over a long device,
+   M6 from wide 4u x 1u units in deep weak inversion and M7 from 2u x 2u units near IC 4. The
+   full core then gave 101, 105 and 92 nA at 27 C and 92, 263 and 556 ppm/C at tt, ss and ff
+   (tc bench, schematic, sim runs of 2026-12-24 near 15:05 UTC), with the searched codes at
+   31, 27 and 42. The ff line regulation stayed high (4.9 %/V), see the start-up notes.
 
 Trim mirror (trimdac)
 ---------------------
