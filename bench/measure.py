@@ -73,6 +73,81 @@ def t90_us(times, currents, start=0.0, settle=0.05):
     raise MeasureError("t90: the current never reaches 90% of its final value")
 
 
+def _record(name, times, currents, start):
+    times = _clean(name, times, 10)
+    currents = _clean(name, currents, 10)
+    if len(times) != len(currents):
+        raise MeasureError(f"{name}: times and currents differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{name}: time is not increasing")
+    # ngspice drops the sample at 0 s in a uic run, so the record may begin just after start
+    if not 0 <= start < times[-1]:
+        raise MeasureError(f"{name}: start {start:g} s lies outside the record")
+    final = currents[-1]
+    if final <= 0:
+        raise MeasureError(f"{name}: the final current is not positive")
+    return times, currents, final
+
+
+def settle_us(times, currents, start=0.0, band=0.1):
+    """Time after start from which I stays within +-band of its final value (the last sample), in us."""
+    times, currents, final = _record("settle", times, currents, start)
+    limit = band * final
+    outside = [k for k in range(len(times)) if times[k] >= start and abs(currents[k] - final) > limit]
+    if not outside:
+        return 0.0
+    k = outside[-1]
+    # interpolate where the error returns into the band
+    error0, error1 = abs(currents[k] - final), abs(currents[k + 1] - final)
+    share = (error0 - limit) / (error0 - error1) if error0 != error1 else 1.0
+    return (times[k] + share * (times[k + 1] - times[k]) - start) * 1e6
+
+
+def peak_ratio(times, currents, start=0.0):
+    """Largest I after start over the final value (the last sample)."""
+    times, currents, final = _record("peak", times, currents, start)
+    return max(current for time, current in zip(times, currents) if time >= start) / final
+
+
+def tau_us(times, currents, start=0.0, high=0.2, low=0.01):
+    """Time constant of the approach to the final value, in us.
+
+    A straight line is fitted to ln|I - final| over the samples after the last time the error
+    exceeded `high`, while it still exceeds `low` of the final value."""
+    times, currents, final = _record("tau", times, currents, start)
+    errors = [abs(current - final) / final for current in currents]
+    first = max((k for k in range(len(times)) if times[k] >= start and errors[k] > high), default=None)
+    if first is None:
+        first = next(k for k in range(len(times)) if times[k] >= start)
+    points = [(times[k], math.log(errors[k])) for k in range(first + 1, len(times)) if errors[k] > low]
+    if len(points) < 5:
+        raise MeasureError("tau: fewer than 5 samples on the approach to the final value")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((t - mean_t) ** 2 for t, _ in points)
+    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / spread
+    if slope >= 0:
+        raise MeasureError("tau: the error does not decay")
+    return -1e6 / slope
+
+
+def supply_up_at(times, vdds, vdd, share=0.999):
+    """Time at which the supply last comes up to `share` of vdd and stays there."""
+    times = _clean("supply", times, 2)
+    vdds = _clean("supply", vdds, 2)
+    if len(times) != len(vdds):
+        raise MeasureError("supply: columns differ in length")
+    level = share * vdd
+    if vdds[-1] < level:
+        raise MeasureError(f"supply: VDD ends at {vdds[-1]:g} V, below {level:g} V")
+    below = [k for k, value in enumerate(vdds) if value < level]
+    if not below:
+        raise MeasureError("supply: VDD never ramps")
+    k = below[-1]
+    share_of_step = (level - vdds[k]) / (vdds[k + 1] - vdds[k])
+    return times[k] + share_of_step * (times[k + 1] - times[k])
+
+
 def trim_range(currents):
     """Range down, range up and largest step of the 64 codes, in % of the range centre."""
     currents = _clean("trim", currents, CODES)

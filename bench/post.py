@@ -29,8 +29,22 @@ def line(folder, vdd):
 
 
 def startup(folder, vdd):
-    times, currents = measure.read_columns(folder / "startup.dat", 1)
-    return {"t90_us": measure.t90_us(times, currents), "final_na": currents[-1] * 1e9}
+    times, currents, vdds = measure.read_columns(folder / "startup.dat", 2)
+    measure.supply_up_at(times, vdds, vdd)
+    return {"t90_us": measure.t90_us(times, currents), "final_na": currents[-1] * 1e9,
+            "settle_us": measure.settle_us(times, currents),
+            "peak_ratio": measure.peak_ratio(times, currents),
+            "tau_us": measure.tau_us(times, currents)}
+
+
+def supply_event(name):
+    def figures(folder, vdd):
+        times, currents, vdds = measure.read_columns(folder / f"{name}.dat", 2)
+        start = measure.supply_up_at(times, vdds, vdd)
+        return {"settle_us": measure.settle_us(times, currents, start),
+                "peak_ratio": measure.peak_ratio(times, currents, start),
+                "final_na": currents[-1] * 1e9, "supply_up_us": start * 1e6}
+    return figures
 
 
 def trimdac(folder, vdd):
@@ -41,7 +55,9 @@ def trimdac(folder, vdd):
     return {"range_down_pct": down, "range_up_pct": up, "step_max_pct": step}
 
 
-BENCHES = {"macro": macro, "tc": tc, "line": line, "startup": startup, "trimdac": trimdac}
+BENCHES = {"macro": macro, "tc": tc, "line": line, "startup": startup,
+           "startup_slow": supply_event("startup_slow"), "brownout": supply_event("brownout"),
+           "trimdac": trimdac}
 
 
 def main():

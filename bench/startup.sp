@@ -8,17 +8,17 @@ xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
 .options method=gear reltol=1e-4 rshunt=1e15
-.save i(vmeas)
+.save i(vmeas) vdd
 
 .control
-tran 0.05u 400u uic
+tran 0.05u 400u 0 0.25u uic
 meas tran early avg i(vmeas) from=380u to=390u
 meas tran final avg i(vmeas) from=390u to=400u
 if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9
   echo "startup: IOUT still moving at the end of the run"
   let invalid = unsettled_run
 end
-* t90 from bench/post.py, which reads startup.dat
-wrdata startup.dat abs(i(vmeas))
+* t90, settling, peak and time constant from bench/post.py
+wrdata startup.dat abs(i(vmeas)) v(vdd)
 .endc
 .end

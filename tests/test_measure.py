@@ -278,3 +278,90 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError, match="no data"):
         measure.read_columns(path, 1)
+
+
+# settling, peak and time constant
+
+def test_overshoot_record_known_answers():
+    times, currents = columns("startup_overshoot.dat")
+    assert measure.peak_ratio(times, currents) == pytest.approx(3.0, rel=1e-4)
+    assert measure.settle_us(times, currents) == pytest.approx(10 + 30 * math.log(20), abs=0.05)
+    assert measure.tau_us(times, currents) == pytest.approx(30, rel=0.01)
+
+
+def test_overshoot_record_first_crossing_is_early():
+    times, currents = columns("startup_overshoot.dat")
+    assert measure.t90_us(times, currents) == pytest.approx(3.0, abs=0.01)
+
+
+def test_settle_from_below_and_from_a_later_start():
+    times, currents = exponential(10e-6, delay=5e-6, stop=200e-6)
+    assert measure.settle_us(times, currents) == pytest.approx(5 + 10 * math.log(10), abs=0.1)
+    assert measure.settle_us(times, currents, start=20e-6) == pytest.approx(
+        5 + 10 * math.log(10) - 20, abs=0.1)
+    assert measure.tau_us(times, currents) == pytest.approx(10, rel=0.01)
+
+
+def test_settle_is_zero_when_never_outside():
+    times = [k * 1e-6 for k in range(20)]
+    assert measure.settle_us(times, [100e-9] * 20) == 0.0
+
+
+def test_peak_early_or_late_is_found():
+    times = [k * 1e-6 for k in range(20)]
+    early = [100e-9] * 20
+    early[2] = 180e-9
+    late = [100e-9] * 20
+    late[15] = 130e-9
+    assert measure.peak_ratio(times, early) == pytest.approx(1.8)
+    assert measure.peak_ratio(times, late) == pytest.approx(1.3)
+    assert measure.peak_ratio(times, late, start=16e-6) == pytest.approx(1.0)
+
+
+def test_settle_late_glitch_counts():
+    times = [k * 1e-6 for k in range(20)]
+    currents = [100e-9] * 20
+    currents[18] = 150e-9
+    assert measure.settle_us(times, currents) == pytest.approx(18.8, abs=0.01)
+    currents[18] = 50e-9
+    assert measure.settle_us(times, currents) == pytest.approx(18.8, abs=0.01)
+
+
+def test_settle_bad_inputs_fail():
+    times = [k * 1e-6 for k in range(20)]
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.settle_us(times, [-1e-9] * 20)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.settle_us(times, [1e-7] * 20, start=30e-6)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.peak_ratio(times, [float("nan")] * 20)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.peak_ratio(times, [1e-7] * 19)
+
+
+def test_tau_without_an_approach_fails():
+    times = [k * 1e-6 for k in range(20)]
+    with pytest.raises(MeasureError, match="fewer than 5"):
+        measure.tau_us(times, [100e-9] * 20)
+
+
+# supply events
+
+def test_supply_up_after_a_brownout():
+    times = [k * 1e-6 for k in range(11)]
+    vdds = [0, 1.2, 1.2, 1.2, 0.4, 0.4, 0.8, 1.2, 1.2, 1.2, 1.2]
+    assert measure.supply_up_at(times, vdds, 1.2) == pytest.approx(6.997e-6, rel=1e-6)
+
+
+def test_supply_ramp_known_answer():
+    times = [k * 100e-6 for k in range(13)]
+    vdds = [min(1.08, 1.08 * t / 1e-3) for t in times]
+    assert measure.supply_up_at(times, vdds, 1.08) == pytest.approx(0.999e-3, rel=1e-6)
+
+
+def test_supply_low_at_the_end_or_flat_fails():
+    times = [k * 1e-6 for k in range(5)]
+    with pytest.raises(MeasureError, match="below"):
+        measure.supply_up_at(times, [1.2, 1.2, 1.2, 1.2, 0.4], 1.2)
+    with pytest.raises(MeasureError, match="never ramps"):
+        measure.supply_up_at(times, [1.2] * 5, 1.2)
