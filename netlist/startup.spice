@@ -1,8 +1,8 @@
 * IREF100N start-up: pulls pb and pg low while VB or fb sits below its trip point
 .subckt startup vdd vss pb vb pg fb
 
-* shared pull-up head, 10 x (0.15u x 10u) pMOS diode in series
-* Each sense pull-up runs through it, so it carries little current once the core runs.
+* pull-up head, 60 x (0.15u x 10u) pMOS diode in series
+* The head alone limits the pull-up current of ka and kb, 9 nA in all at ff, 70 C, 1.32 V.
 xhead_1 head_1 u1 vdd vdd sg13_lv_pmos w=0.15u l=10u
 xhead_2 head_2 u1 head_1 vdd sg13_lv_pmos w=0.15u l=10u
 xhead_3 head_3 u1 head_2 vdd sg13_lv_pmos w=0.15u l=10u
@@ -12,70 +12,84 @@ xhead_6 head_6 u1 head_5 vdd sg13_lv_pmos w=0.15u l=10u
 xhead_7 head_7 u1 head_6 vdd sg13_lv_pmos w=0.15u l=10u
 xhead_8 head_8 u1 head_7 vdd sg13_lv_pmos w=0.15u l=10u
 xhead_9 head_9 u1 head_8 vdd sg13_lv_pmos w=0.15u l=10u
-xhead_10 u1 u1 head_9 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_10 head_10 u1 head_9 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_11 head_11 u1 head_10 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_12 head_12 u1 head_11 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_13 head_13 u1 head_12 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_14 head_14 u1 head_13 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_15 head_15 u1 head_14 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_16 head_16 u1 head_15 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_17 head_17 u1 head_16 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_18 head_18 u1 head_17 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_19 head_19 u1 head_18 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_20 head_20 u1 head_19 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_21 head_21 u1 head_20 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_22 head_22 u1 head_21 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_23 head_23 u1 head_22 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_24 head_24 u1 head_23 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_25 head_25 u1 head_24 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_26 head_26 u1 head_25 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_27 head_27 u1 head_26 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_28 head_28 u1 head_27 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_29 head_29 u1 head_28 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_30 head_30 u1 head_29 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_31 head_31 u1 head_30 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_32 head_32 u1 head_31 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_33 head_33 u1 head_32 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_34 head_34 u1 head_33 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_35 head_35 u1 head_34 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_36 head_36 u1 head_35 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_37 head_37 u1 head_36 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_38 head_38 u1 head_37 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_39 head_39 u1 head_38 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_40 head_40 u1 head_39 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_41 head_41 u1 head_40 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_42 head_42 u1 head_41 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_43 head_43 u1 head_42 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_44 head_44 u1 head_43 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_45 head_45 u1 head_44 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_46 head_46 u1 head_45 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_47 head_47 u1 head_46 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_48 head_48 u1 head_47 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_49 head_49 u1 head_48 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_50 head_50 u1 head_49 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_51 head_51 u1 head_50 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_52 head_52 u1 head_51 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_53 head_53 u1 head_52 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_54 head_54 u1 head_53 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_55 head_55 u1 head_54 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_56 head_56 u1 head_55 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_57 head_57 u1 head_56 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_58 head_58 u1 head_57 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_59 head_59 u1 head_58 vdd sg13_lv_pmos w=0.15u l=10u
+xhead_60 u1 u1 head_59 vdd sg13_lv_pmos w=0.15u l=10u
 
-* bias loop sense: ka is high while VB is low
-xpua_1 ka vb pua_1 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_2 pua_1 vb pua_2 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_3 pua_2 vb pua_3 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_4 pua_3 vb pua_4 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_5 pua_4 vb pua_5 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_6 pua_5 vb pua_6 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_7 pua_6 vb pua_7 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_8 pua_7 vb pua_8 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_9 pua_8 vb pua_9 vdd sg13_lv_pmos w=0.15u l=10u
-xpua_10 pua_9 vb u1 vdd sg13_lv_pmos w=0.15u l=10u
-xpda_1 ka vb pda_1 vss sg13_lv_nmos w=0.15u l=10u
-xpda_2 pda_1 vb pda_2 vss sg13_lv_nmos w=0.15u l=10u
-xpda_3 pda_2 vb pda_3 vss sg13_lv_nmos w=0.15u l=10u
-xpda_4 pda_3 vb pda_4 vss sg13_lv_nmos w=0.15u l=10u
-xpda_5 pda_4 vb pda_5 vss sg13_lv_nmos w=0.15u l=10u
-xpda_6 pda_5 vb pda_6 vss sg13_lv_nmos w=0.15u l=10u
-xpda_7 pda_6 vb pda_7 vss sg13_lv_nmos w=0.15u l=10u
-xpda_8 pda_7 vb pda_8 vss sg13_lv_nmos w=0.15u l=10u
-xpda_9 pda_8 vb pda_9 vss sg13_lv_nmos w=0.15u l=10u
-xpda_10 pda_9 vb pda_10 vss sg13_lv_nmos w=0.15u l=10u
-xpda_11 pda_10 vb pda_11 vss sg13_lv_nmos w=0.15u l=10u
-xpda_12 pda_11 vb vss vss sg13_lv_nmos w=0.15u l=10u
+* pull-ups, gate at VSS
+* Kept at 0.02 um2, since a larger thin gate at full VSG tunnels nA from the head.
+xupa ka vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
+xupb kb vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* cell loop sense: kb is high while fb is low, because the cell loop has a zero-current state of its own
-* The pull-down is 1u wide so that kb rests near VSS even with fb at 0.25 V (ff, 70 C), where a
-* half-on kick leaked a supply-dependent current into pg.
-xpub_1 kb fb pub_1 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_2 pub_1 fb pub_2 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_3 pub_2 fb pub_3 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_4 pub_3 fb pub_4 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_5 pub_4 fb pub_5 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_6 pub_5 fb pub_6 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_7 pub_6 fb pub_7 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_8 pub_7 fb pub_8 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_9 pub_8 fb pub_9 vdd sg13_lv_pmos w=0.15u l=10u
-xpub_10 pub_9 fb u1 vdd sg13_lv_pmos w=0.15u l=10u
-xpdb_1 kb fb pdb_1 vss sg13_lv_nmos w=1u l=10u
-xpdb_2 pdb_1 fb pdb_2 vss sg13_lv_nmos w=1u l=10u
-xpdb_3 pdb_2 fb pdb_3 vss sg13_lv_nmos w=1u l=10u
-xpdb_4 pdb_3 fb pdb_4 vss sg13_lv_nmos w=1u l=10u
-xpdb_5 pdb_4 fb pdb_5 vss sg13_lv_nmos w=1u l=10u
-xpdb_6 pdb_5 fb pdb_6 vss sg13_lv_nmos w=1u l=10u
-xpdb_7 pdb_6 fb pdb_7 vss sg13_lv_nmos w=1u l=10u
-xpdb_8 pdb_7 fb pdb_8 vss sg13_lv_nmos w=1u l=10u
-xpdb_9 pdb_8 fb pdb_9 vss sg13_lv_nmos w=1u l=10u
-xpdb_10 pdb_9 fb pdb_10 vss sg13_lv_nmos w=1u l=10u
-xpdb_11 pdb_10 fb pdb_11 vss sg13_lv_nmos w=1u l=10u
-xpdb_12 pdb_11 fb vss vss sg13_lv_nmos w=1u l=10u
+* senses, wide and short
+* The 0.15u-wide chains they replace leaked 1.1 nA into VB at ff and 70 C. These leak 22 pA on VB
+* and 4 pA on fb, and xsb still trips below fb's 0.25 V at ff and 70 C.
+xsa ka vb vss vss sg13_lv_nmos w=1u l=1u
+xsb kb fb vss vss sg13_lv_nmos w=1u l=2u
 
-* kick paths
-* Two minimum-length devices in each path block leakage when ka or kb rests a few tens of mV above VSS.
-* The 0.5u x 1u tail lets a kick carry tens of nA at ss and 0 C, so a slow supply ramp starts as well.
-xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xka1_3 ka1_2 ka vss vss sg13_lv_nmos w=0.5u l=1u
-xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xka2_3 ka2_2 ka vss vss sg13_lv_nmos w=0.5u l=1u
-xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xkb2_3 kb2_2 kb vss vss sg13_lv_nmos w=0.5u l=1u
+* kick paths, four short narrow devices each
+* Short 0.15u channels have the highest threshold of the kit (0.54 V), so the off paths leak
+* 36 pA from pb and 75 pA from pg at ff and 70 C. Longer channels leak more, having lower thresholds.
+xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xka1_3 ka1_2 ka ka1_3 vss sg13_lv_nmos w=0.15u l=0.13u
+xka1_4 ka1_3 ka vss vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_3 ka2_2 ka ka2_3 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_4 ka2_3 ka vss vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_3 kb2_2 kb kb2_3 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_4 kb2_3 kb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 cw1 ka vss 5f  ; wire estimate
 cw2 kb vss 5f  ; wire estimate
