@@ -69,11 +69,12 @@ xhead_60 u1 u1 head_59 vdd sg13_lv_pmos w=0.15u l=10u
 xupa ka vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 xupb kb vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* senses, wide and short
+* senses on VB and fb
 * The 0.15u-wide chains they replace leaked 1.1 nA into VB at ff and 70 C. These leak 22 pA on VB
-* and 4 pA on fb, and xsb still trips below fb's 0.25 V at ff and 70 C.
+* and 15 pA on fb there. xsb is long so that kb holds the cell kick on a 1 ms ramp at tt and 0 C,
+* where a 1u x 2u sense let go at fb = 0.14 V and left the cell loop at 1 nA.
 xsa ka vb vss vss sg13_lv_nmos w=1u l=1u
-xsb kb fb vss vss sg13_lv_nmos w=1u l=2u
+xsb kb fb vss vss sg13_lv_nmos w=0.5u l=10u
 
 * kick paths, four short narrow devices each
 * Short 0.15u channels have the highest threshold of the kit (0.54 V), so the off paths leak
