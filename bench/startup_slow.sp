@@ -11,7 +11,7 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeas) vdd
 
 .control
-tran 0.1u 1.3m 0 2u uic
+tran 0.1u 1.3m 0 3u uic
 meas tran early avg i(vmeas) from=1.28m to=1.29m
 meas tran final avg i(vmeas) from=1.29m to=1.3m
 if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9

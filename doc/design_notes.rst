@@ -124,6 +124,67 @@ Smaller bias area with stronger M5 inversion
    the coefficient at tt and ss but pushes ff negative, so the remaining lever is the leakage on
    VB itself.
 
+Start-up overshoot and slow settling (open)
+   The first crossing of 90% hides how the core really starts. With the start-up as committed,
+   the startup bench reads t90 of 5.2 to 8.2 us at every corner and at 0 and 70 C, but IOUT
+   peaks at 27 to 83 times its final value and stays outside +-10% until 88 to 223 us. The
+   approach to the final value has a time constant of 29 to 52 us (schematic, signoff sim of
+   bench/startup.sp at the three corners on 2026-12-24). At tt and 0 C the waveform shows
+   why. Both kicks pull pb and pg to ground at 5 us, and IOUT reaches 2.6 uA at 8 us through
+   the trim mirror. The bias mirror is then fully on, yet VB stays near 0 V until about 40 us,
+   after which ka lets go and IOUT falls to 15 nA and creeps back to 90 nA by 100 us. The fix
+   we aim for releases the kick on the loop's own imbalance (the mirror current against what a
+   replica of M4 sinks at VB), with the bias no more than a few percent off at release, since
+   IOUT moves about 2.3 times as much as the bias current (gm/ID of 14 in M5 against 6 in M4). This is not
+   built yet.
+
+Start-up leakage on VB, pb and pg
+   The 0.15u-wide sense chains put 1.1 nA on VB at ff and 70 C, and the 0.5u x 0.13u kick
+   devices leaked 0.11 nA from pb and 0.29 nA from pg with ka and kb at 7 and 19 mV. One 1u x 1u
+   sense on VB and one 0.5u x 10u on fb now leak 22 and 15 pA. Every kick path is four
+   0.15u x 0.13u devices, the geometry with the highest threshold, and leaks 36 pA from pb and
+   77 pA from pg (0.09% of the pg current). A kick stack with a 1u top device leaked more
+   (130 pA from pb), since longer channels have lower thresholds here. The head grew from 10 to
+   60 diodes, which holds the start-up at 9.3 nA at ff_70C_1v32 and 0.8 nA at ss_0C_1v08
+   against 33 nA with 10 diodes. All of these come from a copy of the startup
+   deck with 0 V meters in the start-up, read at 390 to 400 us (schematic).
+
+Current-limited kicks that slewed too slowly
+   Kicks of six 0.15u x 10u devices in series (tens of nA) removed the overshoot at ss and 0 C
+   (peak 1.0), but pb (about 2 pF of mirror gates) and VB (about 7 pF) then took 50 us to charge
+   and IOUT settled after 249 us (scratch run of the startup deck, schematic). The kick has to
+   be strong at first and let go on the loop's state.
+
+Kick on pg from ka removed
+   Leaving pg to the kb kick alone raised the peak at ff and 0 C to 297 times, since kb then
+   held pg down until fb rose (scratch run, schematic). ka still kicks pg.
+
+Kick on the cascode bias
+   The wait for VB comes from pc. Its sink in bmul runs on gate leakage, so the mirror cascodes
+   stay off for tens of us even with pb at 0 V. A third ka kick on pc (pc brought out of bmul as a
+   port) lifted VB to 0.35 V by 8 us at tt and 0 C and cut the peak to 1.2 to 24 times, but xsa
+   then let go at 70% of the final VB and the loop needed 190 to 224 us to settle, and the 1 ms
+   ramp failed at 5 of the 6 points (startup benches at the three corners, schematic). It was
+   taken out again. It becomes useful once the release follows the loop's imbalance.
+
+1 ms supply ramp (open)
+   On the slow ramp nothing couples ka and kb up, so they reach only what the head supplies
+   against the senses' subthreshold current. At ss and 70 C ka stayed below 0.04 V until
+   0.8 ms, because the 1u x 1u sense on VB at 30 to 70 mV sinks more than the head, and the bias
+   loop never left the zero state (0.4 nA at 1.3 ms). At tt and 0 C the bias started but a
+   1u x 2u fb sense had let the cell kick go by fb = 0.14 V, and the cell loop stayed at 1 nA.
+   The 0.5u x 10u fb sense fixed tt and 0 C. A 0.5u x 10u sense on VB as well did not start
+   tt or ss at 70 C (startup_slow bench, schematic). The slow ramp now settles at ss and 0 C,
+   tt and 0 C and ff and 70 C, and stays below 2 nA at ff and 0 C, ss and 70 C and tt and 70 C.
+
+Start-up bench run time
+   The 400 us start-up run with a 0.05 us step took 62 CPU s. With a 0.5 us maximum step it
+   takes 16.5 CPU s at ff and 0 C and gives the same figures within 0.01 us as 0.25 us. The
+   start-up as it was before these changes stopped with "timestep too small" at a 0.5 us step,
+   when its kick drove uA through the core. The 1 ms ramp runs with a 3 us maximum step (16 CPU s
+   at ss and 0 C; 4 us stopped with "timestep too small") and the brownout with 0.5 us (18 CPU s
+   at tt and 0 C).
+
 Trim mirror (trimdac)
 ---------------------
 

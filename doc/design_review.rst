@@ -103,3 +103,36 @@ case and whether that run exists yet.
      - The project row trimmed_window_sar sweeps the grid at the searched code and one step to
        either side, the code a SAR with that error can deliver.
      - bench/trimsweep.py (window_sar_pct). Exists.
+   * - V1
+     - startup_time passes on the first crossing of 90%, but IOUT overshoots to 24 uA at ff and
+       0 C (final 52 nA) and stays outside +-10% of its final value until 143 to 238 us.
+     - serious
+     - startup_time stays the locked first crossing. The project rows startup_settle (at most
+       50 us) and startup_peak (at most 1.5) judge the settling and the peak, with the
+       approach time constant printed beside them (startup.tau_us).
+     - bench/startup.sp at every corner, 0 and 70 C, and a measurement test with an
+       overshooting record (tests/cases/startup_overshoot.dat). Exist; both rows are listed
+       as pending.
+   * - V4
+     - The start-up's 0.15u x 10u sense gates on VB leak 1.1 nA at ff and 70 C, part of the
+       7.7% lost on VB.
+     - serious
+     - One 1u x 1u sense device on VB and one 0.5u x 10u on fb. The start-up's share is now
+       22 pA on VB and 15 pA on fb at ff_70C_1v32. The rest of V4 belongs to bmul.
+     - A copy of bench/startup.sp with 0 V meters in the start-up, at ff_70C_1v32 (not a
+       committed bench).
+   * - V6
+     - With the kicks off at ff and 70 C the kick devices leak 0.11 nA from pb and 0.28 nA
+       from pg, and the leak follows the supply.
+     - serious
+     - Each kick path is four 0.15u x 0.13u devices, which have the kit's highest threshold.
+       The off paths leak 36 pA from pb and 77 pA from pg at ff_70C_1v32, within 0.1% of the
+       branch currents.
+     - The same metered copy at ff_70C_1v32. The line bench has not been rerun.
+   * - W1
+     - Released at half the current, the loop closes the rest with a time constant of 50 to
+       80 us, so startup_time holds only through the overshoot.
+     - serious
+     - Release on the loop's own imbalance. Not built yet, see doc/design_notes.rst.
+     - bench/startup.sp prints tau_us (45 to 52 us in the run of 2026-12-24). Listed as
+       pending.
