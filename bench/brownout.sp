@@ -11,7 +11,7 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeas) vdd
 
 .control
-tran 0.05u 500u 0 0.5u uic
+tran 0.05u 500u 0 0.3u uic
 meas tran early avg i(vmeas) from=480u to=490u
 meas tran final avg i(vmeas) from=490u to=500u
 if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9

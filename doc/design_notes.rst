@@ -178,12 +178,12 @@ Kick on the cascode bias
    tt and 0 C and ff and 70 C, and stays below 2 nA at ff and 0 C, ss and 70 C and tt and 70 C.
 
 Start-up bench run time
-   The 400 us start-up run with a 0.05 us step took 62 CPU s. With a 0.5 us maximum step it
-   takes 16.5 CPU s at ff and 0 C and gives the same figures within 0.01 us as 0.25 us. The
-   start-up as it was before these changes stopped with "timestep too small" at a 0.5 us step,
-   when its kick drove uA through the core. The 1 ms ramp runs with a 3 us maximum step (16 CPU s
-   at ss and 0 C; 4 us stopped with "timestep too small") and the brownout with 0.5 us (18 CPU s
-   at tt and 0 C).
+   The 400 us start-up run with a 0.05 us step took 62 CPU s. A 0.25 us maximum step gives the
+   same t90 within 0.02 us in 18 to 25 CPU s. A 0.5 us step took 16.5 CPU s but stopped with
+   "timestep too small" at 4.5 us at ss and 0 C, in the startup and brownout benches alike. The
+   brownout runs with 0.3 us (22 to 27 CPU s) and the 1 ms ramp with 3 us (16 CPU s at ss and
+   0 C; 4 us stopped with "timestep too small"). Two of the three benches are still over the
+   20 CPU s budget.
 
 Trim mirror (trimdac)
 ---------------------
