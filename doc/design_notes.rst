@@ -181,7 +181,7 @@ Start-up bench run time
    The 400 us start-up run with a 0.05 us step took 62 CPU s. A 0.25 us maximum step gives the
    same t90 within 0.02 us in 18 to 25 CPU s. A 0.5 us step took 16.5 CPU s but stopped with
    "timestep too small" at 4.5 us at ss and 0 C, in the startup and brownout benches alike. The
-   brownout runs with 0.3 us (22 to 27 CPU s) and the 1 ms ramp with 3 us (16 CPU s at ss and
+   brownout runs with 0.3 us (27 CPU s at tt and 0 C) and the 1 ms ramp with 3 us (16 CPU s at ss and
    0 C; 4 us stopped with "timestep too small"). Two of the three benches are still over the
    20 CPU s budget.
 
