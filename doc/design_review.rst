@@ -134,5 +134,5 @@ case and whether that run exists yet.
        80 us, so startup_time holds only through the overshoot.
      - serious
      - Release on the loop's own imbalance. Not built yet, see doc/design_notes.rst.
-     - bench/startup.sp prints tau_us (45 to 52 us in the run of 2026-12-24). Listed as
+     - bench/startup.sp prints tau_us (29 to 52 us in the runs of 2026-12-24). Listed as
        pending.

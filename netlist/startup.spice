@@ -78,7 +78,7 @@ xsb kb fb vss vss sg13_lv_nmos w=0.5u l=10u
 
 * kick paths, four short narrow devices each
 * Short 0.15u channels have the highest threshold of the kit (0.54 V), so the off paths leak
-* 36 pA from pb and 75 pA from pg at ff and 70 C. Longer channels leak more, having lower thresholds.
+* 36 pA from pb and 77 pA from pg at ff and 70 C. Longer channels leak more, having lower thresholds.
 xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.15u l=0.13u
 xka1_3 ka1_2 ka ka1_3 vss sg13_lv_nmos w=0.15u l=0.13u
