@@ -130,9 +130,10 @@ Start-up overshoot and slow settling (open)
    peaks at 27 to 83 times its final value and stays outside +-10% until 88 to 223 us. The
    approach to the final value has a time constant of 29 to 52 us (schematic, signoff sim of
    bench/startup.sp at the three corners on 2026-12-24). At tt and 0 C the waveform shows
-   why. Both kicks pull pb and pg to ground at 5 us, and IOUT reaches 2.6 uA at 8 us through
-   the trim mirror. The bias mirror is then fully on, yet VB stays near 0 V until about 40 us,
-   after which ka lets go and IOUT falls to 15 nA and creeps back to 90 nA by 100 us. The fix
+   why. Both kicks turn on at 5 us, pb goes to ground and pg falls 0.47 V below VDD, and IOUT
+   reaches 2.6 uA at 8 us through the trim mirror. kb lets go as fb rises, but ka holds pb at
+   ground, and VB stays near 0 V until about 40 us while pc comes up. Then ka lets go, IOUT
+   falls to 15 nA and creeps back to 90 nA by 100 us. The fix
    we aim for releases the kick on the loop's own imbalance (the mirror current against what a
    replica of M4 sinks at VB), with the bias no more than a few percent off at release, since
    IOUT moves about 2.3 times as much as the bias current (gm/ID of 14 in M5 against 6 in M4). This is not
