@@ -150,6 +150,13 @@ Start-up leakage on VB, pb and pg
    against 33 nA with 10 diodes. All of these come from a copy of the startup
    deck with 0 V meters in the start-up, read at 390 to 400 us (schematic).
 
+Line regulation at ff after the leakage fix (open)
+   With the start-up's leakage cut, the line bench at ff_70C_1v32 (27 C) reads 5.69 %/V against
+   4.66 %/V with the earlier start-up in the same sim, while IOUT at 1.2 V rises from 52.5 to
+   57.3 nA (schematic, 2026-12-24). The old sense gates took about 1.1 nA from VB, and their
+   supply dependence seems to have offset part of the core's own. This has not been traced to a
+   device yet, and tt and ss have not been rerun.
+
 Current-limited kicks that slewed too slowly
    Kicks of six 0.15u x 10u devices in series (tens of nA) removed the overshoot at ss and 0 C
    (peak 1.0), but pb (about 2 pF of mirror gates) and VB (about 7 pF) then took 50 us to charge
