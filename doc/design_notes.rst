@@ -153,9 +153,10 @@ Start-up leakage on VB, pb and pg
 Line regulation at ff after the leakage fix (open)
    With the start-up's leakage cut, the line bench at ff_70C_1v32 (27 C) reads 5.69 %/V against
    4.66 %/V with the earlier start-up in the same sim, while IOUT at 1.2 V rises from 52.5 to
-   57.3 nA (schematic, 2026-12-24). The old sense gates took about 1.1 nA from VB, and their
-   supply dependence seems to have offset part of the core's own. This has not been traced to a
-   device yet, and tt and ss have not been rerun.
+   57.3 nA (schematic, 2026-12-24). tt and ss moved the same way, from 1.58 to 2.39 %/V and
+   from 1.62 to 2.55 %/V, and still meet the limit. Putting back only the old VB sense chains
+   gave 2.22 %/V at tt, and only the old kick paths 2.31 %/V, so neither part alone explains
+   it. The head, the pull-ups and the fb sense have not been tried yet.
 
 Current-limited kicks that slewed too slowly
    Kicks of six 0.15u x 10u devices in series (tens of nA) removed the overshoot at ss and 0 C
