@@ -39,7 +39,7 @@ aout [d_done d_rnd d_az d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done rnd az cmp_en 
 vdirect direct 0 pwl(0 0 10u {vdd})
 vdout dout dload 0
 xdload dload dload 0 0 sg13_lv_nmos w=2u l=4u
-xdirect vdd 0 dout itest low direct direct low direct direct low low low dcmp iref_macro
+xdirect vdd 0 dout itest low_src direct direct low_src direct direct low_src low_src low_src dcmp iref_macro
 
 .control
 save v(vdd) i(vout) i(vdout) cmp_en code0 code1 code2 code3 code4 code5

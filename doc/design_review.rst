@@ -162,3 +162,74 @@ case and whether that run exists yet.
      - Release on the loop's own imbalance. Not built yet, see doc/design_notes.rst.
      - bench/startup.sp prints tau_us (29 to 52 us in the runs of 2026-12-24). Listed as
        pending.
+   * - V2
+     - cmp_en, az and rnd came from the state register alone, which powers up in any state
+       while the clock is stopped in use, so IOUT could sit near zero until a reset and a
+       clock.
+     - serious
+     - TRIM_EN gates cmp_en, az, rnd and DONE as it arrives, ahead of the synchroniser
+       (rtl/trim_ctrl.sv).
+     - bench/usemode.sp (rows use_current and use_code): TRIM_EN low from power-up, RST_N
+       never pulsed, CLK stopped, fuse word 010110, with an unknown logic level bridged as
+       the comparator's on state. Exists. The Icarus reset test is not built yet.
+   * - V3
+     - The cascode bias sink of bmul runs on gate tunnelling of thin gates held at VDD.
+     - serious
+     - Not fixed. A sink mirrored from M1 with a start-up kick on pc started and gave
+       the mirror 0.17 V of drain headroom at ff and 70 C, but the line figure there stayed
+       near 5 %/V (scratch runs, schematic). Listed as pending.
+     - bench/line.sp and bench/power.sp at ff_70C_1v32.
+   * - V7
+     - M6 left saturation at ff and 70 C (fb - vp of 40 mV).
+     - serious
+     - M6 is now four 12u x 1u units in deep weak inversion, but fb - vp is still 61 mV at
+       ff_70C_1v32 (scratch operating point, schematic), about 2 VT, so the diode keeps 13%
+       of drain dependence there. The temperature coefficient at ff (tc bench) includes it.
+       Listed as pending.
+     - bench/tc.sp at ff_70C_1v32.
+   * - V8
+     - M5 sat at the edge of saturation at ss, 0 C, 1.08 V.
+     - minor
+     - M5 now has 164 mV of VDS at ss_0C_1v08 and 207 mV at ff_70C_1v32 (scratch operating
+       points, schematic) at IC about 2.6. Its VDSsat was not read from the model, so the
+       50 mV margin is not shown.
+     - Not covered by a committed bench. Listed as pending.
+   * - V9
+     - The untrimmed current spread 2.45 to 1 over the corners, beyond the trim's 1.89 to 1.
+     - serious
+     - The bias's M3 and M4 have a quarter of the gate area, and M5, M6 and M7 were resized
+       so that the loop repeats VB's own corner shift (doc/design_notes.rst, "Tracking from
+       the bias outwards"). The searched codes at 27 C and 1.08 V are now 31, 27 and 42 at
+       tt, ss and ff (scratch runs of the full core, schematic).
+     - bench/trimsweep.py at every corner and in 40 samples at ss (mismatch_yield). No row
+       on the code's distance from the ends exists yet; listed as pending.
+   * - V10
+     - The macro bench's operating point converged only through the transient fallback.
+     - minor
+     - Not changed.
+     - Listed as pending.
+   * - V12
+     - The settle checks of tc and trimsweep pass up to 1.5% of remaining error.
+     - minor
+     - Not changed.
+     - Listed as pending.
+   * - V13
+     - At the fs crossing the tc bench stopped with 'timestep too small'.
+     - serious
+     - Not rerun on the new core; the crossings target is not built.
+     - Listed as pending.
+   * - W2
+     - Redefining startup.t90_us as a settle time would change a locked row.
+     - serious
+     - startup_time keeps the first crossing; settle and peak are rows of the project's own.
+     - bench/startup.sp.
+   * - W3
+     - Leakage on VB at 1% of its branch, sigma_eff at 1.5 mV and bmul at 500 nA cannot all
+       hold with equal branch currents.
+     - serious
+     - Partly. M3 and M4 have a quarter of their former gate area, which halves the VB slope
+       difference between ss and ff, but with it sigma_eff as built is 2.1 mV (M1 1.05,
+       M2 0.30, M3 1.00, M4 1.21, M5 0.58, M6 0.56, M7 0.42 mV). The VB branch still carries
+       the M3 branch's current.
+     - trimsweep mismatch_yield (40 samples at ss). The leakage share on VB is not measured
+       by a committed bench; listed as pending.
