@@ -135,8 +135,10 @@ Tracking from the bias outwards
 
    With VB taken as given, we then sized the cell alone: a stcell deck with VB forced to the
    bias's measured VB(T) at each corner and an ideal quarter mirror into fb solves in about a
-   second, so about 1,600 random geometries of M5, M6 and M7 were tried in scratch runs,
-   penalised for M5 above IC 5, M6 and M7 above IC 3 and VP under 0.12 V. The one kept builds M5
+   second, so about 1,600 random geometries of M5, M6 and M7 were ranked (the sizing aid is
+   tools/stcell_search.py), penalised for M5 above IC 5, M6 and M7 above IC 3 and VP under
+   0.12 V. The best family was then scaled by hand to 100 nA by finger and unit counts, which
+   keeps each unit's geometry. The one kept builds M5
    from 0.5u fingers, whose width term adds to M5's shift what VB gains over a long device,
    M6 from wide 4u x 1u units in deep weak inversion and M7 from 2u x 2u units near IC 4. The
    full core then gave 101, 105 and 92 nA at 27 C and 92, 263 and 556 ppm/C at tt, ss and ff
