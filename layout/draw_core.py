@@ -36,6 +36,7 @@ TRACK_PITCH = 0.45
 VIA = 0.19
 DEVICE_GAP = 0.8
 TAP_SPACING = 34.0
+WELL_TAP_SPACING = 60.0
 
 
 class LayoutError(Exception):
@@ -80,6 +81,7 @@ def read_subckt(path, name):
             "model": nodes[4],
             "w": params["w"], "l": params["l"],
             "m": int(params.get("m", "1")),
+            "ng": int(params.get("ng", "1")),
         })
     if ports is None:
         raise LayoutError(f"{path.name} holds no subcircuit {name}")
@@ -254,13 +256,17 @@ class Stack:
 
 
 class Tap:
-    """Well or substrate tie, 1 um square, with one terminal on the head edge."""
+    """Well or substrate tie, 1 um wide, with one terminal on the head edge.
 
-    def __init__(self, canvas, kind, net):
+    A tie given the row's height runs the full row, so LU.b only needs the
+    horizontal distance to the next tie.
+    """
+
+    def __init__(self, canvas, kind, net, height=1.35):
         self.kind = "pmos" if kind == "ntap1" else "nmos"
-        self.cell = canvas.pcell(kind, {"w": "1u", "l": "1u"})
+        self.cell = canvas.pcell(kind, {"w": "1u", "l": f"{snap(height - 0.35) / 1000:g}u"})
         self.width = 1.0
-        self.height = 1.35
+        self.height = height
         self.net = net
 
     def terminals(self):
@@ -270,7 +276,7 @@ class Tap:
         # the tie is symmetric, so it goes in unmirrored
         frame.canvas.place(self.cell, frame.x, frame.bottom + (0.35 if frame.flipped else 0.0))
         yt = self.height - Stack.TERMINAL_DROP
-        frame.box(M1, 0.395, 0.85, 0.605, yt + 0.145)
+        frame.box(M1, 0.395, self.height - 0.5, 0.605, yt + 0.145)
         frame.box(VIA1, 0.5 - VIA / 2, yt - VIA / 2, 0.5 + VIA / 2, yt + VIA / 2)
 
 
@@ -642,7 +648,271 @@ def draw_trimdac():
     canvas.write(GDS_DIR / "trimdac.gds")
 
 
-BLOCKS = {"trimdac": draw_trimdac}
+# Blocks drawn as device rows only
+
+def series_items(canvas, devices, names):
+    """One stack item per series element, its fingers stacked on one gate sheet."""
+    items = []
+    for name in names:
+        d = devices[name]
+        fingers = int(d.get("ng", 1)) * d["m"]
+        width = microns(d["w"]) / int(d.get("ng", 1))
+        if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
+            raise LayoutError(f"{name}: bulk {d['b']} is not the well or substrate of this block")
+        device = Device(canvas, d["model"], f"{width:g}u", d["l"])
+        items.append(Stack(device, fingers, d["s"], d["g"], d["d"]))
+    return items
+
+
+def split_rows(canvas, kind, items, max_width):
+    """Items in order over rows of at most max_width, with ties where a row needs them."""
+    limit = TAP_SPACING if kind == "nmos" else WELL_TAP_SPACING
+    sequences = []
+    sequence, width, span = None, 0.0, 0.0
+    for item in items:
+        if sequence is None or width + DEVICE_GAP + item.width + DEVICE_GAP + 1.0 > max_width:
+            if sequence is not None:
+                sequence.append("tap")
+            sequence = ["tap"]
+            sequences.append(sequence)
+            width, span = 1.0, 1.0
+        if width + DEVICE_GAP + item.width - span > limit:
+            sequence.append("tap")
+            width += DEVICE_GAP + 1.0
+            span = width
+        sequence.append(item)
+        width += DEVICE_GAP + item.width
+    sequence.append("tap")
+    return [build_row(canvas, kind, sequence) for sequence in sequences]
+
+
+def build_row(canvas, kind, sequence):
+    """A row from items and "tap" marks; the ties get the full row height."""
+    tap_kind, tap_net = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
+    limit = TAP_SPACING if kind == "nmos" else WELL_TAP_SPACING
+    height = max(item.height for item in sequence if item != "tap")
+    row = Row(kind)
+    span = 0.0
+    for item in sequence:
+        if item == "tap":
+            row.add(Tap(canvas, tap_kind, tap_net, height))
+            span = row.width
+            continue
+        if row.width + DEVICE_GAP + item.width - span > limit:
+            raise LayoutError(f"{kind} row: {row.width - span:.1f} um without a tie")
+        row.add(item)
+    if sequence[0] != "tap" or sequence[-1] != "tap":
+        raise LayoutError(f"{kind} row must begin and end with a tie")
+    return row
+
+
+def draw_rows(canvas, device_rows, ports):
+    """Rows in pairs about shared channels: even rows look down, odd rows look up.
+
+    Nets in several channels climb on Metal4 risers. Returns the channels.
+    """
+    x0 = 0.0
+    channels = [Channel() for _ in range((len(device_rows) + 1) // 2)]
+    for index, row in enumerate(device_rows):
+        row.flipped = index % 2 == 0
+        channel = channels[index // 2]
+        if row.flipped:
+            channel.above += list(row.terminals(x0))
+        else:
+            channel.below += list(row.terminals(x0))
+
+    taken = [x for ch in channels for x, _ in ch.above]
+    risers = {}
+    for net in sorted({n for ch in channels for n in ch.nets()}):
+        used = [i for i, ch in enumerate(channels) if net in ch.nets()]
+        if len(used) < 2:
+            continue
+        xs = sorted(x for i in used for x, n in channels[i].below + channels[i].above if n == net)
+        x = free_x(xs[len(xs) // 2], taken)
+        taken.append(x)
+        risers[net] = (x, used)
+        for i in used:
+            channels[i].risers.append((x, net))
+    for channel in channels:
+        channel.assign()
+
+    # from the top down
+    y = 0.0
+    for index, row in enumerate(device_rows):
+        channel = channels[index // 2]
+        bottom = y - row.height
+        if row.flipped:
+            channel.top = bottom
+            y = bottom - channel.height
+        else:
+            y = bottom - 1.2
+        edge = bottom + (Stack.TERMINAL_DROP if row.flipped else row.height - Stack.TERMINAL_DROP)
+        for x, item in row.items:
+            item.draw(Frame(canvas, x0 + x, bottom + (0.0 if row.flipped else row.height - item.height),
+                            item.height, row.flipped))
+            if row.flipped:
+                for tx, net in item.terminals():
+                    xx = x0 + x + tx
+                    via_patch(canvas, M2, xx, edge)
+                    via(canvas, 2, xx, edge)
+                    via_patch(canvas, M3, xx, edge)
+                    via(canvas, 3, xx, edge)
+                    channel.above_from.append((xx, net, edge))
+        if not row.flipped:
+            channel.below_edge = edge
+        if row.kind == "pmos":
+            canvas.box(NWELL, x0 - 0.6, bottom - 0.6, x0 + row.width + 0.6, bottom + row.height + 0.6)
+    for channel in channels:
+        if channel.below_edge is None:
+            channel.below_edge = channel.top - channel.height
+        channel.draw(canvas)
+
+    for net, (x, used) in risers.items():
+        ys = [channels[i].track_y(net) for i in used]
+        canvas.box(M4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+        for yy in ys:
+            via(canvas, 3, x, yy)
+
+    stubs = 0
+    for port in ports:
+        for channel in channels:
+            if port in channel.tracks:
+                _, low, _ = channel.tracks[port]
+                canvas.label(port, low + 0.2, channel.track_y(port))
+                break
+        else:
+            # a port that no device uses (stcell's vdd) still gets its pin, on a stub
+            # left of the first channel
+            y = channels[0].top - Channel.MARGIN - stubs * TRACK_PITCH
+            canvas.box(M3, x0 - 2.0, y - WIRE / 2, x0 - 1.0, y + WIRE / 2)
+            canvas.label(port, x0 - 1.5, y)
+            stubs += 1
+    return channels
+
+
+def report(canvas, name, device_rows, channels):
+    for row in device_rows:
+        print(f"  row {row.kind} {row.width:.1f} x {row.height:.1f} um, {len(row.items)} items")
+    print("  channels " + ", ".join(f"{channel.count} tracks" for channel in channels))
+    bbox = canvas.top.bbox()
+    area = bbox.width() * bbox.height() * 1e-12
+    print(f"{name}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {area:.5f} mm2")
+
+
+def by_name(devices):
+    return {d["name"][1:]: d for d in devices}
+
+
+# The subthreshold cell
+
+def mirror_sequence(m6, m7, dummies):
+    """M6 and M7 of stcell in one row, mirror-symmetric about its middle.
+
+    Both halves hold two M6 and eleven M7 elements, so the two devices share
+    their centroid; a dummy closes each end.
+    """
+    if len(m6) != 4 or len(m7) != 22 or len(dummies) != 2:
+        raise LayoutError(f"stcell mirror plan wants 4 M6, 22 M7 and 2 dummies, not {len(m6)}, {len(m7)}, {len(dummies)}")
+    pattern = "D7777 6777 T 7777 66 7777 T 777 6 7777D"
+    seven, six, dummy = iter(m7), iter(m6), iter(dummies)
+    sequence = ["tap"]
+    for mark in pattern.replace(" ", ""):
+        sequence.append({"7": seven, "6": six, "D": dummy, "T": None}[mark].__next__()
+                        if mark != "T" else "tap")
+    sequence.append("tap")
+    return sequence
+
+
+def draw_stcell():
+    canvas = Canvas("stcell")
+    ports, devices = read_subckt(ROOT / "netlist" / "stcell.spice", "stcell")
+    named = by_name(devices)
+    m5 = series_items(canvas, named, [n for n in named if n.startswith("m5_")])
+    m6 = series_items(canvas, named, [n for n in named if n.startswith("m6_")])
+    m7 = series_items(canvas, named, [n for n in named if n.startswith("m7_")])
+    dummies = series_items(canvas, named, [n for n in named if n.startswith("md7_")])
+    cascode = series_items(canvas, named, ["m5c"])
+    drawn = len(m5) + len(m6) + len(m7) + len(dummies) + len(cascode)
+    if drawn != len(devices):
+        raise LayoutError(f"stcell holds {len(devices)} devices, the plan draws {drawn}")
+
+    mirror = build_row(canvas, "nmos", mirror_sequence(m6, m7, dummies))
+    output = build_row(canvas, "nmos", ["tap", cascode[0], m5[0], "tap", m5[1], m5[2], "tap"])
+    device_rows = [mirror, output]
+    channels = draw_rows(canvas, device_rows, ports)
+    report(canvas, "stcell", device_rows, channels)
+    canvas.write(GDS_DIR / "stcell.gds")
+
+
+# The beta-multiplier
+
+BMUL_WIDTH = 120.0
+
+
+def draw_bmul():
+    canvas = Canvas("bmul")
+    ports, devices = read_subckt(ROOT / "netlist" / "bmul.spice", "bmul")
+    named = by_name(devices)
+    used = set()
+
+    def take(names):
+        for name in names:
+            if name not in named:
+                raise LayoutError(f"bmul has no device {name}")
+            if name in used:
+                raise LayoutError(f"{name} is placed twice")
+            used.add(name)
+        return series_items(canvas, named, names)
+
+    def series(prefix):
+        return sorted((n for n in named if re.fullmatch(prefix + r"_\d+", n)), key=lambda n: int(n.split("_")[-1]))
+
+    # pMOS mirror: the three branches in ABC CBA order, cascodes in the middle
+    mirror = []
+    for k in range(4):
+        order = ["mp1", "mp2", "mp4"] if k % 2 == 0 else ["mp4", "mp2", "mp1"]
+        mirror += take([f"{branch}_{k + 1}" for branch in order])
+        if k == 1:
+            mirror += take(["mp1c", "mp2c", "mp4c"])
+    cascode_bias = take(series("mpc"))
+
+    # M1 and M2: M2's twelve copies in three stacks of four for each series element,
+    # M1 at the same two places of every row (A A M1 A A M1 A A)
+    m1 = take(series("m1"))
+    m2 = []
+    for name in take(series("m2")) and series("m2"):
+        d = dict(named[name], m=named[name]["m"] // 3)
+        if named[name]["m"] % 3:
+            raise LayoutError(f"{name}: m={named[name]['m']} does not split into three stacks")
+        device = series_items(canvas, {name: d}, [name])[0]
+        m2 += [device, device, device]
+    pair_rows = []
+    for half in range(2):
+        a = m2[half * 6:(half + 1) * 6]
+        pair_rows.append([a[0], a[1], m1[half * 2], a[2], a[3], m1[half * 2 + 1], a[4], a[5]])
+    pair_rows[-1] += take(["m2c"])
+
+    # M3 and M4 in one unit geometry, 434 pattern in series order
+    m3 = iter(take(series("m3")))
+    m4 = iter(take(series("m4")))
+    resistor = [next(m3) if mark == "3" else next(m4) for mark in "434" * 12]
+    sink = take(series("mnc"))
+
+    if used != set(named):
+        raise LayoutError(f"bmul devices without a place: {sorted(set(named) - used)}")
+
+    device_rows = split_rows(canvas, "pmos", mirror, BMUL_WIDTH)
+    device_rows += split_rows(canvas, "pmos", cascode_bias, BMUL_WIDTH)
+    for items in pair_rows:
+        device_rows += split_rows(canvas, "nmos", items, BMUL_WIDTH)
+    device_rows += split_rows(canvas, "nmos", resistor, BMUL_WIDTH)
+    device_rows += split_rows(canvas, "nmos", sink, BMUL_WIDTH)
+    channels = draw_rows(canvas, device_rows, ports)
+    report(canvas, "bmul", device_rows, channels)
+    canvas.write(GDS_DIR / "bmul.gds")
+
+
+BLOCKS = {"trimdac": draw_trimdac, "stcell": draw_stcell, "bmul": draw_bmul}
 
 
 def main():

@@ -52,13 +52,7 @@ def bmul():
               "* leakage on VB at ff and 70 C had bent VB's temperature slope by corner."]
     lines += stack("m3", "n3", "vb", "vss", "vss", n, "0.5u", "5u", 12)
     lines += stack("m4", "vb", "vb", "vss", "vss", n, "0.5u", "5u", 24)
-    lines += ["",
-              "cw1 vb vss 20f  ; wire estimate",
-              "cw2 pb vss 20f  ; wire estimate",
-              "cw3 n1 vss 20f  ; wire estimate",
-              "cw4 n3 vss 10f  ; wire estimate",
-              "cw5 pc vss 15f  ; wire estimate",
-              ".ends bmul"]
+    lines += [".ends bmul"]
     return lines
 
 
@@ -81,9 +75,9 @@ def stcell():
               "* VP = VGS7 - VGS6 sits at 0.18 to 0.24 V, which keeps M7 saturated."]
     lines += stack("m7", "vp", "fb", "vss", "vss", n, "2u", "2u", 22, "ng=2")
     lines += ["",
-              "cw1 vp vss 10f  ; wire estimate",
-              "cw2 fb vss 10f  ; wire estimate",
-              "cw3 d5 vss 5f  ; wire estimate",
+              "* dummies at both ends of the M6/M7 row of the layout, shorted to vss",
+              "xmd7_1 vss vss vss vss sg13_lv_nmos w=2u l=2u ng=2",
+              "xmd7_2 vss vss vss vss sg13_lv_nmos w=2u l=2u ng=2",
               ".ends stcell"]
     return lines
 
