@@ -32,7 +32,7 @@ build/gmid/nmos_tt.csv: tools/gmid.py | tools
 	$(PYTHON) tools/gmid.py build
 
 # drawn blocks of the core (build/gds), from the kit's PCells
-LAYOUTS := build/gds/trimdac.gds
+LAYOUTS := build/gds/trimdac.gds build/gds/stcell.gds build/gds/bmul.gds
 
 layout: $(LAYOUTS)
 
@@ -43,6 +43,9 @@ build/gds/%.gds: layout/draw_core.py netlist/%.spice | tools
 # the layout follows a change of the netlist's generator
 netlist/trimdac.spice: netlist/trimdac_gen.py
 	$(PYTHON) netlist/trimdac_gen.py
+
+netlist/stcell.spice netlist/bmul.spice &: netlist/core_gen.py
+	$(PYTHON) netlist/core_gen.py
 
 # layout pictures for the docs (not part of CI)
 layout-png: $(LAYOUTS)

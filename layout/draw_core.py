@@ -36,7 +36,6 @@ TRACK_PITCH = 0.45
 VIA = 0.19
 DEVICE_GAP = 0.8
 TAP_SPACING = 34.0
-WELL_TAP_SPACING = 60.0
 
 
 class LayoutError(Exception):
@@ -276,7 +275,10 @@ class Tap:
         # the tie is symmetric, so it goes in unmirrored
         frame.canvas.place(self.cell, frame.x, frame.bottom + (0.35 if frame.flipped else 0.0))
         yt = self.height - Stack.TERMINAL_DROP
-        frame.box(M1, 0.395, self.height - 0.5, 0.605, yt + 0.145)
+        # The PCell draws its Metal1 up to 0.18 um inside the tie's end, so a strap on a
+        # tie of another length starts at the tie's middle.
+        strap = 0.85 if abs(self.height - 1.35) < 1e-6 else (self.height - 0.35) / 2
+        frame.box(M1, 0.395, strap, 0.605, yt + 0.145)
         frame.box(VIA1, 0.5 - VIA / 2, yt - VIA / 2, 0.5 + VIA / 2, yt + VIA / 2)
 
 
@@ -666,7 +668,6 @@ def series_items(canvas, devices, names):
 
 def split_rows(canvas, kind, items, max_width):
     """Items in order over rows of at most max_width, with ties where a row needs them."""
-    limit = TAP_SPACING if kind == "nmos" else WELL_TAP_SPACING
     sequences = []
     sequence, width, span = None, 0.0, 0.0
     for item in items:
@@ -676,7 +677,7 @@ def split_rows(canvas, kind, items, max_width):
             sequence = ["tap"]
             sequences.append(sequence)
             width, span = 1.0, 1.0
-        if width + DEVICE_GAP + item.width - span > limit:
+        if width + DEVICE_GAP + item.width - span > TAP_SPACING:
             sequence.append("tap")
             width += DEVICE_GAP + 1.0
             span = width
@@ -689,7 +690,6 @@ def split_rows(canvas, kind, items, max_width):
 def build_row(canvas, kind, sequence):
     """A row from items and "tap" marks; the ties get the full row height."""
     tap_kind, tap_net = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
-    limit = TAP_SPACING if kind == "nmos" else WELL_TAP_SPACING
     height = max(item.height for item in sequence if item != "tap")
     row = Row(kind)
     span = 0.0
@@ -698,7 +698,7 @@ def build_row(canvas, kind, sequence):
             row.add(Tap(canvas, tap_kind, tap_net, height))
             span = row.width
             continue
-        if row.width + DEVICE_GAP + item.width - span > limit:
+        if row.width + DEVICE_GAP + item.width - span > TAP_SPACING:
             raise LayoutError(f"{kind} row: {row.width - span:.1f} um without a tie")
         row.add(item)
     if sequence[0] != "tap" or sequence[-1] != "tap":
@@ -738,6 +738,9 @@ def draw_rows(canvas, device_rows, ports):
 
     # from the top down
     y = 0.0
+    wells = []
+    if [row.kind for row in device_rows] != sorted(row.kind for row in device_rows)[::-1]:
+        raise LayoutError("pMOS rows must come first, so that one n-well holds them")
     for index, row in enumerate(device_rows):
         channel = channels[index // 2]
         bottom = y - row.height
@@ -745,7 +748,10 @@ def draw_rows(canvas, device_rows, ports):
             channel.top = bottom
             y = bottom - channel.height
         else:
-            y = bottom - 1.2
+            # The well ties carry nBuLay 0.24 um past their ends, so two pMOS rows back
+            # to back stand 2.2 um apart for NBL.b.
+            below = device_rows[index + 1].kind if index + 1 < len(device_rows) else None
+            y = bottom - (2.2 if row.kind == below == "pmos" else 1.2)
         edge = bottom + (Stack.TERMINAL_DROP if row.flipped else row.height - Stack.TERMINAL_DROP)
         for x, item in row.items:
             item.draw(Frame(canvas, x0 + x, bottom + (0.0 if row.flipped else row.height - item.height),
@@ -761,7 +767,12 @@ def draw_rows(canvas, device_rows, ports):
         if not row.flipped:
             channel.below_edge = edge
         if row.kind == "pmos":
-            canvas.box(NWELL, x0 - 0.6, bottom - 0.6, x0 + row.width + 0.6, bottom + row.height + 0.6)
+            wells.append((bottom, bottom + row.height, row.width))
+
+    # one n-well over all pMOS rows and the channels between them
+    if wells:
+        canvas.box(NWELL, x0 - 0.6, min(w[0] for w in wells) - 0.6,
+                   x0 + max(w[2] for w in wells) + 0.6, max(w[1] for w in wells) + 0.6)
     for channel in channels:
         if channel.below_edge is None:
             channel.below_edge = channel.top - channel.height
@@ -880,12 +891,12 @@ def draw_bmul():
     # M1 at the same two places of every row (A A M1 A A M1 A A)
     m1 = take(series("m1"))
     m2 = []
-    for name in take(series("m2")) and series("m2"):
-        d = dict(named[name], m=named[name]["m"] // 3)
+    for name in series("m2"):
         if named[name]["m"] % 3:
             raise LayoutError(f"{name}: m={named[name]['m']} does not split into three stacks")
-        device = series_items(canvas, {name: d}, [name])[0]
-        m2 += [device, device, device]
+        used.add(name)
+        third = series_items(canvas, {name: dict(named[name], m=named[name]["m"] // 3)}, [name])[0]
+        m2 += [third, third, third]
     pair_rows = []
     for half in range(2):
         a = m2[half * 6:(half + 1) * 6]
