@@ -326,3 +326,54 @@ Schematic fault behind a drawn block
    nodesets instead of missing a row. The fault now builds with `make layout`, which
    regenerates the netlist and redraws the block from it. The patched layout passes LVS against
    the patched schematic and gives a trim range of 18.2% each way (trimdac bench, tt, extracted).
+
+The subthreshold cell and the beta-multiplier are drawn by the same script as rows of device
+stacks only. Every series element of a stack is one item, its fingers stacked on one gate
+sheet, and two rows face each other across a shared Metal3 channel. Every row begins and ends
+with a tie that runs its full height, with further ties at most 34 um apart, which covers LU.a
+and LU.b by construction.
+
+stcell (doc/stcell_layout.png, 101.9 x 28.9 um, 0.0029 mm2) holds M6 and M7 in one row whose
+halves mirror each other (dummy, 7777, 6, 777, tie, 7777, 66, 7777, tie, 777, 6, 7777, dummy),
+so both devices share their centroid. The output row below holds M5c and the three M5
+elements. The two dummies are M7 units shorted to vss and stand in the schematic as xmd7_1
+and xmd7_2.
+
+bmul (doc/bmul_layout.png, 119.0 x 136.0 um, 0.0162 mm2) holds, from the top, the pMOS mirror
+with its three branches in ABC CBA order and the cascodes in the middle (two rows), the 40
+cascode bias diodes (five rows), M2 as three stacks of four copies for each series element with
+M1 at the same two places in both rows (A A M1 A A M1 A A), M3 and M4 in the order 434 along
+their series chains (three rows), and the 60 elements of the long sink (twelve rows). The block
+has no dummies yet.
+
+Unused port
+   stcell's vdd port reaches no device, so the first draw stopped with no track for its label.
+   A port without a track now gets a short Metal3 stub left of the first channel, which carries
+   its pin. LVS matches with the port unconnected on both sides.
+
+Strap on a tie of another length
+   The first DRC of bmul found M1.b notches of 0.005 to 0.02 um at the ties of rows shorter or
+   taller than the trim mirror's. The PCell draws a tie's Metal1 up to 0.18 um inside its end,
+   and the strap started 0.5 um below the head edge, which left it just short of the tie's
+   Metal1. In the short second row of the pMOS mirror this left the well floating, which LVS
+   saw as four pMOS bodies off vdd. A strap now starts at the middle of any tie that is not the 1 um square one.
+
+Wells of the pMOS rows
+   Each pMOS row first had a well of its own, 1.2 um from the next. The well ties carry nBuLay
+   0.24 um past their ends, which broke NBL.b (1.5 um), and separate wells of the same vdd broke
+   NW.b, NW.b1, NBL.c and NBL.d because the deck treats them as different nets. One n-well now
+   covers every pMOS row and the channels between them, and two pMOS rows back to back stand
+   2.2 um apart. The script refuses an nMOS row above a pMOS row.
+
+Well ties in pMOS rows
+   The first bmul rows placed a well tie only every 60 um, since LU.b names N+ outside a well.
+   LU.a holds the P+ areas in a well to the same 20 um, so the pMOS rows now follow the 34 um
+   tie spacing of the nMOS rows.
+
+Area over the budget
+   The three drawn blocks take 0.0144 (trimdac), 0.0029 (stcell) and 0.0162 mm2 (bmul), 0.0335
+   mm2 against 0.02 mm2 for the drawn core. Most of bmul goes to series elements that the
+   rows cannot fold: the 60 sink elements of 0.15u x 20u fill twelve 118 um rows of 0.9 um with
+   a channel every two rows, and M2's stacks of four 4u x 10u copies make two rows of 17.3 um.
+   Folding the long elements (the sink and cascode bias diodes) into serpentine gate strips that
+   share diffusion would remove most of those channels.

@@ -77,8 +77,8 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 | Command | What it does |
 |---|---|
 | `make` | builds everything from source: the trim logic for d_cosim (build/rtl), the gm/ID tables (build/gmid) and the drawn layouts (build/gds) |
-| `make layout` | draws the core's drawn blocks (now trimdac) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds, regenerating netlist/trimdac.spice first when its generator changed |
-| `make layout-png` | redraws doc/trimdac_layout.png from the GDS with layout/snapshot.py; not used by CI |
+| `make layout` | draws the core's leaf blocks (trimdac, stcell, bmul) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds, regenerating a netlist first when its generator changed |
+| `make layout-png` | redraws doc/BLOCK_layout.png from the GDS with layout/snapshot.py; not used by CI |
 | `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
 | `make plots` | redraws the datasheet plots from the last signoff run (needs matplotlib) |
@@ -100,12 +100,16 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 
 ## Layout
 
-trimdac is drawn (doc/trimdac_layout.png). Its 259 output-mirror units and 16 dummies sit on a
-common-centroid grid of 5 columns, and the switches, drivers, inverters and cascode bias sit in
-rows of stacks below it, wired through Metal3 channels. signoff/trimdac.toml runs DRC, LVS and
-extraction on it, and trim_step on the extracted netlist. Every bench of signoff/iref.toml
-simulates the extracted trim mirror (the [[cell]] entry with parasitics = "c"), so `make layout`
-must run first. bmul and stcell are still schematics with estimated wire loads.
+The three leaf blocks of the core are drawn (doc/trimdac_layout.png, doc/stcell_layout.png and
+doc/bmul_layout.png). trimdac's 259 output-mirror units and 16 dummies sit on a common-centroid
+grid of 5 columns, and the switches, drivers, inverters and cascode bias sit in rows of stacks
+below it. stcell and bmul are rows of stacks only, one item for each series element. stcell
+holds M6 and M7 in one mirror-symmetric row with a dummy at each end, and bmul interleaves its
+pMOS mirror branches, M1 among M2's stacks, and M3 with M4. Rows are wired through Metal3
+channels. signoff/trimdac.toml, signoff/stcell.toml and signoff/bmul.toml run DRC, LVS and
+extraction on their block and one row on its extracted netlist. Every bench of
+signoff/iref.toml simulates the three extracted blocks (the [[cell]] entries with
+parasitics = "c"), so `make layout` must run first.
 
 The layout script builds LU.a and LU.b (every P+ area in a well and every N+ area outside one
 within 20 um of a tie, with a tie at least every 34 um of row) and the kit's wide-metal spacing
@@ -113,9 +117,16 @@ in by construction. No line is drawn wider than 0.3 um on Metal1 or 0.39 um abov
 wide-line spacings never apply. No script of the project measures these rules, since signoff's
 DRC runs the kit's deck, which holds them.
 
+| Block | Size | Wiring | From |
+|---|---|---|---|
+| trimdac | 144.3 x 99.8 um, 0.0144 mm2 | not rerun | `make layout` |
+| stcell | 101.9 x 28.9 um, 0.0029 mm2 | 161 fF | `make layout`, `signoff run signoff/stcell.toml` |
+| bmul | 119.0 x 136.0 um, 0.0162 mm2 | 2145 fF | `make layout`, `signoff run signoff/bmul.toml` |
+
+The drawn core takes 0.0335 mm2 against 0.02 mm2 in the budget.
+
 | Figure | trimdac | From |
 |---|---|---|
-| Size | 144.3 x 99.8 um, 0.0144 mm2 | `make layout` |
 | trim_range_down, trim_range_up | 30.7, 30.7, 30.7 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
 | trim_step | 0.975, 0.976, 0.975 % | the same runs |
 | trim_leak | 0.156, 0.025, 1.68 pA | the same runs |
@@ -132,8 +143,9 @@ run. In short:
   The cause is isolated (the narrow fingers of M6 move its threshold 77 mV from tt to ff), and
   four recorded resizings fixed the ff current but broke the temperature coefficient at ss
   (doc/design_notes.rst).
-- trimdac's layout takes 0.0144 mm2 against about 0.008 mm2 in the plan.
-- Not built yet: the layouts of bmul and stcell, the Python model of errors and noise,
+- The drawn core takes 0.0335 mm2 against 0.02 mm2 (trimdac 0.0144, bmul 0.0162, stcell
+  0.0029 mm2), and bmul's rows have no dummies yet.
+- Not built yet: the Python model of errors and noise,
   the self-checking logic bench and reset test, the OpenROAD flow on trim_ctrl, and the planted
   faults that come with those parts. The power row carries no logic leakage until the flow
   exists.
