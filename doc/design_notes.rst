@@ -346,6 +346,24 @@ M1 at the same two places in both rows (A A M1 A A M1 A A), M3 and M4 in the ord
 their series chains (three rows), and the 60 elements of the long sink (twelve rows). The block
 has no dummies yet.
 
+With the three blocks extracted and the wire estimates gone, the core's current and temperature
+coefficient stay within 2 ppm/C and 0.2 nA of the schematic (tc bench, 2026-12-24):
+
+========== ============ ============ ==============
+Corner     IOUT, 27 C   TC (box)     Schematic
+========== ============ ============ ==============
+tt_27C     101.2 nA     92 ppm/C     101 nA, 92
+ss_0C      104.8 nA     265 ppm/C    105 nA, 263
+ff_70C     91.7 nA      556 ppm/C    92 nA, 556
+========== ============ ============ ==============
+
+bmul's extracted wiring is 2145 fF, against 85 fF of estimates before. Among the signal nets,
+n1 carries 316 fF (estimate 20 fF), pc 206 fF (15), vb 140 fF (20) and pb 61 fF (20), counted
+from build/signoff/bmul/netlists/bmul.spice. stcell's wiring is 161 fF.
+The start-up time grows with it to 14.0, 26.4 and 11.6 us at tt, ss and ff (startup bench,
+extracted, worst of 0 and 70 C), from 13.2, 20.4 and 10.7 us on the schematic, and loop_stability
+reads -1.66, -1.63 and -1.79 dB (stability bench, extracted), from -1.68, -1.63 and -1.87 dB.
+
 Unused port
    stcell's vdd port reaches no device, so the first draw stopped with no track for its label.
    A port without a track now gets a short Metal3 stub left of the first channel, which carries

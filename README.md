@@ -125,6 +125,13 @@ DRC runs the kit's deck, which holds them.
 
 The drawn core takes 0.0335 mm2 against 0.02 mm2 in the budget.
 
+With all three blocks extracted, the untrimmed core gives 101.2, 104.8 and 91.7 nA at 27 C and
+92, 265 and 556 ppm/C at tt, ss and ff (`signoff sim signoff/iref.toml tc --corner NAME`,
+2026-12-24), against 101, 105 and 92 nA and 92, 263 and 556 ppm/C on the schematic.
+startup_time is 14.0, 26.4 and 11.6 us and loop_stability -1.66, -1.63 and -1.79 dB on the
+extracted blocks (startup and stability benches, `signoff sim`, one corner each). The results
+table above predates the drawn stcell and bmul.
+
 | Figure | trimdac | From |
 |---|---|---|
 | trim_range_down, trim_range_up | 30.7, 30.7, 30.7 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
