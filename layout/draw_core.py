@@ -657,8 +657,8 @@ def series_items(canvas, devices, names):
     items = []
     for name in names:
         d = devices[name]
-        fingers = int(d.get("ng", 1)) * d["m"]
-        width = microns(d["w"]) / int(d.get("ng", 1))
+        fingers = d["ng"] * d["m"]
+        width = microns(d["w"]) / d["ng"]
         if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
             raise LayoutError(f"{name}: bulk {d['b']} is not the well or substrate of this block")
         device = Device(canvas, d["model"], f"{width:g}u", d["l"])
@@ -825,11 +825,10 @@ def mirror_sequence(m6, m7, dummies):
     if len(m6) != 4 or len(m7) != 22 or len(dummies) != 2:
         raise LayoutError(f"stcell mirror plan wants 4 M6, 22 M7 and 2 dummies, not {len(m6)}, {len(m7)}, {len(dummies)}")
     pattern = "D7777 6777 T 7777 66 7777 T 777 6 7777D"
-    seven, six, dummy = iter(m7), iter(m6), iter(dummies)
+    sources = {"7": iter(m7), "6": iter(m6), "D": iter(dummies)}
     sequence = ["tap"]
     for mark in pattern.replace(" ", ""):
-        sequence.append({"7": seven, "6": six, "D": dummy, "T": None}[mark].__next__()
-                        if mark != "T" else "tap")
+        sequence.append("tap" if mark == "T" else next(sources[mark]))
     sequence.append("tap")
     return sequence
 
