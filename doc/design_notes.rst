@@ -214,6 +214,17 @@ Start-up bench run time
    0 C; 4 us stopped with "timestep too small"). Two of the three benches are still over the
    20 CPU s budget.
 
+Line regulation at ff (open)
+   With the resized core and the new start-up the line bench reads 1.88, 1.78 and 4.33 %/V at
+   tt, ss and ff (schematic). At ff and 27 C the core current itself moves, not only the
+   output: VB rises by about 0.8 mV from 1.08 to 1.32 V and the bias loop, with a return ratio
+   near 0.77, multiplies any supply slope of the bias by about four. bmul's cascode bias runs
+   on the gate leakage of a sink held at VDD, and at ff it leaves the pMOS mirror with little
+   drain headroom. A sink mirrored from M1 with a start-up kick on pc gave 3.46 %/V with a
+   strong sink (the cascodes then in triode) and 4.59 %/V with a weak one that left the
+   mirror 0.17 V of headroom (scratch runs of the full core at ff and 27 C, schematic), so the
+   cascode bias alone does not explain the figure. It stays open.
+
 Trim mirror (trimdac)
 ---------------------
 
