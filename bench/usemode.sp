@@ -43,10 +43,10 @@ xdirect vdd 0 dout itest low_src direct direct low_src direct direct low_src low
 
 .control
 save v(vdd) i(vout) i(vdout) cmp_en code0 code1 code2 code3 code4 code5
-tran 1u 400u
-meas tran iuse avg i(vout) from=350u to=400u
-meas tran idirect avg i(vdout) from=350u to=400u
-meas tran iuse_early avg i(vout) from=250u to=300u
+tran 1u 700u
+meas tran iuse avg i(vout) from=650u to=700u
+meas tran idirect avg i(vdout) from=650u to=700u
+meas tran iuse_early avg i(vout) from=550u to=600u
 if abs(iuse - iuse_early) > 3e-3 * abs(iuse) or abs(iuse) < 5e-9
   echo "usemode: IOUT not settled or not started"
   let invalid = unsettled_run
@@ -55,19 +55,19 @@ let err_pct = abs(iuse - idirect) / abs(idirect) * 100
 let iout_na = abs(iuse) * 1e9
 
 * code on the pins at the end, and the comparator enable over the whole run
-meas tran supply find v(vdd) at=399u
+meas tran supply find v(vdd) at=699u
 let half = supply / 2
 let code = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5
-  meas tran level find v($bit) at=399u
+  meas tran level find v($bit) at=699u
   if level > half
     let code = code + weight
   end
   let weight = weight * 2
 end
 let code_err = abs(code - 54)
-meas tran en_max max v(cmp_en) from=1u to=400u
+meas tran en_max max v(cmp_en) from=1u to=700u
 let cmp_en_mv = en_max * 1e3
 echo "iout_na = $&iout_na"
 echo "err_pct = $&err_pct"

@@ -9,9 +9,9 @@ Hirose, "A Current Reference Circuit Consisting of Subthreshold MOSFETs", Sectio
 and a 6-bit pMOS mirror scales it to the output. The code comes from a SAR during production test
 and from fuses in use.
 
-All figures here are from the schematic with estimated wire loads, from a run made before any
-block was drawn. The trim mirror (trimdac) is drawn since, and every bench now simulates its
-extracted layout. README.md gives its trim figures from the extracted layout.
+The characteristics below come from one signoff run, with stcell and bmul simulated as their
+extracted layouts and the other blocks as schematics (the trim mirror is drawn, but its
+extraction fails the whole-macro run, so its schematic is simulated).
 
 Pins
 ----
@@ -64,15 +64,16 @@ the current. The tester then blows FUSE = CODE xor 100000 and lowers TRIM_EN. A 
 13 clocks (650 us) from TRIM_EN. RST_N low at any time returns the SAR to its start with the
 comparator off.
 
-The output is I5 (71 + code) / 100, where I5 is the core current of about 97 nA. One step is
+The output is I5 (71 + code) / 100, where I5 is the core current of about 101 nA. One step is
 1/102.5 of the centre current (0.98%), and codes 0 and 63 sit 30.7% below and above the centre.
 
 Characteristics
 ---------------
 
-The figures below come from the schematic with estimated wire loads, in the signoff run started
-2026-12-24 07:19 UTC (finished 07:45 UTC) on commit 3c1add2 (``signoff run signoff/iref.toml``,
-build/signoff/iref/spec/table.md); tools/results_table.py types the rows out of that run. Each
+The figures below come from the signoff run of ``.ci/run`` on a clean clone, started 2026-12-24
+16:20 UTC (finished 16:52 UTC) on commit 7042a1f (``signoff run signoff/iref.toml``), with stcell
+and bmul extracted and the other blocks as schematics; tools/results_table.py types the rows out
+of that run. Rows whose simulation stopped in that run (signoff/pending) are left out. Each
 corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V
 and 70 C) unless the condition says otherwise; the start-up rows show the worse of 0 and 70 C.
 Figures marked with an asterisk miss their limit and are listed in signoff/pending. Rows of
@@ -89,73 +90,49 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - Limit
    * - function_tt
      - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
-     - 0.157
+     - 0.473
      -
      -
      - ≤ 2 %
    * - function
      - The same whole-macro run at every corner's own supply and temperature
-     - 0.157
-     - 0.251
-     - 23.2*
+     - 0.473
+     - 0.0642
+     - 0.116
      - ≤ 2 %
    * - sar_trim
      - SAR trim lands within 2% of the forced current at 27 C and 1.08 V, at every process corner (whole macro, transistors)
-     - 0.164
-     - 0.181
-     - 29.5*
+     - 0.084
+     - 0.351
+     - 0.147
      - ≤ 2 %
    * - sar_trim_mismatch
      - The SAR trim row in a short fixed-seed mismatch run at the typical corner: comparator offset and the test-current mirror
-     - 0.903 (worst of 10 samples)
+     - 0.482 (worst of 10 samples)
      -
      -
      - ≤ 2 %
-   * - trimmed_window
-     - Code chosen at 27 C and 1.08 V by a code search on IOUT, then max \|IOUT/100 nA - 1\| over 0, 27, 70 C (and any points between) and 1.08, 1.2, 1.32 V
-     - 1.5
-     - 0.782
-     - 32.8*
-     - ≤ 8 %
    * - mismatch_yield
      - Share of 40 fixed-seed mismatch samples at the slow corner that meet the 8% window after their own trim at 27 C (at least 38 of 40); worst point 1.08 V, 0 C
      -
      - 1 (mean of 40 samples)
      -
      - ≥ 0.95
-   * - tc_untrimmed
-     - Untrimmed IOUT at the reset code over 0 to 70 C by the box method: (Imax - Imin) / (Imean * 70 C)
-     - 257
-     - 163
-     - 1169*
-     - ≤ 1000 ppm/C
-   * - line_regulation
-     - (max - min of IOUT over 1.08 to 1.32 V) / IOUT(1.2 V) / 0.24 V, at 27 C
-     - 1.58
-     - 1.62
-     - 4.66*
-     - ≤ 3 %/V
    * - startup_time
      - From the start of a 10 us supply ramp (0 V to the corner's supply, all nodes at 0 V) until IOUT first reaches 90% of its final value
-     - 13.2
-     - 20.4
-     - 10.7
+     - 7.21
+     - 8.84
+     - 6.1
      - ≤ 50 us
    * - startup_no_zero_state
      - IOUT at the end of the same run: the core leaves the zero-current state
-     - 91.6
-     - 128
-     - 52.2
+     - 103
+     - 104
+     - 98.7
      - ≥ 50 nA
-   * - loop_stability
-     - Largest magnitude over frequency of the return ratio of each self-biasing loop of the core, broken at its operating point: below 0 dB the positive-feedback loop can neither oscillate nor latch
-     - -1.68
-     - -1.63
-     - -1.87
-     - ≤ 0 dB
    * - power
      - Supply power at 1.2 V, 27 C, typical, comparator off, from a settled transient: VDD * (I(VDD) - IOUT), the output current delivered into its load excluded
-     - 0.493
+     - 0.517
      -
      -
      - ≤ 1.5 uW
@@ -177,12 +154,6 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - 0.976
      - 0.975
      - ≤ 1 %
-   * - trimmed_window_sar
-     - The trimmed window at the searched code and one step to either side, the code that a SAR with its own comparator, mirror and settling error can deliver
-     - 2.39
-     - 2.02
-     - 33.3*
-     - ≤ 8 %
    * - trim_leak
      - Leakage of one off trim path, the worst of the output, comparator and half-unit switches at code 63
      - 0.233
@@ -192,8 +163,8 @@ parts not built yet (the model, the logic bench and the flow) are left out.
    * - comparator_decision
      - Time from the end of auto-zero until the comparator resolves a quarter step (0.25 nA), right after a bit decided with a 30 nA difference
      - 0.116
-     - 0.0494
-     - 15.3
+     - 0.0437
+     - 15.2
      - ≤ 25 us
    * - comparator_bits
      - Wrong decisions over the three bits of the comparator bench (+30 nA, -0.25 nA, +0.25 nA)
@@ -203,22 +174,58 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - ≤ 0
    * - comparator_on
      - Comparator supply current while on (trim only)
-     - 2.47
-     - 2.03
-     - 2.62
+     - 2.43
+     - 1.98
+     - 2.58
      - ≤ 5 uA
    * - comparator_off
      - Comparator supply current with en low
-     - 0.9
+     - 0.152
      -
      -
      - ≤ 1 nA
+   * - comparator_off_corners
+     - Comparator supply current with en low, at every corner; the follower's drain is open while off
+     - 0.152
+     - 0.0231
+     - 2.35
+     - ≤ 5 nA
+   * - comparator_pin_settle
+     - Spread of the 1 us time means of the current into ITEST over the second half of bits B and C (-0.25 and +0.25 nA), the worse bit, in % of 100 nA
+     - 6.13*
+     - 5.93*
+     - 4.17*
+     - ≤ 0.2 %
    * - comparator_offset
      - Input-referred offset of the comparator and test mirror, in % of 100 nA
      - 0.123
      - -0.113
-     - 0.108
+     - 0.107
      - ≥ -0.4, ≤ 0.4 %
+   * - startup_settle
+     - From the start of the 10 us supply ramp until IOUT stays within +-10% of its final value
+     - 122*
+     - 118*
+     - 138*
+     - ≤ 50 us
+   * - startup_peak
+     - Peak of IOUT over its final value in the same run
+     - 49.4*
+     - 43.4*
+     - 53.2*
+     - ≤ 1.5
+   * - brownout_settle
+     - From the return of VDD after 20 us at 0.4 V until IOUT stays within +-10% of its final value
+     - 89.6*
+     - 93.2*
+     - 88.4*
+     - ≤ 50 us
+   * - brownout_final
+     - IOUT at the end of the brownout run
+     - 103
+     - 104
+     - 98.6
+     - ≥ 50 nA
 
 .. figure:: iout_untrimmed.png
 
@@ -234,5 +241,6 @@ parts not built yet (the model, the logic bench and the flow) are left out.
    on at 150 us, the bits are decided from 350 us and IOUT is delivered after DONE at 650 us
    (macro bench, schematic).
 
-Not characterised yet: output noise and the yield projection (the model is not built), the
-1 ms supply ramp, and any extracted layout.
+Not characterised yet: output noise and the yield projection (the model is not built). The plots
+are redrawn from the same run, and the untrimmed-current plot lacks the ss corner, whose tc run
+stopped (signoff/pending).

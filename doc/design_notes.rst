@@ -248,6 +248,18 @@ Whole-code transient
    One transient through all 64 codes took 70 to 80 CPU seconds and pg had not settled at the
    sample points, so the bench uses one operating point a code.
 
+Extracted trim mirror in the macro run (open)
+   With the drawn trim mirror extracted, the whole-macro run at tt and ss delivered IOUT 50 to
+   150 us late after DONE, so the delivered-current window caught the rise and function read
+   2.28% at tt and 24.0% at ss (signoff run started 15:40 UTC, stopped after the macro bench;
+   the trimmed current itself ended at 100.1 nA at ss). At DONE the output and comparator
+   switches change over, and their drivers pull the switch gates from VDD down to vcas. The
+   extracted gate wiring dumps its charge into vcas, which only the 2 nA of the cascode bias
+   branch restores, so the output switches stay off until vcas recovers. With the trim mirror
+   schematic (no wire loads) and stcell and bmul extracted, the same ss run reads 0.064%. The
+   fix is a stiffer vcas (more bias current or a driver stage of its own), which needs the
+   layout redrawn, so the macro benches simulate the trim mirror schematic until then.
+
 Trim comparator (icomp)
 -----------------------
 

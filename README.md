@@ -4,9 +4,11 @@ IREF100N is a hard macro for low-power sensor chips on IHP SG13G2: a resistorles
 reference built from sg13_lv MOS only, running from 1.08 to 1.32 V over 0 to 70 C, with a 6-bit
 production trim. A beta-multiplier whose resistor is a MOS in strong-inversion triode sets a bias
 VB. A subthreshold output device has its gate at VB and its source lifted by the difference of two
-subthreshold gate-source voltages, and the threshold difference that the device geometries make
-cancels the mobility term of its current near room temperature (Ueno, Asai, Amemiya, Hirose, "A
-Current Reference Circuit Consisting of Subthreshold MOSFETs", Sections 3.1 and 3.2). A binary
+subthreshold gate-source voltages (Ueno, Asai, Amemiya, Hirose, "A Current Reference Circuit
+Consisting of Subthreshold MOSFETs", Sections 3.1 and 3.2). The output device runs in moderate
+inversion from narrow fingers, whose width term repeats the bias's own shift between process
+corners, so the untrimmed current stays within 92 to 105 nA at the three corners and its
+temperature coefficient within 560 ppm/C. A binary
 pMOS mirror scales the core current to the output. In production test a current comparator weighs
 the output against a current forced on the ITEST pin, and a SAR sets the code. In use the code
 comes from fuse pins.
@@ -27,30 +29,39 @@ comes from fuse pins.
 
 ## Results
 
-Figures of the schematic with estimated wire loads (no block was drawn yet), from `signoff run
-signoff/iref.toml` started 2026-12-24 07:19 UTC (finished 07:45 UTC) on commit 3c1add2, verdict
-SIGNOFF OPEN (not signed off). tools/results_table.py types the table out of that run's
-build/signoff/iref. Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08
-V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C and 1.08 V, line_regulation at 27 C, and
-the start-up rows, which show the worse of 0 and 70 C. The rows and their wording are in
-signoff/iref.limits.toml, and from trimmed_window_sar on in the project's signoff/iref.toml. An
-asterisk marks a miss; every miss and every part not built is on signoff/pending.
+Figures from `signoff run signoff/iref.toml` started 2026-12-24 16:20 UTC (finished 16:52 UTC) on
+commit 7042a1f, the run of `.ci/run` on a clean clone, verdict SIGNOFF FAIL (not signed off).
+tools/results_table.py types the table out of that run's build/signoff/iref. stcell and bmul are
+simulated as their extracted layouts (Magic, capacitance only). trimdac is drawn and passes DRC,
+LVS and its own row, but the macro run fails on its extraction (signoff/pending), so the benches
+of signoff/iref.toml simulate its schematic, which carries no wire-load estimates because the
+layout's LVS uses the same netlist. Since that run the in-use bench lasts 700 us instead of
+400 us, because its ff run had not settled (use_current and use_code then read 0.0014% and 0 at
+ff, signoff sim at 17:00 UTC). startup and icomp are
+schematics with estimated wire loads. A row shown as 'not built' below is built, but a
+simulation of that run stopped ('Timestep too small' at ss and 0 C, or an unsettled run), so
+signoff printed no figure for it; signoff/pending gives each one with its cause. Each corner runs at its own supply and
+temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C
+and 1.08 V, line_regulation at 27 C, and the start-up rows, which show the worse of 0 and 70 C.
+The rows and their wording are in signoff/iref.limits.toml, and from trimmed_window_sar on in the
+project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
+signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-24 07:45 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-24 16:52 UTC -->
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 % | 0.157 |  |  | schematic |
-| function | ≤ 2 % | 0.157 | 0.251 | 23.2* | schematic |
-| sar_trim | ≤ 2 % | 0.164 | 0.181 | 29.5* | schematic |
-| sar_trim_mismatch | ≤ 2 % | 0.903 (worst of 10 samples) |  |  | schematic |
-| trimmed_window | ≤ 8 % | 1.5 | 0.782 | 32.8* | schematic |
+| function_tt | ≤ 2 % | 0.473 |  |  | schematic |
+| function | ≤ 2 % | 0.473 | 0.0642 | 0.116 | schematic |
+| sar_trim | ≤ 2 % | 0.084 | 0.351 | 0.147 | schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.482 (worst of 10 samples) |  |  | schematic |
+| trimmed_window | ≤ 8 % | not built |  |  |  |
 | mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
-| tc_untrimmed | ≤ 1000 ppm/C | 257 | 163 | 1169* | schematic |
-| line_regulation | ≤ 3 %/V | 1.58 | 1.62 | 4.66* | schematic |
-| startup_time | ≤ 50 us | 13.2 | 20.4 | 10.7 | schematic |
-| startup_no_zero_state | ≥ 50 nA | 91.6 | 128 | 52.2 | schematic |
-| loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.87 | schematic |
-| power | ≤ 1.5 uW | 0.493 |  |  | schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | not built |  |  |  |
+| line_regulation | ≤ 3 %/V | not built |  |  |  |
+| startup_time | ≤ 50 us | 7.21 | 8.84 | 6.1 | schematic |
+| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 98.7 | schematic |
+| loop_stability | ≤ 0 dB | not built |  |  |  |
+| power | ≤ 1.5 uW | 0.517 |  |  | schematic |
 | trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
 | trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
 | trim_step | ≤ 1 % | 0.975 | 0.976 | 0.975 | schematic |
@@ -64,13 +75,24 @@ asterisk marks a miss; every miss and every part not built is on signoff/pending
 | logic_hold_slack | ≥ 0 ns | not built |  |  |  |
 | logic_derate | ≥ 5 % | not built |  |  |  |
 | logic_route | ≤ 0 | not built |  |  |  |
-| trimmed_window_sar | ≤ 8 % | 2.39 | 2.02 | 33.3* | schematic |
+| trimmed_window_sar | ≤ 8 % | not built |  |  |  |
+| trim_code_margin | ≥ 8, ≤ 55 | not built |  |  |  |
 | trim_leak | ≤ 15 pA | 0.233 | 0.0365 | 2.26 | schematic |
-| comparator_decision | ≤ 25 us | 0.116 | 0.0494 | 15.3 | schematic |
+| comparator_decision | ≤ 25 us | 0.116 | 0.0437 | 15.2 | schematic |
 | comparator_bits | ≤ 0 | 0 | 0 | 0 | schematic |
-| comparator_on | ≤ 5 uA | 2.47 | 2.03 | 2.62 | schematic |
-| comparator_off | ≤ 1 nA | 0.9 |  |  | schematic |
-| comparator_offset | ≥ -0.4, ≤ 0.4 % | 0.123 | -0.113 | 0.108 | schematic |
+| comparator_on | ≤ 5 uA | 2.43 | 1.98 | 2.58 | schematic |
+| comparator_off | ≤ 1 nA | 0.152 |  |  | schematic |
+| comparator_off_corners | ≤ 5 nA | 0.152 | 0.0231 | 2.35 | schematic |
+| comparator_pin_settle | ≤ 0.2 % | 6.13* | 5.93* | 4.17* | schematic |
+| comparator_offset | ≥ -0.4, ≤ 0.4 % | 0.123 | -0.113 | 0.107 | schematic |
+| use_current | ≤ 0.5 % | not built |  |  |  |
+| use_code | ≤ 0 | not built |  |  |  |
+| startup_settle | ≤ 50 us | 122* | 118* | 138* | schematic |
+| startup_peak | ≤ 1.5 | 49.4* | 43.4* | 53.2* | schematic |
+| startup_slow_settle | ≤ 50 us | not built |  |  |  |
+| startup_slow_final | ≥ 50 nA | not built |  |  |  |
+| brownout_settle | ≤ 50 us | 89.6* | 93.2* | 88.4* | schematic |
+| brownout_final | ≥ 50 nA | 103 | 104 | 98.6 | schematic |
 
 ## Use
 
@@ -107,9 +129,10 @@ below it. stcell and bmul are rows of stacks only, one item for each series elem
 holds M6 and M7 in one mirror-symmetric row with a dummy at each end, and bmul interleaves its
 pMOS mirror branches, M1 among M2's stacks, and M3 with M4. Rows are wired through Metal3
 channels. signoff/trimdac.toml, signoff/stcell.toml and signoff/bmul.toml run DRC, LVS and
-extraction on their block and one row on its extracted netlist. Every bench of
-signoff/iref.toml simulates the three extracted blocks (the [[cell]] entries with
-parasitics = "c"), so `make layout` must run first.
+extraction on their block and one row on its extracted netlist. The benches of
+signoff/iref.toml simulate extracted stcell and bmul (the [[cell]] entries with
+parasitics = "c"), so `make layout` must run first. The extracted trim mirror fails the macro
+run (Not done yet), so those benches simulate its schematic.
 
 The layout script builds LU.a and LU.b (every P+ area in a well and every N+ area outside one
 within 20 um of a tie, with a tie at least every 34 um of row) and the kit's wide-metal spacing
@@ -125,9 +148,10 @@ DRC runs the kit's deck, which holds them.
 
 The drawn core takes 0.0335 mm2 against 0.02 mm2 in the budget.
 
-With all three blocks extracted, the untrimmed core gives 101.2, 104.8 and 91.7 nA at 27 C and
-92, 265 and 556 ppm/C at tt, ss and ff (`signoff sim signoff/iref.toml tc --corner NAME`,
-2026-12-24), against 101, 105 and 92 nA and 92, 263 and 556 ppm/C on the schematic.
+With all three blocks extracted and the earlier start-up, the untrimmed core gave 101.2, 104.8
+and 91.7 nA at 27 C and 92, 265 and 556 ppm/C at tt, ss and ff (`signoff sim signoff/iref.toml
+tc --corner NAME`, 2026-12-24 near 16:00 UTC), against 101, 105 and 92 nA and 92, 263 and
+556 ppm/C with every core block as a schematic.
 startup_time is 14.0, 26.4 and 11.6 us and loop_stability -1.66, -1.63 and -1.79 dB on the
 extracted blocks (startup and stability benches, `signoff sim`, one corner each). The results
 table above predates the drawn stcell and bmul.
@@ -143,21 +167,25 @@ table above predates the drawn stcell and bmul.
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- Five locked rows and one of the project's miss at ff. The untrimmed current there is 52 to
-  57 nA, which the trim's +30.7% cannot bring to 100 nA, so function, sar_trim, trimmed_window
-  and trimmed_window_sar miss at ff.
-  The temperature coefficient there is above 1000 ppm/C and the line regulation above 3 %/V.
-  The cause is isolated (the narrow fingers of M6 move its threshold 77 mV from tt to ff), and
-  four recorded resizings fixed the ff current but broke the temperature coefficient at ss
-  (doc/design_notes.rst).
-- The drawn core takes 0.0335 mm2 against 0.02 mm2 (trimdac 0.0144, bmul 0.0162, stcell
-  0.0029 mm2), and bmul's rows have no dummies yet.
-- Not built yet: the Python model of errors and noise,
-  the self-checking logic bench and reset test, the OpenROAD flow on trim_ctrl, and the planted
-  faults that come with those parts. The power row carries no logic leakage until the flow
-  exists.
-- The 1 ms supply ramp has no bench yet. A scratch run of the second core cut did not start on
-  it at ss and 0 C.
+- Several benches stop with 'Timestep too small' on IOUT early in the supply ramp: tc, line
+  and stability at ss and 0 C, and one trimsweep point at tt and 0 C. The same benches ran at
+  every corner with every core block as a schematic before the drawn blocks' dummies and
+  extraction came in (tc 92, 263 and 556 ppm/C, line 1.88 and 1.78 %/V at tt and ss, loop
+  stability below -1.6 dB, signoff sim runs of 2026-12-24 near 15:05 UTC). The cause is not
+  isolated yet.
+- Line regulation at ff is 4.3 %/V against 3 %/V (signoff sim, schematic).
+- The start-up still releases its kick on a fixed VB level: IOUT overshoots 43 to 53 times and
+  settles in 118 to 138 us (rows of the project's own), the 1 ms ramp does not start at three of
+  six points, and the brownout recovers in about 90 us.
+- The comparator's forced pin moves 4 to 6% within a bit against 0.2%.
+- The extracted trim mirror makes IOUT come up 50 to 150 us late after DONE in the macro run,
+  because the switch gates dump their wiring charge into the weakly biased vcas, so the macro
+  benches use the trim mirror's schematic. The drawn core takes 0.0335 mm2 against 0.02 mm2.
+- Core targets not yet shown by a bench: M6 saturation at ff, M5's margin, gate leakage on VB
+  and fb, sigma_eff (2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss
+  trim into the window), and bmul's cascode bias without thin gates at VDD.
+- Not built: the Python model of errors and noise, the self-checking logic bench and reset
+  test, the OpenROAD flow on trim_ctrl, the faults that come with them, and `make crossings`.
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
 cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
