@@ -225,6 +225,16 @@ Line regulation at ff (open)
    mirror 0.17 V of headroom (scratch runs of the full core at ff and 27 C, schematic), so the
    cascode bias alone does not explain the figure. It stays open.
 
+Timestep too small at ss after the drawn blocks came in (open)
+   In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
+   and one trimsweep point at tt and 0 C stopped with "Timestep too small" on IOUT, 4 to 38 us
+   into the supply ramp. The same benches had run at every corner with every core block as a
+   schematic near 15:05 UTC. In signoff sim at ss the tc bench stopped the same way with the
+   earlier start-up, with the trim mirror's former wire estimates, and with stcell and bmul as
+   schematics, so none of those alone is the cause. What changed in between and was not tried
+   back is the dummies added to the trim mirror and stcell schematics. The rows stand on
+   signoff/pending until it is isolated.
+
 Trim mirror (trimdac)
 ---------------------
 

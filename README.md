@@ -37,7 +37,7 @@ LVS and its own row, but the macro run fails on its extraction (signoff/pending)
 of signoff/iref.toml simulate its schematic, which carries no wire-load estimates because the
 layout's LVS uses the same netlist. Since that run the in-use bench lasts 700 us instead of
 400 us, because its ff run had not settled (use_current and use_code then read 0.0014% and 0 at
-ff, signoff sim at 17:00 UTC). startup and icomp are
+ff, signoff sim at 17:03 UTC). startup and icomp are
 schematics with estimated wire loads. A row shown as 'not built' below is built, but a
 simulation of that run stopped ('Timestep too small' at ss and 0 C, or an unsettled run), so
 signoff printed no figure for it; signoff/pending gives each one with its cause. Each corner runs at its own supply and
