@@ -1,7 +1,9 @@
 IREF100N supply power with the comparator off, delivered output current excluded
 .include $ROOT/netlist/iref_core.spice
 .include $ROOT/netlist/iref_macro.spice
-.options method=gear reltol=1e-4
+* A tighter truncation error than the default 7: the start-up's turn-on near VDD = 0.45 V
+* stopped runs with 'Timestep too small' at ss and 0 C.
+.options method=gear reltol=1e-4 trtol=3
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 

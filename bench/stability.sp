@@ -32,7 +32,9 @@ vfb fb 0 dc {hold_fb} ac 0 pwl(0 0 1 0)
 vfbd fbdrive 0 dc {hold_fb} ac 0 pwl(0 0 1 0)
 .nodeset v(vb)={guess_vb} v(pg)={guess_pg}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* A tighter truncation error than the default 7: the start-up's turn-on near VDD = 0.45 V
+* stopped runs with 'Timestep too small' at ss and 0 C.
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e12
 .save i(vmeasc) v(xcore.pb) v(xcore.fb) v(xcore.vb) v(xcore.pg) i(vmeas) i(vpb) i(vpd) i(vfb) i(vfbd)
 
 .control

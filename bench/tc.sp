@@ -7,7 +7,9 @@ vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
-.options method=gear reltol=1e-4 rshunt=1e15
+* A tighter truncation error than the default 7: the start-up's turn-on near VDD = 0.45 V
+* stopped runs with 'Timestep too small' at ss and 0 C.
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e15
 .save i(vmeas)
 
 .control

@@ -26,7 +26,9 @@ DECK = """* trimsweep point code={code} temp={temp} vdd={vdd}
 .include {netlist}
 .include {root}/netlist/iref_core.spice
 .include {root}/netlist/iref_macro.spice
-.options method=gear reltol=1e-5
+* A tighter truncation error than the default 7: the start-up's turn-on and release stopped
+* runs with 'Timestep too small'.
+.options method=gear reltol=1e-5 trtol=3
 
 vdd vdd 0 pwl(0 0 {ramp}u {vdd})
 {codes}

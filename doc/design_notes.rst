@@ -214,16 +214,21 @@ Start-up bench run time
    0 C; 4 us stopped with "timestep too small"). Two of the three benches are still over the
    20 CPU s budget.
 
-Line regulation at ff (open)
-   With the resized core and the new start-up the line bench reads 1.88, 1.78 and 4.33 %/V at
-   tt, ss and ff (schematic). At ff and 27 C the core current itself moves, not only the
-   output: VB rises by about 0.8 mV from 1.08 to 1.32 V and the bias loop, with a return ratio
-   near 0.77, multiplies any supply slope of the bias by about four. bmul's cascode bias runs
-   on the gate leakage of a sink held at VDD, and at ff it leaves the pMOS mirror with little
-   drain headroom. A sink mirrored from M1 with a start-up kick on pc gave 3.46 %/V with a
-   strong sink (the cascodes then in triode) and 4.59 %/V with a weak one that left the
-   mirror 0.17 V of headroom (scratch runs of the full core at ff and 27 C, schematic), so the
-   cascode bias alone does not explain the figure. It stays open.
+Line regulation at ff
+   With the resized core the line bench read 1.88, 1.78 and 4.33 %/V at tt, ss and ff
+   (schematic). Scratch runs of the core at ff and 27 C with each block on a supply of its own
+   put about 3.1 %/V in bmul and 1.2 %/V in the trim mirror, and none in stcell or the
+   start-up. In bmul the operating points showed the diode-side cascode (xmp2c) in triode at
+   1.32 V: its source c2 sat 18 mV above its drain pb. The cascode bias followed VDD (a pMOS
+   diode on a sink gated by VDD), so the mirror's VSD grew with the supply while pb, set by
+   the mirror's own VSG, moved with VDD alone. A fixed pc of VDD - 0.6 V gave 1.4 %/V for bmul,
+   and a diode divider 1.8 to 3.1 %/V, since that pc too moved apart from pb. pc now comes
+   from an nMOS follower on pb into two long diodes, so it tracks pb and leaves the mirror
+   about 0.3 V and xmp2c 0.19 to 0.31 V at both supply ends (ss 0 C, ff 27 C): bmul's share
+   fell to about 1.1 %/V and the line bench reads 1.87, 1.77 and 2.19 %/V at tt, ss and ff
+   (signoff sim, bmul extracted, 2026-12-24 near 19:20 UTC). The follower has no thin gate at
+   VDD (review V3), pulling pb low turns the cascodes on at start-up, and the 100 elements of
+   the former bias took bmul from 0.0162 to 0.0088 mm2.
 
 Timestep too small at ss after the drawn blocks came in (open)
    In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
@@ -462,11 +467,11 @@ so both devices share their centroid. The output row below holds M5c and the thr
 elements. The two dummies are M7 units shorted to vss and stand in the schematic as xmd7_1
 and xmd7_2.
 
-bmul (doc/bmul_layout.png, 119.0 x 136.0 um, 0.0162 mm2) holds, from the top, the pMOS mirror
-with its three branches in ABC CBA order and the cascodes in the middle (two rows), the 40
-cascode bias diodes (five rows), M2 as three stacks of four copies for each series element with
-M1 at the same two places in both rows (A A M1 A A M1 A A), M3 and M4 in the order 434 along
-their series chains (three rows), and the 60 elements of the long sink (twelve rows). The block
+bmul (doc/bmul_layout.png, 119.0 x 73.8 um, 0.0088 mm2) holds, from the top, the pMOS mirror
+with its three branches in ABC CBA order and the cascodes in the middle (two rows), M2 as three
+stacks of four copies for each series element with M1 at the same two places in both rows
+(A A M1 A A M1 A A), M3 and M4 in the order 434 along their series chains (three rows), and the
+cascode bias follower with its two diodes (one row). The block
 has no dummies yet.
 
 With the three blocks extracted and the wire estimates gone, the core's current and temperature
@@ -512,9 +517,8 @@ Well ties in pMOS rows
    tie spacing of the nMOS rows.
 
 Area over the budget
-   The three drawn blocks take 0.0144 (trimdac), 0.0029 (stcell) and 0.0162 mm2 (bmul), 0.0335
-   mm2 against 0.02 mm2 for the drawn core. Most of bmul goes to series elements that the
-   rows cannot fold: the 60 sink elements of 0.15u x 20u fill twelve 118 um rows of 0.9 um with
-   a channel every two rows, and M2's stacks of four 4u x 10u copies make two rows of 17.3 um.
-   Folding the long elements (the sink and cascode bias diodes) into serpentine gate strips that
-   share diffusion would remove most of those channels.
+   The three drawn blocks take 0.0144 (trimdac), 0.0029 (stcell) and 0.0088 mm2 (bmul), 0.0261
+   mm2 against 0.02 mm2 for the drawn core (make layout, 2026-12-24). bmul lost its 100 cascode
+   bias elements with the follower bias; most of what is left is M2's stacks of four 4u x 10u
+   copies (two rows of 17.3 um) and the channels between the rows.
+

@@ -175,9 +175,9 @@ case and whether that run exists yet.
    * - V3
      - The cascode bias sink of bmul runs on gate tunnelling of thin gates held at VDD.
      - serious
-     - Not fixed. A sink mirrored from M1 with a start-up kick on pc started and gave
-       the mirror 0.17 V of drain headroom at ff and 70 C, but the line figure there stayed
-       near 5 %/V (scratch runs, schematic). Listed as pending.
+     - pc now comes from an nMOS follower on pb into two long diodes (netlist/core_gen.py), so
+       no thin gate sits at VDD and pc tracks pb. The follower and diodes draw tens of nA:
+       core 397 nA at tt (power bench). The line figure at ff fell from 4.33 to 2.19 %/V.
      - bench/line.sp and bench/power.sp at ff_70C_1v32.
    * - V7
      - M6 left saturation at ff and 70 C (fb - vp of 40 mV).

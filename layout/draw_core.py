@@ -884,7 +884,6 @@ def draw_bmul():
         mirror += take([f"{branch}_{k + 1}" for branch in order])
         if k == 1:
             mirror += take(["mp1c", "mp2c", "mp4c"])
-    cascode_bias = take(series("mpc"))
 
     # M1 and M2: M2's twelve copies in three stacks of four for each series element,
     # M1 at the same two places of every row (A A M1 A A M1 A A)
@@ -906,17 +905,16 @@ def draw_bmul():
     m3 = iter(take(series("m3")))
     m4 = iter(take(series("m4")))
     resistor = [next(m3) if mark == "3" else next(m4) for mark in "434" * 12]
-    sink = take(series("mnc"))
+    cascode_bias = take(["mcf", "mcd_1", "mcd_2"])
 
     if used != set(named):
         raise LayoutError(f"bmul devices without a place: {sorted(set(named) - used)}")
 
     device_rows = split_rows(canvas, "pmos", mirror, BMUL_WIDTH)
-    device_rows += split_rows(canvas, "pmos", cascode_bias, BMUL_WIDTH)
     for items in pair_rows:
         device_rows += split_rows(canvas, "nmos", items, BMUL_WIDTH)
     device_rows += split_rows(canvas, "nmos", resistor, BMUL_WIDTH)
-    device_rows += split_rows(canvas, "nmos", sink, BMUL_WIDTH)
+    device_rows += split_rows(canvas, "nmos", cascode_bias, BMUL_WIDTH)
     channels = draw_rows(canvas, device_rows, ports)
     report(canvas, "bmul", device_rows, channels)
     canvas.write(GDS_DIR / "bmul.gds")

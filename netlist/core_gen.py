@@ -30,12 +30,14 @@ def bmul():
               "xmp2c pb pc c2 vdd sg13_lv_pmos w=4u l=2u",
               "xmp4c vb pc c4 vdd sg13_lv_pmos w=4u l=2u",
               "",
-              "* cascode bias: a weak pMOS diode (40 x (0.5u x 10u)) on a long nMOS sink with its gate at VDD",
-              "* The diode sits about 0.2 V below the cascodes' own VSG, and that is what the mirror gets.",
-              "* The sink must not depend on the core's current: a sink mirrored from M1 leaves pc at VDD",
-              "* and the cascodes off in the zero-current state, where the start-up kick on pb cannot reach."]
-    lines += stack("mpc", "pc", "pc", "vdd", "vdd", p, "0.5u", "10u", 40)
-    lines += stack("mnc", "pc", "vdd", "vss", "vss", n, "0.15u", "20u", 60)
+              "* cascode bias: an nMOS follower from pb onto two long diodes, so pc = pb - VGS(follower)",
+              "* pc follows pb, which leaves each mirror stack about 0.3 V of VSD and the diode-side",
+              "* cascode 0.2 to 0.3 V over the supply range at ss 0 C and ff 27 C. A bias that follows",
+              "* VDD instead (the former diode on a sink gated by VDD) let c2 run into pb at 1.32 V.",
+              "* No thin gate sits at VDD, and pulling pb low also turns the cascodes on at start-up.",
+              "xmcf vdd pb pc vss sg13_lv_nmos w=2u l=2u  ; gm/ID 32 at 13 nA (tables, tt, 1.2 V)",
+              "xmcd_1 pc pc mcd_1 vss sg13_lv_nmos w=0.5u l=20u",
+              "xmcd_2 mcd_1 mcd_1 vss vss sg13_lv_nmos w=0.5u l=20u"]
     lines += ["",
               "* M1 diode and M2 (K2/K1 = 12), 4 x (4u x 10u) in series, gm/ID 20 and 30 (tables, tt)",
               "* The stack keeps VGS1 above 4 VT at ff and 70 C, so M1 stays saturated as a diode."]
