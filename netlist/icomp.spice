@@ -50,8 +50,10 @@ xct ctd vb itest vss sg13_lv_nmos w=16u l=100u  ; gm/ID 23 at 77 nA (L 20u table
 xcr crd vb itrim vss sg13_lv_nmos w=16u l=100u  ; copy of xct
 
 * xcrc copies the diode xctc, so xct and xcr see the same drain voltage at every corner
-xctc gd gd ctd vss sg13_lv_nmos w=4u l=20u  ; gm/ID 24 at 77 nA (tables, tt)
-xcrc x gd crd vss sg13_lv_nmos w=4u l=20u  ; small: x swings 0.6 V and its gate is on gd
+* Both are small because a trim step moves crd by about 18 mV and the gate of xcrc carries that
+* charge into gd, the pin loop's node: at 4u x 20u it moved the pin current by 0.3% of 100 nA late in a bit.
+xctc gd gd ctd vss sg13_lv_nmos w=1u l=5u  ; gm/ID 24 at 77 nA (L 5u table, tt), sigma(VTH) 1.7 mV
+xcrc x gd crd vss sg13_lv_nmos w=1u l=5u  ; copy of xctc
 
 * channel load replica and vb
 xpb vbx pf vdd vdd sg13_lv_pmos w=0.67u l=20u
@@ -60,10 +62,13 @@ xcb vbm vbm rep vss sg13_lv_nmos w=16u l=100u  ; copy of xct
 xrep rep rep vss vss sg13_lv_nmos w=2u l=4u  ; the channel load, fed about 115 nA by xcb and xpr
 xpr rep pf vdd vdd sg13_lv_pmos w=0.33u l=20u
 
-* vb follower: an itrim step kicks vb through the 4 pF gate of xcr, and an unbuffered vb moves the pin
+* vb follower: an itrim step kicks vb through the 4 pF gate of xcr, and an unbuffered vb moves the pin.
+* At 200 nA the kick of the 30 nA step still moved the pin current by 0.36% late in the next bit, so it
+* runs at 400 nA. A second follower for xcr alone settled the pin, but its VGS mismatch puts the two
+* pins mV apart, and the sinks near their triode edge turned that into 0.5% offset in mismatch.
 xvfen vfd enb vdd vdd sg13_lv_pmos w=0.3u l=1u  ; off pMOS leak least when long: 0.97 nA for 0.3u x 0.13u at ff, 70 C, 42 pA at 1u
-xvf vfd vbx vb vss sg13_lv_nmos w=4u l=4u  ; gm/ID 27 at 200 nA (L 5u table, tt), L 4u keeps DIBL off vb
-xvs vb rep vss vss sg13_lv_nmos w=4u l=4u  ; 2 replica loads
+xvf vfd vbx vb vss sg13_lv_nmos w=8u l=4u  ; gm/ID 27 at 400 nA (L 5u table, tt), L 4u keeps DIBL off vb
+xvs vb rep vss vss sg13_lv_nmos w=8u l=4u  ; 4 replica loads
 
 * mirror bias, about 77 nA
 xrb rbt enx vss vss sg13_lv_nmos w=0.15u l=240u  ; triode MOS resistor, gate on en so that its gate leakage stops in power-down
@@ -116,14 +121,31 @@ xpx6 x pf px5 vdd sg13_lv_pmos w=3u l=15u
 
 * first inverter, auto-zeroed. The input is a pMOS: an nMOS input leaks about 70 pA/um2 from x through its gate.
 xpa1 s1 x vdd vdd sg13_lv_pmos w=1u l=0.5u  ; gm/ID 21 at 300 nA (tables, tt)
-xna1 s1 rep n1 vss sg13_lv_nmos w=6u l=4u  ; 3 replica loads, gm/ID 27 (L 5u table, tt)
+xna1 s1 nb1 n1 vss sg13_lv_nmos w=6u l=4u  ; 3 times xnb1, gm/ID 27 (L 5u table, tt)
 xn1en n1 enx vss vss sg13_lv_nmos w=0.3u l=0.13u  ; short channel: off, it leaks pA where xna1 leaks 2 nA
 xaz x azs s1 vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, 0.2 fC into x
 xs1off s1 enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
+* x clamp
+* Anti-parallel diodes across the first inverter hold x within about 10 mV of its trip point.
+* Left free, x swung 0.3 to 0.6 V, which drove xpx and xcrc out of saturation and kicked pf and gd.
+* At balance x equals s1, so the diodes carry no current and add no offset.
+xdh s1 s1 x vdd sg13_lv_pmos w=0.15u l=3u  ; l 2u and l 4u each stopped ngspice at one corner
+xdl x x s1 vdd sg13_lv_pmos w=0.15u l=3u
+
+* inverter bias
+* Each inverter load has a bias diode of its own. On rep, the inverter edges kicked vb and gs, and
+* with one diode for both, the second inverter's edge moved the first one's trip point.
+xpn1 nb1 pf vdd vdd sg13_lv_pmos w=1u l=20u  ; 1.5 times xpf, 115 nA
+xnb1 nb1 nb1 vss vss sg13_lv_nmos w=2u l=4u  ; as xrep
+xoffn1 nb1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpn2 nb2 pf vdd vdd sg13_lv_pmos w=1u l=20u
+xnb2 nb2 nb2 vss vss sg13_lv_nmos w=2u l=4u
+xoffn2 nb2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * second inverter
 xpa2 s2 s1 vdd vdd sg13_lv_pmos w=1u l=0.5u
-xna2 s2 rep n2 vss sg13_lv_nmos w=6u l=4u
+xna2 s2 nb2 n2 vss sg13_lv_nmos w=6u l=4u
 xn2en n2 enx vss vss sg13_lv_nmos w=0.3u l=0.13u
 xhold s2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
