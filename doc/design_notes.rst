@@ -384,18 +384,55 @@ Solver stops after the off-current change
    xazen is long again (with its foot), and en and enb carry 5 fF wire estimates like the other
    routed nets. With that every corner and all five samples run to the end.
 
-Forced-pin settling (open)
-   The current into ITEST moves by 6.1% of 100 nA over the second half of bit B at tt, 5.9% at
-   ss and 4.2% at ff (pin_settle_pct, icomp bench, schematic), against 0.2%. The decision node x
-   swings by 0.3 to 0.6 V in a bit, and at the next auto-zero it snaps back to the trip point.
-   When x falls, xcrc goes into triode and its gate capacitance kicks gd by up to 127 mV, and
-   when x rises the xpx stack leaves saturation and kicks pf by 20 mV, which moves the pin-loop
-   current and vb. The pin loop then rings with a period near 40 us through the next bit.
-   Anti-parallel 0.15u x 2u pMOS diodes across the first inverter held x within about 10 mV and
-   cut bit B at tt to 3.4%, but the flip of the second inverter still kicked the pin, the
-   decision at ss slowed from 0.04 to 24.1 us and the ff run stopped with 'timestep too small',
-   so the clamp is not in. A fix needs the pin side isolated from x, for example a separate
-   follower for the trim-side sinks and a bias for xcrc that x cannot reach.
+Forced-pin settling
+   The current into ITEST moved by 6.1% of 100 nA over the second half of bit B at tt, 5.9% at
+   ss and 4.2% at ff (pin_settle_pct, icomp bench, schematic), against 0.2%. Scratch runs that
+   buffered one gate at a time with an ideal source found four paths into the pin loop, each
+   worth 0.25 to 4% on its own at tt:
+
+   * x swung 0.3 to 0.6 V in a bit, which drove xpx into triode (kicking pf) and xcrc into
+     triode (kicking gd).
+   * The inverter edges kicked rep through the gates of xna1 and xna2, and rep biases the vb and
+     gs followers.
+   * The 30 nA trim step at the start of bit B kicked vb through the gate of xcr.
+   * The same step moves crd by about 18 mV, and the 4u x 20u gate of xcrc carried that charge
+     into gd.
+
+   The fix takes each path at its source. Anti-parallel 0.15u x 3u pMOS diodes across the first
+   inverter hold x within about 15 mV of its trip point, the inverter loads get bias diodes of
+   their own, xctc and xcrc shrink to 1u x 5u (the same W/L, still gm/ID 24), and the vb follower
+   runs at 400 nA instead of 200 nA. The bench now reads 0.09% at tt, 0.05% at ss and 0.03% at ff,
+   and 0.07 to 0.09% in five mismatch samples at tt, with the other comparator rows met (signoff
+   sim of the icomp bench, schematic, 2026-12-24 near 19:55 UTC). The on current grows from 2.4 to
+   3.5 uA at tt. The offsets of the five samples (-0.10 to +0.30%) match those before the fix
+   (-0.13 to +0.27%). Sample 4, at +0.30%, now decides bit C (+0.25 nA) wrongly, as an offset
+   beyond the bit's difference must. Before the fix the ringing pin happened to decide it right.
+
+Trim-side follower and offset
+   A second vb follower for xcr alone settled the pin just as well (0.05% at tt), but in five
+   mismatch samples at tt the offset spread over -0.70 to +0.50%, against -0.13 to +0.27% before.
+   The sinks sit near their triode edge, so a few mV between the two pins, from the VGS mismatch
+   of the two followers, becomes a current error of about 0.5% per mV. Both common-gates are
+   back on one vb, whose follower is made stiffer instead.
+
+Shared bias of the two inverters
+   With one bias diode for both inverter loads, the edge of the second inverter moved the bias
+   of the first and so its trip point. At ff the clamped first stage then hunted through bit B
+   and decided it wrongly. Each load now has its own diode.
+
+Clamp diode length
+   With 0.15u x 2u diodes the tt run stopped with 'timestep too small' at an az edge at 445 us,
+   and with 0.15u x 4u and the stiffer follower the ss run stopped at 153 us, during the wait,
+   while s2 crossed the latch threshold slowly. 0.15u x 3u runs at every corner and in all five
+   samples. Note that the solver stops seem to follow small changes of the circuit, so a later
+   change may bring one back.
+
+Decision time with the clamp
+   The charge of xaz at the end of auto-zero lifts x by about 4 mV, so every bit first leans
+   towards a high decision. Bit B (-0.25 nA) must first undo that, and with the clamp it takes
+   1.06 us at tt, 7.4 us at ss and 0.57 us at ff, and up to 6.6 us over five mismatch samples at
+   tt (icomp bench, schematic), against 25 us. Before the fix the same bit read 0.04 to 0.12 us
+   only because the ringing pin put about 1 nA instead of 0.25 nA on x.
 
 Benches and measurement
 -----------------------
@@ -406,6 +443,18 @@ Sample mean of the forced current
    dip counted as if it lasted microseconds. At ss_0C_1v08 the error read 0.97% with a sample
    mean of 99.37 nA, where the time mean of the same record is 100.08 nA (macro bench,
    schematic). Both windows now use a trapezoid time mean.
+
+Decision time at the az edge
+   icomp.decide_us is the later of two times from the end of auto-zero: the last fall of cmp in
+   bit B (-0.25 nA) and its last rise in bit C (+0.25 nA). The bit C time does time the latch
+   opening, because the charge of the az switch lifts x and cmp goes high within a few ns of the
+   latch turning transparent. The bit B decision runs against both, so the later of the
+   two is the resolution of a quarter step, and the figure stays as it is. Its readings of 0.04 to
+   0.12 us came from the ringing pin, which put about 1 nA on x (see "Forced-pin settling").
+
+   The pin figure was checked too. The 1 us time means that the bench takes from the running
+   charge agree with trapezoid means of the saved record (bench/measure.py, time_mean) within
+   0.04% of 100 nA in a scratch run of the same deck (6.17 against 6.13% at tt before the fix).
 
 Layout
 ------

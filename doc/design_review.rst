@@ -122,13 +122,17 @@ case and whether that run exists yet.
      - At ff the forced current still moved between 104.6 and 95.4 nA within the last bit.
      - minor
      - The icomp bench measures the pin settling in bits B and C (pin_settle_pct) at every
-       corner against 0.2%. It is not met yet and is listed as pending.
-     - bench/icomp.sp (pin_settle_pct). Exists, row unmet.
+       corner against 0.2%. A clamp on the decision node, own bias diodes for the inverter
+       loads, a smaller pin-side cascode pair and a stiffer vb follower keep the comparator's
+       edges out of the pin loop.
+     - bench/icomp.sp (pin_settle_pct): 0.09, 0.05 and 0.03% at tt, ss and ff, 0.07 to 0.09%
+       in five mismatch samples at tt (signoff sim, schematic, 2026-12-24). Met. The macro bench
+       at ff was not rerun.
    * - W5
      - A pin settling of 0.5% a bit overruns the SAR's 2% in mismatch.
      - minor
      - 0.2% a bit, as comparator_pin_settle.
-     - bench/icomp.sp (pin_settle_pct). Exists, row unmet.
+     - bench/icomp.sp (pin_settle_pct), same signoff sim runs as V11. Met at every corner.
    * - V1
      - startup_time passes on the first crossing of 90%, but IOUT overshoots to 24 uA at ff and
        0 C (final 52 nA) and stays outside +-10% of its final value until 143 to 238 us.

@@ -127,7 +127,7 @@ xaz x azs s1 vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, 0.2 fC into x
 xs1off s1 enx vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * x clamp
-* Anti-parallel diodes across the first inverter hold x within about 10 mV of its trip point.
+* Anti-parallel diodes across the first inverter hold x within about 15 mV of its trip point.
 * Left free, x swung 0.3 to 0.6 V, which drove xpx and xcrc out of saturation and kicked pf and gd.
 * At balance x equals s1, so the diodes carry no current and add no offset.
 xdh s1 s1 x vdd sg13_lv_pmos w=0.15u l=3u  ; l 2u and l 4u each stopped ngspice at one corner
@@ -136,7 +136,7 @@ xdl x x s1 vdd sg13_lv_pmos w=0.15u l=3u
 * inverter bias
 * Each inverter load has a bias diode of its own. On rep, the inverter edges kicked vb and gs, and
 * with one diode for both, the second inverter's edge moved the first one's trip point.
-xpn1 nb1 pf vdd vdd sg13_lv_pmos w=1u l=20u  ; 1.5 times xpf, 115 nA
+xpn1 nb1 pf vdd vdd sg13_lv_pmos w=1u l=20u  ; 1.5 times xpf, about 115 nA
 xnb1 nb1 nb1 vss vss sg13_lv_nmos w=2u l=4u  ; as xrep
 xoffn1 nb1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpn2 nb2 pf vdd vdd sg13_lv_pmos w=1u l=20u
