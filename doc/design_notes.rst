@@ -403,10 +403,18 @@ Forced-pin settling
    their own, xctc and xcrc shrink to 1u x 5u (the same W/L, still gm/ID 24), and the vb follower
    runs at 400 nA instead of 200 nA. The bench now reads 0.09% at tt, 0.05% at ss and 0.03% at ff,
    and 0.07 to 0.09% in five mismatch samples at tt, with the other comparator rows met (signoff
-   sim of the icomp bench, schematic, 2026-12-24 near 19:55 UTC). The on current grows from 2.4 to
+   sim of the icomp bench, schematic, 2026-12-24 near 19:50 UTC). The on current grows from 2.4 to
    3.5 uA at tt. The offsets of the five samples (-0.10 to +0.30%) match those before the fix
    (-0.13 to +0.27%). Sample 4, at +0.30%, now decides bit C (+0.25 nA) wrongly, as an offset
    beyond the bit's difference must. Before the fix the ringing pin happened to decide it right.
+
+Operating points after the fix
+   In a scratch run of the icomp bench at ss_0C_1v08, x sits at 0.60 V and crd at 0.49 V, so
+   xcrc works with about 0.1 V across it, near the 4 kT/q edge of weak-inversion saturation. The
+   clamp keeps that within 13 mV during a bit. At ff_70C_1v32 the xpx stack has 0.35 V across it
+   and xcrc 0.43 V. ctd and crd differ by 6 mV at both corners, worth about 0.06% of offset. In
+   power-down x floats above VDD (1.26 V at ss, 1.31 V at ff at the end of the run, up to 1.43 V
+   just after the edge), as it did before the change.
 
 Trim-side follower and offset
    A second vb follower for xcr alone settled the pin just as well (0.05% at tt), but in five

@@ -179,7 +179,7 @@ run. In short:
   six points, and the brownout recovers in about 90 us.
 - The comparator's forced pin moved 4 to 6% within a bit in that run. With the comparator change
   since, it moves 0.09, 0.05 and 0.03% at tt, ss and ff against 0.2% (signoff sim of the icomp
-  bench, schematic, 2026-12-24 near 19:55 UTC).
+  bench, schematic, 2026-12-24 near 19:50 UTC).
 - The extracted trim mirror makes IOUT come up 50 to 150 us late after DONE in the macro run,
   because the switch gates dump their wiring charge into the weakly biased vcas, so the macro
   benches use the trim mirror's schematic. The drawn core takes 0.0335 mm2 against 0.02 mm2.
