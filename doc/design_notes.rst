@@ -145,30 +145,46 @@ Tracking from the bias outwards
    (tc bench, schematic, sim runs of 2026-12-24 near 15:05 UTC), with the searched codes at
    31, 27 and 42. The ff line regulation stayed high (4.9 %/V), see the start-up notes.
 Start-up overshoot and slow settling (open)
-   The first crossing of 90% hides how the core really starts. With the start-up as committed,
-   the startup bench reads t90 of 5.2 to 8.2 us at every corner and at 0 and 70 C, but IOUT
-   peaks at 27 to 83 times its final value and stays outside +-10% until 88 to 223 us. The
-   approach to the final value has a time constant of 29 to 52 us (schematic, signoff sim of
-   bench/startup.sp at the three corners on 2026-12-24). At tt and 0 C the waveform shows
-   why. Both kicks turn on at 5 us, pb goes to ground and pg falls 0.47 V below VDD, and IOUT
-   reaches 2.6 uA at 8 us through the trim mirror. kb lets go as fb rises, but ka holds pb at
-   ground, and VB stays near 0 V until about 40 us while pc comes up. Then ka lets go, IOUT
-   falls to 15 nA and creeps back to 90 nA by 100 us. The fix
-   we aim for releases the kick on the loop's own imbalance (the mirror current against what a
-   replica of M4 sinks at VB), with the bias no more than a few percent off at release, since
-   IOUT moves about 2.3 times as much as the bias current (gm/ID of 14 in M5 against 6 in M4). This is not
-   built yet.
+   The first crossing of 90% hides how the core really starts. With the start-up as committed
+   and stcell and bmul extracted, the startup bench reads t90 of 5.8 to 8.8 us at every corner
+   and at 0 and 70 C, but IOUT peaks at 11.6 to 53.9 times its final value and stays outside
+   +-10% until 92 to 137 us. The approach to the final value has a time constant of 20 to
+   103 us (signoff sim of bench/startup.sp at the three corners, 0 and 70 C, 2026-12-24 near
+   19:47 UTC). At tt and 0 C the waveform shows why. Both kicks turn on at 5 us, pb goes to
+   ground and pg falls 0.53 V below VDD, and IOUT reaches 5 uA at 8 us through the trim
+   mirror. kb lets go as fb rises, but ka holds pb at ground and pc sits within 0.15 V of VDD,
+   so the mirror cascodes are off and VB stays below 0.15 V until about 40 us. Then ka lets
+   go, IOUT falls to 18 nA at 50 us, overshoots to 155 nA at 80 us and settles after 122 us.
 
 Start-up leakage on VB, pb and pg
    The 0.15u-wide sense chains put 1.1 nA on VB at ff and 70 C, and the 0.5u x 0.13u kick
    devices leaked 0.11 nA from pb and 0.29 nA from pg with ka and kb at 7 and 19 mV. One 1u x 1u
-   sense on VB and one 0.5u x 10u on fb now leak 22 and 15 pA. Every kick path is four
-   0.15u x 0.13u devices, the geometry with the highest threshold, and leaks 36 pA from pb and
-   77 pA from pg (0.09% of the pg current). A kick stack with a 1u top device leaked more
-   (130 pA from pb), since longer channels have lower thresholds here. The head grew from 10 to
-   60 diodes, which holds the start-up at 9.3 nA at ff_70C_1v32 and 0.8 nA at ss_0C_1v08
-   against 33 nA with 10 diodes. All of these come from a copy of the startup
-   deck with 0 V meters in the start-up, read at 390 to 400 us (schematic).
+   sense on VB and one 0.5u x 10u on fb replace the chains. Every kick path is four
+   0.15u x 0.13u devices, the geometry with the highest threshold. A kick stack with a 1u top
+   device leaked more (130 pA from pb), since longer channels have lower thresholds here. The
+   head grew from 10 to 60 diodes, which holds the start-up's supply current to a few nA
+   against 33 nA with 10 diodes.
+
+   The figures below come from a copy of the startup deck with 0 V meters in the start-up
+   (gate of each sense, top of each kick stack, supply of the head and pull-ups), averaged over
+   390 to 400 us, with stcell and bmul extracted and the start-up schematic (scratch runs,
+   2026-12-24 near 19:35 UTC).
+
+   ======================  ===========  ==========
+   Current                 ff_70C_1v32  ss_0C_1v08
+   ======================  ===========  ==========
+   VB sense gate           27.9 pA      2.1 pA
+   fb sense gate           24.4 pA      3.0 pA
+   pb kick, off            36.0 pA      0.04 pA
+   pg kicks, off           76.6 pA      0.1 pA
+   start-up supply         9.27 nA      0.78 nA
+   IOUT                    98.7 nA      104.1 nA
+   ======================  ===========  ==========
+
+   At ff and 70 C the senses leak 52 pA from VB and fb together, within the 0.2 nA budget. The
+   off kicks take 0.08% of the pg current (about 96 nA) and 0.05% of the pb branch (about
+   80 nA), within 0.1%, and the start-up draws 9.3 nA against its 10 nA budget. ka and kb rest
+   at 0.05 and 2.0 mV there.
 
 Line regulation at ff after the leakage fix (open)
    With the start-up's leakage cut, the line bench at ff_70C_1v32 (27 C) reads 5.69 %/V against
@@ -203,16 +219,24 @@ Kick on the cascode bias
    loop never left the zero state (0.4 nA at 1.3 ms). At tt and 0 C the bias started but a
    1u x 2u fb sense had let the cell kick go by fb = 0.14 V, and the cell loop stayed at 1 nA.
    The 0.5u x 10u fb sense fixed tt and 0 C. A 0.5u x 10u sense on VB as well did not start
-   tt or ss at 70 C (startup_slow bench, schematic). The slow ramp now settles at ss and 0 C,
-   tt and 0 C and ff and 70 C, and stays below 2 nA at ff and 0 C, ss and 70 C and tt and 70 C.
+   tt or ss at 70 C (startup_slow bench, schematic). With stcell and bmul extracted the slow
+   ramp settles at once at ss and 0 C and at ff and 70 C, takes 230 us at tt and 0 C, and stays
+   below 2 nA at ff and 0 C, ss and 70 C and tt and 70 C (signoff sim of 2026-12-24 near
+   19:50 UTC).
 
 Start-up bench run time
-   The 400 us start-up run with a 0.05 us step took 62 CPU s. A 0.25 us maximum step gives the
-   same t90 within 0.02 us in 18 to 25 CPU s. A 0.5 us step took 16.5 CPU s but stopped with
-   "timestep too small" at 4.5 us at ss and 0 C, in the startup and brownout benches alike. The
-   brownout runs with 0.3 us (27 CPU s at tt and 0 C) and the 1 ms ramp with 3 us (16 CPU s at ss and
-   0 C; 4 us stopped with "timestep too small"). Two of the three benches are still over the
-   20 CPU s budget.
+   The 400 us start-up run with a 0.05 us step took 62 CPU s, and a 0.25 us maximum step
+   18 to 25 CPU s. A 0.5 us step stopped with "timestep too small" at 4.5 us at ss and 0 C.
+   The step only has to be short while the supply moves, so the ramp (and the brownout's two
+   edges) are now written as 0.25 us pieces of the same straight line. ngspice cuts its step at
+   every breakpoint, and between them a 2 us maximum step is allowed. The startup bench then
+   takes 12 to 13 CPU s and the brownout bench 12 to 16 CPU s (ss and 0 C, tt and 0 C,
+   ff at both ends), against 23 to 24 s before. Against the old step at the three corners and
+   at 0 and 70 C, t90 moved by at most 0.01 us, the settling time by at most 0.5 us and the time
+   constant by at most 3%. The peak ratio, a sharp feature in the ramp, moved by up to 9% (10.6
+   against 11.6 at ff and 70 C), which does not matter at 10 to 54 times the final value. The
+   brownout settling time moved by 0.2 us at tt and at ss, 0 C (signoff sim and scratch runs of
+   2026-12-24 near 19:47 UTC). The 1 ms ramp keeps its 3 us step.
 
 Line regulation at ff (open)
    With the resized core and the new start-up the line bench reads 1.88, 1.78 and 4.33 %/V at
@@ -224,6 +248,45 @@ Line regulation at ff (open)
    strong sink (the cascodes then in triode) and 4.59 %/V with a weak one that left the
    mirror 0.17 V of headroom (scratch runs of the full core at ff and 27 C, schematic), so the
    cascode bias alone does not explain the figure. It stays open.
+
+Release on the loop's imbalance (open)
+   Every attempt below is a scratch run of the startup deck at tt and 0 C (then at the other
+   points where named), with stcell and bmul extracted, the start-up schematic and pc brought
+   out of bmul as a port in the scratch copy only (2026-12-24, 19:00 to 19:30 UTC). None of
+   them is in the netlists.
+
+   The cell needs a strong kick on pg. pg carries the gates of 279 trim-mirror units
+   (0.5u x 20u, about 2800 um2), and by our estimate (about 14 pF below threshold) M5's own
+   100 nA needs about 45 us to pull it to its working point. With ka pulling pc to ground and kb lifting fb through a follower instead of
+   pulling pg, the bias came up by 8 us but IOUT stayed below 1 nA until 250 us (t90 319 us).
+
+   A pg kick limited by a 0.15u x 4u device under kb's switch, with the pc kick and a
+   0.5u x 10u VB sense, brought the peak down to 1.0 at ss, at tt and 70 C, 1.16 at ff and 70 C,
+   1.59 at tt and 0 C and 1.92 at ff and 0 C. The bias still let go at a fixed VB, 0.48 V at tt
+   and 0 C against 0.52 V final. The mirror then lost the kick's share of its current, VB sagged
+   to 0.39 V and came back with the loop's own time constant, so t90 grew to 118 and 144 us at
+   ss (70 and 0 C) and missed the locked startup_time. It was not kept.
+
+   The release on the imbalance at VB was built as a copy of the bias mirror (the mp stack,
+   gate pb) against a 23-unit replica of M4 on VB, driving ka. ka kicked VB through a follower
+   and pc to ground, and the copy was cut through an inverter once ka fell, so that the replica
+   alone held ka low. Without a pb kick the mirror loop never started, the comparator let go at
+   once and IOUT stayed at 0.7 nA. With a weak pb kick (0.15u x 10u) the kick and the comparator
+   settled as a regulator with ka at 0.57 V and IOUT at 933 nA. It was not kept.
+
+   The reason is that with a kick on pb the mirror carries the M2 current plus the kick, so the
+   difference between the two branches is the kick itself, and in any settled state a pb kick
+   holds the bias above its working point. A kick on VB leaves the mirror against M4 as a true
+   measure, but then the mirror loop must start on its own. Near the working point the bias
+   loop's return ratio is about 0.77, so an error of 1% in the comparison moves the release by
+   about 4% of the bias current and 10% of IOUT, which moves 2.3 times as much as the bias.
+   After release the approach time constant is 20 to 103 us (startup bench), so at ff and
+   70 C a release 20% off leaves IOUT outside +-10% for about 70 us more. There the release
+   must land within about +-10% of IOUT, or the loop's own time constant must come down.
+
+   A release on the ratio of the cell's current to the bias's does not track either. IOUT
+   over a copy of the bias branch (the mp stack on pb, drain at 0.3 V) is 1.40 and 1.21 at ff (0 and 70 C),
+   1.54 and 1.51 at ss and 1.47 and 1.44 at tt, a spread of +-12% before any dynamic error.
 
 Timestep too small at ss after the drawn blocks came in (open)
    In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
