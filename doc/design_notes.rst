@@ -265,7 +265,10 @@ Release on the loop's imbalance (open)
    1.59 at tt and 0 C and 1.92 at ff and 0 C. The bias still let go at a fixed VB, 0.48 V at tt
    and 0 C against 0.52 V final. The mirror then lost the kick's share of its current, VB sagged
    to 0.39 V and came back with the loop's own time constant, so t90 grew to 118 and 144 us at
-   ss (70 and 0 C) and missed the locked startup_time. It was not kept.
+   ss (70 and 0 C) and missed the locked startup_time. It was not kept. Limiting only the two
+   pg kicks (0.15u x 4u under each switch) with the bias kick as committed halved the peak
+   (30.7 at ss and 29.1 at ff, both at 0 C) but left the settling at 96 and 137 us, so it was
+   not kept either.
 
    The release on the imbalance at VB was built as a copy of the bias mirror (the mp stack,
    gate pb) against a 23-unit replica of M4 on VB, driving ka. ka kicked VB through a follower
