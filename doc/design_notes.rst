@@ -291,6 +291,15 @@ Release on the loop's imbalance (open)
    over a copy of the bias branch (the mp stack on pb, drain at 0.3 V) is 1.40 and 1.21 at ff (0 and 70 C),
    1.54 and 1.51 at ss and 1.47 and 1.44 at tt, a spread of +-12% before any dynamic error.
 
+Slow tail at 70 C from the cascode bias (open)
+   The approach time constant of 60 to 103 us at 70 C is not the start-up's. At ff_70C_1v32
+   with the committed start-up, pc sits at 1.22 V (0.1 V below VDD) at 10 us and falls only
+   through bmul's cascode-bias sink, which runs on gate leakage: 1.10 V at 50 us, 0.96 V at
+   100 us and 0.90 V at 300 us. pb follows it from 0.38 to 0.78 V, and IOUT rises through
+   104 nA at 150 us before it creeps down to 98.7 nA (scratch run of the startup deck with the
+   new step, 2026-12-24 near 20:00 UTC). Any release of the start-up is followed by this tail
+   until pc has a sink whose current follows the core (review V3).
+
 Timestep too small at ss after the drawn blocks came in (open)
    In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
    and one trimsweep point at tt and 0 C stopped with "Timestep too small" on IOUT, 4 to 38 us
