@@ -297,7 +297,7 @@ Slow tail at 70 C from the cascode bias (open)
    through bmul's cascode-bias sink, which runs on gate leakage: 1.10 V at 50 us, 0.96 V at
    100 us and 0.90 V at 300 us. pb follows it from 0.38 to 0.78 V, and IOUT rises through
    104 nA at 150 us before it creeps down to 98.7 nA (scratch run of the startup deck with the
-   new step, 2026-12-24 near 20:00 UTC). Any release of the start-up is followed by this tail
+   new step, 2026-12-24 near 19:55 UTC). Any release of the start-up is followed by this tail
    until pc has a sink whose current follows the core (review V3).
 
 Timestep too small at ss after the drawn blocks came in (open)
