@@ -39,7 +39,9 @@ aout [d_done d_rnd d_az d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done rnd az cmp_en 
 
 .control
 save i(vout) i(vforce) done code0 code1 code2 code3 code4 code5
-tran 0.5u 900u
+* Started with uic from every node at 0 V, which the ramp from 0 V implies; an operating
+* point at t = 0 converged only through the transient fallback.
+tran 0.5u 900u uic
 wrdata macro.dat i(vout) i(vforce) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

@@ -19,10 +19,10 @@ let index = 0
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
   tran 0.5u 400u
-  meas tran early avg i(vmeas) from=380u to=390u
+  meas tran early avg i(vmeas) from=280u to=290u
   meas tran late avg i(vmeas) from=390u to=400u
 
-  * a core still moving or stuck near zero gives no figure
+  * a core still moving over the last 100 us or stuck near zero gives no figure
   if abs(late - early) > 3e-3 * abs(late) or abs(late) < 5e-9
     echo "tc: IOUT not settled or not started at $celsius C"
     let invalid = unsettled_run

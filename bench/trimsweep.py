@@ -42,7 +42,7 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 .control
 save i(vout)
 tran 2u {stop}u
-meas tran iout_early avg i(vout) from={early}u to={average}u
+meas tran iout_early avg i(vout) from={early}u to={early_end}u
 meas tran iout_a avg i(vout) from={average}u to={stop}u
 echo "point_early = $&iout_early"
 echo "point_iout = $&iout_a"
@@ -60,7 +60,7 @@ def run_point(folder, header, code, temp, vdd):
     name = f"point_c{code}_t{temp}_v{vdd:.2f}"
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl(0 0 {RAMP_US}u {vdd if code >> bit & 1 else 0})" for bit in range(6))
     deck = DECK.format(code=code, temp=temp, vdd=vdd, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 10, early=STOP_US - 20)
+                       root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 10, early=STOP_US - 120, early_end=STOP_US - 110)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)

@@ -216,13 +216,17 @@ case and whether that run exists yet.
    * - V10
      - The macro bench's operating point converged only through the transient fallback.
      - minor
-     - Not changed.
-     - Listed as pending.
+     - The macro and in-use benches start with uic from every node at 0 V, as their supply
+       ramps from 0 V imply, so no operating point is solved at t = 0.
+     - bench/macro.sp: signoff sim at tt_27C_1v20 on 2026-12-24 near 20:25 UTC printed no
+       fallback note (function 0.29%, sar_trim 0.045%).
    * - V12
      - The settle checks of tc and trimsweep pass up to 1.5% of remaining error.
      - minor
-     - Not changed.
-     - Listed as pending.
+     - Both benches now compare the last 10 us with the 10 us that end 100 us earlier, at the
+       same 0.3% (tc) and 0.3% (trimsweep) bound.
+     - bench/tc.sp and bench/trimsweep.py: tc met at tt_27C_1v20 (196 ppm/C) and
+       ff_70C_1v32 (170 ppm/C) with the new check (signoff sim, 2026-12-24 near 20:20 UTC).
    * - V13
      - At the fs crossing the tc bench stopped with 'timestep too small'.
      - serious
