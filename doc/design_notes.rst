@@ -307,13 +307,16 @@ Slow tail at 70 C from the cascode bias (open)
 
 Timestep too small at ss after the drawn blocks came in (open)
    In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
-   and one trimsweep point at tt and 0 C stopped with "Timestep too small" on IOUT, 4 to 38 us
-   into the supply ramp. The same benches had run at every corner with every core block as a
-   schematic near 15:05 UTC. In signoff sim at ss the tc bench stopped the same way with the
-   earlier start-up, with the trim mirror's former wire estimates, and with stcell and bmul as
-   schematics, so none of those alone is the cause. What changed in between and was not tried
-   back is the dummies added to the trim mirror and stcell schematics. The rows stand on
-   signoff/pending until it is isolated.
+   and one trimsweep point at tt and 0 C stopped with "Timestep too small" on IOUT. A dump of
+   every node up to the stop (tc deck at ss and 0 C) shows the cause: ka and kb rise through
+   0.33 to 0.36 V at VDD near 0.45 V and the 0.15u x 0.13u kick stacks turn on within one
+   step, their inner nodes falling from 0.11 to 0.03 V. The trouble node named in the message
+   (IOUT, c1, a mirror node) moves with each change of the circuit, and a load resistor
+   instead of the diode load, a pin capacitor, gmin, itl4 or maxord did not help. A tighter
+   truncation error (trtol 3 instead of 7, about 20% more run time) carried the line,
+   stability and trimsweep runs through (signoff sim, 2026-12-24 near 19:40 UTC), so the
+   core benches use it; the tc and coreop decks at ss and 0 C still stop there. A start-up
+   whose kicks turn on gradually is the fix.
 
 Trim mirror (trimdac)
 ---------------------

@@ -150,8 +150,10 @@ case and whether that run exists yet.
      - serious
      - One 1u x 1u sense device on VB and one 0.5u x 10u on fb. The start-up's share is
        27.9 pA on VB and 24.4 pA on fb at ff_70C_1v32, 52 pA against the 0.2 nA budget. The
-       rest of V4 belongs to bmul.
-     - A copy of bench/startup.sp with 0 V meters in the start-up, at ff_70C_1v32 and
+       rest of V4 belongs to bmul. In all, gates draw 2.44% of the M4 branch from VB at
+       ff_70C_1v32 and 70 C and at most 1.41% elsewhere (coreop bench, row core_vb_leakage,
+       listed as pending), and at most 0.81% from fb (row core_fb_leakage).
+     - bench/coreop.py at every corner and both temperature ends. A copy of bench/startup.sp with 0 V meters in the start-up, at ff_70C_1v32 and
        ss_0C_1v08, averaged over 390 to 400 us (scratch run of 2026-12-24 near 19:35 UTC,
        stcell and bmul extracted; not a committed bench).
    * - V6
@@ -195,15 +197,16 @@ case and whether that run exists yet.
      - M6 is now four 12u x 1u units in deep weak inversion, but fb - vp is still 61 mV at
        ff_70C_1v32 (scratch operating point, schematic), about 2 VT, so the diode keeps 13%
        of drain dependence there. The temperature coefficient at ff (tc bench) includes it.
-       Listed as pending.
-     - bench/tc.sp at ff_70C_1v32.
+       The coreop bench reads PSP's VDS - VDSsat of its drain-end element: -92 mV at
+       ff_70C_1v32 and 70 C, 40 mV at tt and 0 C (row core_m6_margin). Listed as pending.
+     - bench/coreop.py at every corner and both temperature ends; bench/tc.sp.
    * - V8
      - M5 sat at the edge of saturation at ss, 0 C, 1.08 V.
      - minor
-     - M5 now has 164 mV of VDS at ss_0C_1v08 and 207 mV at ff_70C_1v32 (scratch operating
-       points, schematic) at IC about 2.6. Its VDSsat was not read from the model, so the
-       50 mV margin is not shown.
-     - Not covered by a committed bench. Listed as pending.
+     - Not fixed. The coreop bench reads PSP's VDS - VDSsat of M5's drain-end element: -1 to
+       9 mV over the corners and temperature ends (row core_m5_margin). A wider, shorter
+       cascode (20u x 0.5u) did not raise it.
+     - bench/coreop.py at every corner and both temperature ends. Listed as pending.
    * - V9
      - The untrimmed current spread 2.45 to 1 over the corners, beyond the trim's 1.89 to 1.
      - serious
