@@ -55,9 +55,23 @@ def trimdac(folder, vdd):
     return {"range_down_pct": down, "range_up_pct": up, "step_max_pct": step}
 
 
+def trimdac_settle(folder, vdd, low_at=20e-6, high_at=60e-6, band=0.001):
+    times, iout, itrim, vcas = measure.read_columns(folder / "trimdac_settle.dat", 3)
+    figures = {}
+    vcas_us = []
+    for name, current, start, stop in (("out", iout, low_at, high_at), ("trim", itrim, high_at, None)):
+        window = [k for k, t in enumerate(times) if stop is None or t < stop]
+        part = [times[k] for k in window]
+        figures[f"{name}_settle_us"] = measure.settle_us(part, [current[k] for k in window], start, band)
+        vcas_us.append(measure.settle_us(part, [vcas[k] for k in window], start, band))
+    figures["vcas_settle_us"] = max(vcas_us)
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
 BENCHES = {"macro": macro, "tc": tc, "line": line, "startup": startup,
            "startup_slow": supply_event("startup_slow"), "brownout": supply_event("brownout"),
-           "trimdac": trimdac}
+           "trimdac": trimdac, "trimdac_settle": trimdac_settle}
 
 
 def main():

@@ -396,6 +396,40 @@ ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
 ARRAY_COLUMNS = 5
 STACK_LIMIT = 6
 
+# High-impedance bias nets of a few nA: a logic edge coupled onto them moves vcas for
+# tens of microseconds, so their tracks keep the tracks beside them empty.
+QUIET_NETS = {"vr", "vl", "nb"}
+BIAS_NETS = {"vdd", "vss", "pg", "vcas", "vr", "vl", "nb", "xc", "ctm"}
+
+
+class TrimChannel(Channel):
+    """A channel whose quiet nets get an empty track on either side."""
+
+    def assign(self):
+        spans = {}
+        for x, net in self.below + self.above + self.risers:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        busy = []
+
+        def free(index, low, high):
+            return index >= len(busy) or all(end + 0.5 <= low or high + 0.5 <= start for start, end in busy[index])
+
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            low, high = low - 0.2, max(high + 0.2, low + 0.8)
+            offsets = (-1, 0, 1) if net in QUIET_NETS else (0,)
+            index = 0
+            while not all(free(index + o, low, high) for o in offsets if index + o >= 0):
+                index += 1
+            for o in offsets:
+                if index + o < 0:
+                    continue
+                while len(busy) <= index + o:
+                    busy.append([])
+                busy[index + o].append((low, high))
+            self.tracks[net] = (index, low, high)
+        self.count = len(busy)
+
 
 def centroid_plan(counts, columns, rows):
     """Point-symmetric placement of the unit drains on a columns x rows grid.
@@ -545,7 +579,7 @@ def draw_trimdac():
                 break
         else:
             merged.append(dict(d))
-    items = {"pmos": [], "nmos": []}
+    items = {"pmos": [], "nmos": [], "bias pmos": [], "bias nmos": []}
     for d in merged:
         if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
             raise LayoutError(f"{d['name']}: bulk {d['b']} is not the well or substrate of this block")
@@ -553,18 +587,31 @@ def draw_trimdac():
         stacks = math.ceil(d["m"] / STACK_LIMIT)
         for k in range(stacks):
             count = d["m"] // stacks + (1 if k < d["m"] % stacks else 0)
-            items[device.kind].append(Stack(device, count, d["s"], d["g"], d["d"]))
+            group = f"bias {device.kind}" if {d["d"], d["g"], d["s"]} <= BIAS_NETS else device.kind
+            items[group].append(Stack(device, count, d["s"], d["g"], d["d"]))
 
     # unit array on top
     drops, array_width, array_height = draw_unit_array(canvas, unit, plan, ARRAY_COLUMNS, rows, 0.0, 0.0)
     row_width = array_width - 2.5
     device_rows = fill_rows(canvas, items["pmos"], "pmos", row_width) + fill_rows(canvas, items["nmos"], "nmos", row_width)
 
+    # The cascode bias gets the last two rows, which face a channel of their own: an odd
+    # count of rows above puts its pMOS row on the flipped side.
+    if len(device_rows) % 2 == 0:
+        device_rows = fill_rows(canvas, items["pmos"], "pmos", row_width) + fill_rows(
+            canvas, items["nmos"], "nmos", row_width / 2)
+    if len(device_rows) % 2 == 0:
+        raise LayoutError("no odd row count above the cascode bias")
+    device_rows += fill_rows(canvas, items["bias pmos"], "pmos", row_width)
+    device_rows += fill_rows(canvas, items["bias nmos"], "nmos", row_width)
+    if len(device_rows) % 2 == 0:
+        raise LayoutError("the cascode bias takes more than one row of each kind")
+
     # Rows face their channel: the first row and every even one look up, the odd ones
     # are flipped and look down, so two rows share each channel below the first.
     # Drops from below run on Metal2, from above on Metal4.
     x0 = -1.8
-    channels = [Channel() for _ in range(len(device_rows) // 2 + 1)]
+    channels = [TrimChannel() for _ in range(len(device_rows) // 2 + 1)]
     channels[0].above = [(x, net) for x, net, _ in drops]
     for index, row in enumerate(device_rows):
         row.flipped = index % 2 == 1

@@ -8,15 +8,19 @@ mismatch. Switches, cascodes and drivers carry no matching and take m=.
 from pathlib import Path
 
 UNIT = "w=0.5u l=20u"
-CASCODE = "w=0.25u l=2u"
+CASCODE = "w=0.3u l=1u"
 DRIVER = "w=0.3u l=2u"
 INVERTER_P = "w=0.3u l=0.5u"
 INVERTER_N = "w=0.15u l=0.5u"
+LEVEL = "w=2u l=2u"
+FOLLOWER_BIAS = "w=4u l=5u"
+FOLLOWER_UNITS = 4
 
 REFERENCE_UNITS = 100
 FEEDBACK_UNITS = 25
 BASE_UNITS = 71
 BIAS_UNITS = 2
+REPLICA_UNITS = 8
 DUMMY_UNITS = 16
 BITS = 6
 
@@ -128,10 +132,19 @@ def build():
     out.append("* The bias units are not cascoded, so the loop cannot rest with vcas at the rail.")
     out += units("bias", "nb", BIAS_UNITS)
     out.append(nmos("nb", "nb", "nb", "vss", "w=0.15u l=20u") + "  ; long, to stay above the leakage at ff")
-    out.append(nmos("nc", "vcas", "nb", "vss", "w=0.15u l=20u"))
-    out.append(pmos("ct0", "ctm", "vcas", "vdd", "w=0.15u l=15u") + "  ; 0.15u/30u in all, 1/5 of a unit's W/L")
-    out.append(pmos("ct1", "xc", "vcas", "ctm", "w=0.15u l=15u"))
-    out.append(pmos("cb", "vcas", "vcas", "xc", CASCODE, BIAS_UNITS) + "  ; replica of the switches")
+    out.append(nmos("nc", "vl", "nb", "vss", "w=0.6u l=20u") + "  ; 4x nb, 8 nA, so that vr and vl recover fast")
+    out.append(pmos("ct0", "ctm", "vr", "vdd", "w=0.6u l=15u") + "  ; 0.6u/30u in all, 4/5 of a unit's W/L at 8 units")
+    out.append(pmos("ct1", "xc", "vr", "ctm", "w=0.6u l=15u"))
+    out.append(pmos("cb", "vr", "vr", "xc", CASCODE, REPLICA_UNITS) + "  ; replica of the switches")
+    out.append(pmos("ls", "vl", "vl", "vr", LEVEL) + "  ; 4 nA/um, deep weak inversion, keeps vl 0.2 V up at ss")
+    out.append("")
+
+    out.append("* vcas follower")
+    out.append("* Every switch gate that turns on is pulled from vdd to vcas and dumps its charge there")
+    out.append("* (about 0.15 pC at code 63). The follower sinks it with a current that grows tenfold")
+    out.append("* per 80 mV, and ls cancels its VSG, so vcas sits on vr.")
+    out.append(pmos("fs", "vcas", "pg", "vdd", FOLLOWER_BIAS) + "  ; 32 units of current; short, to keep the area")
+    out.append(pmos("fol", "vss", "vl", "vcas", LEVEL, FOLLOWER_UNITS) + "  ; ls's density at 32 units")
     out.append("")
 
     out.append(".ends trimdac")
