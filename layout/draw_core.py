@@ -28,6 +28,7 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
 
 # Every line is kept below the kit's wide-metal widths (0.3 um on Metal1, 0.39 um above),
 # so the plain spacings hold everywhere.
@@ -455,6 +456,11 @@ def centroid_plan(counts, columns, rows):
         first = slots.pop(len(slots) - 1)
         plan[first] = shared[0]
         plan[(columns - 1 - first[0], rows - 1 - first[1])] = shared[1]
+    # spare places at the ends of the columns, beside the dummy rows, so that every
+    # dummy stays off the units' gate sheet
+    for slot in slots[:pairs.pop("vdd")]:
+        plan[slot] = plan[(columns - 1 - slot[0], rows - 1 - slot[1])] = "vdd"
+    slots = [slot for slot in slots if slot not in plan]
     given = {net: 0 for net in pairs}
     for index, slot in enumerate(slots):
         net = max(pairs, key=lambda n: (pairs[n] * (index + 1) / len(slots) - given[n], pairs[n]))
@@ -475,18 +481,25 @@ def centroid_plan(counts, columns, rows):
 def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
     """Units in columns, one dummy row above and below each, drains to Metal2 tracks.
 
+    The dummies at either end of a column (the dummy rows and the spare places of the
+    plan) sit on gate sheets of their own, tied to vdd, apart from the units' pg sheet.
     Returns the Metal4 drops (x, net, y) that leave the bottom edge, the width and the height.
     """
     pitch = unit.pitch
     track_x0 = unit.width + 0.6
     column_pitch = track_x0 + (len(ARRAY_NETS) - 1) * TRACK_PITCH + 0.1 + 0.9 + 1.8
-    height = (rows + 1) * pitch + unit.top
+    endcap = unit.poly_top - unit.top
+    bottom_gap = max(2 * endcap + 0.25 - (pitch - unit.top), 0.0)
+    top_gap = max(endcap + 0.65 + 0.25 - (pitch - unit.top), 0.0)
+    top_row = y0 + (rows + 1) * pitch + bottom_gap + top_gap
+    height = top_row + unit.top + 0.8 - y0
     drops = []
     bottom = y0 - 1.2
+    tie_bottom = y0 - 0.9
     for c in range(columns + 1):
         # well tie left of every column, and one after the last
         tx = x0 + c * column_pitch - 1.8
-        canvas.place(canvas.pcell("ntap1", {"w": "1u", "l": f"{snap(height) / 1000:g}u"}), tx, y0)
+        canvas.place(canvas.pcell("ntap1", {"w": "1u", "l": f"{snap(height + 0.9) / 1000:g}u"}), tx, tie_bottom)
         canvas.box(M1, tx + 0.395, bottom - 0.145, tx + 0.605, y0 + 0.5)
         via(canvas, 1, tx + 0.5, bottom)
         via_patch(canvas, M2, tx + 0.5, bottom)
@@ -498,8 +511,12 @@ def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
             break
 
         cx = x0 + c * column_pitch
+        low = 1 + (plan[(c, 0)] == "vdd")
+        high = rows + 1 - (plan[(c, rows - 1)] == "vdd")
+        ys = []
         for r in range(rows + 2):
-            y = y0 + r * pitch
+            y = y0 + r * pitch + (bottom_gap if r >= low else 0.0) + (top_gap if r >= high else 0.0)
+            ys.append(y)
             canvas.place(unit.cell, cx, y)
             net = "vdd" if r in (0, rows + 1) else plan[(c, r - 1)]
             yc = y + unit.top / 2
@@ -512,15 +529,28 @@ def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
             canvas.box(M1, cx + unit.right_x - 0.08, yc - 0.11, track + 0.145, yc + 0.11)
             via(canvas, 1, track, yc)
 
-        # gate sheet contact, to the pg track
-        top_row = y0 + (rows + 1) * pitch
-        gy = top_row + unit.top + 0.5
+        # one p+ implant across the narrow gap below the units (pSD.b)
+        implant = canvas.shapes_of(unit.cell, PSD)
+        left = min(box.left for box in implant) * canvas.layout.dbu
+        right = max(box.right for box in implant) * canvas.layout.dbu
+        canvas.box(PSD, cx + left, ys[low - 1] + unit.top / 2, cx + right, ys[low] + unit.top / 2)
+
+        # units' gate sheet contact above the last unit, to the pg track
+        last_unit = ys[high - 1] + unit.top
+        gy = last_unit + 0.5
         gx = cx + unit.poly_right - 0.4
-        canvas.box(POLY, gx - 0.15, top_row + unit.top, gx + 0.15, gy + 0.15)
+        canvas.box(POLY, gx - 0.15, last_unit, gx + 0.15, gy + 0.15)
         canvas.centred(CONT, gx, gy, 0.16, 0.16)
         pg_track = cx + track_x0
         canvas.box(M1, gx - 0.13, gy - 0.11, pg_track + 0.145, gy + 0.11)
         via(canvas, 1, pg_track, gy)
+
+        # dummy sheets above and below, to the well tie
+        dx = cx + unit.poly_left + 0.4
+        for edge, contact in ((top_row + unit.top, top_row + unit.top + 0.5), (y0, y0 - 0.5)):
+            canvas.box(POLY, dx - 0.15, edge, dx + 0.15, contact + (0.15 if contact > edge else -0.15))
+            canvas.centred(CONT, dx, contact, 0.16, 0.16)
+            canvas.box(M1, tx + 0.9, contact - 0.11, dx + 0.13, contact + 0.11)
 
         for index, net in enumerate(ARRAY_NETS):
             x = cx + track_x0 + index * TRACK_PITCH
@@ -531,7 +561,7 @@ def draw_unit_array(canvas, unit, plan, columns, rows, x0, y0):
             via(canvas, 3, x, bottom)
             drops.append((x, net, bottom))
 
-    canvas.box(NWELL, x0 - 2.4, y0 - 0.6, x0 + columns * column_pitch - 0.2, y0 + height + 0.6)
+    canvas.box(NWELL, x0 - 2.4, tie_bottom - 0.6, x0 + columns * column_pitch - 0.2, y0 + height + 0.6)
     width = columns * column_pitch - 0.8 + 1.8
     return drops, width, height
 
@@ -554,7 +584,7 @@ def draw_trimdac():
              and d["g"] == "pg" and d["s"] == "vdd" and d["d"] in ARRAY_GROUPS and d["m"] == 1]
     dummies = [d for d in devices
                if d["model"] == "sg13_lv_pmos" and d["w"] == "0.5u" and d["l"] == "20u"
-               and d["g"] == "pg" and d["s"] == "vdd" and d["d"] == "vdd" and d["m"] == 1]
+               and d["g"] == "vdd" and d["s"] == "vdd" and d["d"] == "vdd" and d["m"] == 1]
     others = [d for d in devices if d not in units and d not in dummies]
     counts = {}
     for d in units:
@@ -651,7 +681,9 @@ def draw_trimdac():
             y = bottom - channel.height
         else:
             bottom = y - row.height
-            y = bottom - 1.2
+            # well ties carry nBuLay past their ends (NBL.b), as in draw_rows
+            below = device_rows[index + 1].kind if index + 1 < len(device_rows) else None
+            y = bottom - (2.2 if row.kind == below == "pmos" else 1.2)
         edge = bottom + (Stack.TERMINAL_DROP if row.flipped else row.height - Stack.TERMINAL_DROP)
         for x, item in row.items:
             item.draw(Frame(canvas, x0 + x, bottom + (0.0 if row.flipped else row.height - item.height),

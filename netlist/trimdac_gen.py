@@ -88,8 +88,9 @@ def build():
     out.append("")
 
     out.append("* dummies of the drawn unit array (layout/draw_core.py): a row above and below")
-    out.append("* each of its 5 columns, and 6 places left over on the 5x53 grid")
-    out += [pmos(f"dum{i:03d}", "vdd", "pg", "vdd", UNIT) for i in range(DUMMY_UNITS)]
+    out.append("* each of its 5 columns, and 6 places left over on the 5x53 grid at the column ends;")
+    out.append("* gates on vdd, off the pg sheet")
+    out += [pmos(f"dum{i:03d}", "vdd", "vdd", "vdd", UNIT) for i in range(DUMMY_UNITS)]
     out.append("")
 
     out.append("* base, 71 units")
