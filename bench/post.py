@@ -14,8 +14,9 @@ def macro(folder, vdd):
     code = sum(1 << bit for bit, level in enumerate(bits) if level[-1] > vdd / 2)
     forced = measure.time_mean(times, iforce, rise - 25e-6, rise)
     delivered = measure.time_mean(times, iout, times[-1] - (times[-1] - times[0]) / 5, times[-1])
+    settle = measure.settle_us(times, iout, rise, 0.001)
     return {"err_pct": error, "code": code, "done_us": rise * 1e6,
-            "iforce_na": forced * 1e9, "iout_na": delivered * 1e9}
+            "iforce_na": forced * 1e9, "iout_na": delivered * 1e9, "out_settle_us": settle}
 
 
 def tc(folder, vdd):

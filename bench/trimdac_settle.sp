@@ -38,7 +38,7 @@ xdac vdd 0 pg fb c0 c1 c2 c3 c4 c5 tsel rnd iout itrim ihalf trimdac
 
 .control
 save i(vout) i(vtrim) xdac.vcas
-tran 20n 100u
+tran 0.1u 100u
 wrdata trimdac_settle.dat i(vout) i(vtrim) v(xdac.vcas)
 .endc
 .end

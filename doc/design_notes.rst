@@ -258,17 +258,52 @@ Whole-code transient
    One transient through all 64 codes took 70 to 80 CPU seconds and pg had not settled at the
    sample points, so the bench uses one operating point a code.
 
-Extracted trim mirror in the macro run (open)
+Extracted trim mirror in the macro run
    With the drawn trim mirror extracted, the whole-macro run at tt and ss delivered IOUT 50 to
    150 us late after DONE, so the delivered-current window caught the rise and function read
-   2.28% at tt and 24.0% at ss (signoff run started 15:40 UTC, stopped after the macro bench;
-   the trimmed current itself ended at 100.1 nA at ss). At DONE the output and comparator
-   switches change over, and their drivers pull the switch gates from VDD down to vcas. The
-   extracted gate wiring dumps its charge into vcas, which only the 2 nA of the cascode bias
-   branch restores, so the output switches stay off until vcas recovers. With the trim mirror
-   schematic (no wire loads) and stcell and bmul extracted, the same ss run reads 0.064%. The
-   fix is a stiffer vcas (more bias current or a driver stage of its own), which needs the
-   layout redrawn, so the macro benches simulate the trim mirror schematic until then.
+   2.28% at tt and 24.0% at ss (signoff run started 15:40 UTC, stopped after the macro bench).
+   At DONE the output and comparator switches change over, and their drivers pull the switch
+   gates from VDD down to vcas, whose charge only the 2 nA of the cascode-bias branch restored.
+   The two notes below give the fix. With it, the extracted trim mirror, stcell and bmul, the
+   macro bench reads function 0.064% at ss_0C_1v08 and 0.116% at tt_27C_1v20, and sar_trim
+   0.255% and 0.484% (`signoff sim signoff/iref.toml macro --corner NAME --samples 0`,
+   2026-12-24 near 20:00 UTC). IOUT is within 1% about 2 us after DONE and stays within 0.1% of
+   its final value from 12.4 us (ss) and 14.5 us (tt) after DONE.
+
+Charge of the switch gates on vcas
+   At a tsel change every switch that turns on is pulled from VDD down to vcas, and its gate
+   charge went into vcas, which only the 2 nA of the cascode-bias branch pulled back. In the new
+   settling bench (tsel toggled at code 63, trimdac_settle) vcas jumped from 0.79 to 1.14 V
+   on the schematic and IOUT had not reached its value 40 us later (tt). vcas is now driven by a
+   pMOS source follower (fol, 32 units of current from fs) whose gate vl sits one VSG below the
+   replica's own node vr, through a matched diode (ls) in the replica branch. The follower's sink
+   current grows tenfold per 80 mV, so the charge leaves within about a microsecond. The switches
+   went from 0.25u x 2u to 0.3u x 1u, which takes 40% off their gate charge at a similar W/L,
+   and the replica branch runs at 8 nA instead of 2 nA, so that vr and vl recover faster.
+
+Logic wiring coupled onto the bias nodes
+   With the follower in, the extracted block still took 20 to 30 us (trimdac_settle, tt). vr
+   and vl are nodes of a few nA and about 20 fF, and tselb, c5 and a switch-gate net coupled 2 to
+   6 fF each onto them, so a tsel edge kicked vr by 185 mV. The layout script now gives vr, vl
+   and nb an empty track on either side, and places the cascode bias in a pMOS and an nMOS row of
+   its own at the bottom, which face a channel that holds no logic net. The coupling to any
+   switching net fell below 0.1 fF, and the settling time to 4.3 us. At ff_70C_1v32 vcas
+   settles in 2.9 us, but IOUT and the comparator path keep a tail of about 0.5% that takes
+   9.2 and 9.6 us to fall below 0.1%, while vcas, pg and the unit drains are already within
+   0.5 mV (scratch run of the same deck with the extracted block). Its cause is not isolated.
+
+Narrow switches that did not extract
+   Switches of 0.15u x 1u failed LVS (409 pMOS in the layout against 118 in the schematic), so
+   the PCell does not draw that size as the stack expects. The switches are 0.3u x 1u.
+
+Dummies on the pg sheet
+   The 16 dummies had their gates on pg, which added 160 um2 of gate and its leakage to the
+   mirror's gate node. Their gates are now on vdd. The array keeps its 6 spare places at the
+   ends of the columns next to the dummy rows, and each column's dummies sit on gate sheets of
+   their own, separated from the units' sheet by a wider row gap below the units and a wider one
+   above them, where the pg contact now sits. The gap below the units first failed pSD.b, since the
+   implants of the two sheets came within 0.31 um, and a pSD strip now bridges it. Shorted
+   dummies are dropped by LVS on both sides.
 
 Trim comparator (icomp)
 -----------------------
@@ -412,7 +447,7 @@ Layout
 
 The trim mirror is drawn by layout/draw_core.py from the kit's PCells. The 259 output-mirror
 units sit on a 5 x 53 grid in point-symmetric pairs with a dummy row above and below every
-column, and the rest of the block sits in rows of parallel stacks below it, wired through
+column (gates on vdd), and the rest of the block sits in rows of parallel stacks below it, wired through
 Metal3 channels. Figures below come from the extracted layout unless they say otherwise.
 
 Metal1 area at the gate contacts
@@ -425,7 +460,8 @@ Dummies on the gate sheet
    the layout than in the schematic. The array's dummies share the pg gate sheet with the units,
    so with source and drain on vdd they are not shorted devices and are not dropped. The
    generator now writes the 16 dummies into the schematic, and the layout script stops when the
-   count it draws differs from the schematic's.
+   count it draws differs from the schematic's. The dummies' gates have since moved to vdd (Dummies on the
+   pg sheet above).
 
 Centre place of the centroid plan
    The first plan put the 25 fb units on the centre place and split the single bit-0 unit into a
@@ -434,7 +470,10 @@ Centre place of the centroid plan
    and the base share one mirrored pair, which moves their centroids by 1/25 and 1/71 place.
 
 Area over the budget
-   The block is 144.3 x 99.8 um, 0.0144 mm2, against about 0.008 mm2 in the plan. The first cut
+   The block was 144.3 x 99.8 um, 0.0144 mm2, against about 0.008 mm2 in the plan. With the
+   vcas follower, the cascode bias in rows of its own and the dummies on sheets of their own it
+   is 142.8 x 111.8 um, 0.0160 mm2 (make layout, 2026-12-24), and it was not brought down. The
+   follower row is 9.4 um high because of the 4-finger stack of 2 um fol devices. The first cut
    was 0.0199 mm2 with one channel above every row and every riser at the right edge. Rows now
    face each other in pairs across one channel, risers sit near the middle of their pins, and
    switch stacks hold at most 6 fingers, which gave 0.0144 mm2. The unit array alone takes
