@@ -10,8 +10,8 @@ and a 6-bit pMOS mirror scales it to the output. The code comes from a SAR durin
 and from fuses in use.
 
 The characteristics below come from one signoff run, with stcell and bmul simulated as their
-extracted layouts and the other blocks as schematics (the trim mirror is drawn, but its
-extraction fails the whole-macro run, so its schematic is simulated).
+extracted layouts and the other blocks as schematics (the trim mirror's extraction failed the
+whole-macro run at the time, so its schematic was simulated).
 
 Pins
 ----

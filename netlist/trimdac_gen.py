@@ -67,8 +67,9 @@ def build():
     out.append(".subckt trimdac vdd vss pg fb c0 c1 c2 c3 c4 c5 tsel rnd iout itrim ihalf")
     out.append("* unit pMOS 0.5u/20u: gm/ID 27 at L 20u and 0.98 nA (tables, tt), 28 in the op;")
     out.append("* 10 um2 gives sigma(VTH) 0.7 mV, about 1.9% of a unit's current")
-    out.append("* switches 0.25u/2u a unit: 5x the unit's W/L, gm/ID 31 at L 2u (tables, tt),")
-    out.append("* so each on switch is a cascode in saturation with its gate at vcas")
+    out.append("* switches 0.3u/1u a unit: 12x the unit's W/L, 3.3 nA/um, past gm/ID 30 at L 1u")
+    out.append("* (16 nA/um, tables, tt), so each on switch is a cascode in saturation with its gate")
+    out.append("* at vcas; 0.3 um2 of gate keeps the charge they move at a tsel change small")
     out.append("")
 
     out.append("* complements")

@@ -32,10 +32,10 @@ comes from fuse pins.
 Figures from `signoff run signoff/iref.toml` started 2026-12-24 16:20 UTC (finished 16:52 UTC) on
 commit 7042a1f, the run of `.ci/run` on a clean clone, verdict SIGNOFF FAIL (not signed off).
 tools/results_table.py types the table out of that run's build/signoff/iref. stcell and bmul are
-simulated as their extracted layouts (Magic, capacitance only). trimdac is drawn and passes DRC,
-LVS and its own row, but the macro run fails on its extraction (signoff/pending), so the benches
-of signoff/iref.toml simulate its schematic, which carries no wire-load estimates because the
-layout's LVS uses the same netlist. Since that run the in-use bench lasts 700 us instead of
+simulated as their extracted layouts (Magic, capacitance only). In that run trimdac was simulated
+as its schematic, because the macro run failed on its extraction. Since then vcas is driven by a
+replica follower and every bench of signoff/iref.toml simulates the extracted trim mirror too
+(figures below the layout table). Since that run the in-use bench lasts 700 us instead of
 400 us, because its ff run had not settled (use_current and use_code then read 0.0014% and 0 at
 ff, signoff sim at 17:03 UTC). startup and icomp are
 schematics with estimated wire loads. A row shown as 'not built' below is built, but a
@@ -131,8 +131,7 @@ pMOS mirror branches, M1 among M2's stacks, and M3 with M4. Rows are wired throu
 channels. signoff/trimdac.toml, signoff/stcell.toml and signoff/bmul.toml run DRC, LVS and
 extraction on their block and one row on its extracted netlist. The benches of
 signoff/iref.toml simulate extracted stcell and bmul (the [[cell]] entries with
-parasitics = "c"), so `make layout` must run first. The extracted trim mirror fails the macro
-run (Not done yet), so those benches simulate its schematic.
+parasitics = "c"), and so do they for the extracted trim mirror, so `make layout` must run first.
 
 The layout script builds LU.a and LU.b (every P+ area in a well and every N+ area outside one
 within 20 um of a tie, with a tie at least every 34 um of row) and the kit's wide-metal spacing
@@ -142,11 +141,11 @@ DRC runs the kit's deck, which holds them.
 
 | Block | Size | Wiring | From |
 |---|---|---|---|
-| trimdac | 144.3 x 99.8 um, 0.0144 mm2 | not rerun | `make layout` |
+| trimdac | 142.8 x 111.8 um, 0.0160 mm2 | 2501 fF | `make layout`, `signoff run signoff/trimdac.toml` |
 | stcell | 101.9 x 28.9 um, 0.0029 mm2 | 161 fF | `make layout`, `signoff run signoff/stcell.toml` |
 | bmul | 119.0 x 136.0 um, 0.0162 mm2 | 2145 fF | `make layout`, `signoff run signoff/bmul.toml` |
 
-The drawn core takes 0.0335 mm2 against 0.02 mm2 in the budget.
+The drawn core takes 0.0351 mm2 against 0.02 mm2 in the budget.
 
 With all three blocks extracted and the earlier start-up, the untrimmed core gave 101.2, 104.8
 and 91.7 nA at 27 C and 92, 265 and 556 ppm/C at tt, ss and ff (`signoff sim signoff/iref.toml
@@ -158,9 +157,16 @@ table above predates the drawn stcell and bmul.
 
 | Figure | trimdac | From |
 |---|---|---|
-| trim_range_down, trim_range_up | 30.7, 30.7, 30.7 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
-| trim_step | 0.975, 0.976, 0.975 % | the same runs |
-| trim_leak | 0.156, 0.025, 1.68 pA | the same runs |
+| trim_range_down, trim_range_up | 30.7, 30.7, 30.6 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
+| trim_step | 0.975, 0.976, 0.972 % | the same runs |
+| trim_leak | 0.198, 0.030, 2.97 pA | the same runs |
+| trim_select_settle | 5.85, 3.22, 9.71 us | extracted layout, `signoff sim signoff/iref.toml trimdac_settle --corner NAME` |
+| function, sar_trim | 0.116, 0.484 % (tt); 0.064, 0.255 % (ss) | whole macro with trimdac, stcell and bmul extracted, `signoff sim signoff/iref.toml macro --corner NAME --samples 0` |
+| IOUT within 0.1% after DONE | 14.5 us (tt), 12.4 us (ss) | the same runs (macro.out_settle_us) |
+| power | 0.548 uW (tt) | extracted blocks, `signoff sim signoff/iref.toml power --corner tt_27C_1v20` |
+
+These are runs of 2026-12-24 between 19:50 and 20:20 UTC. The other benches of signoff/iref.toml
+were not rerun with the extracted trim mirror.
 
 ## Not done yet
 
@@ -178,9 +184,9 @@ run. In short:
   settles in 118 to 138 us (rows of the project's own), the 1 ms ramp does not start at three of
   six points, and the brownout recovers in about 90 us.
 - The comparator's forced pin moves 4 to 6% within a bit against 0.2%.
-- The extracted trim mirror makes IOUT come up 50 to 150 us late after DONE in the macro run,
-  because the switch gates dump their wiring charge into the weakly biased vcas, so the macro
-  benches use the trim mirror's schematic. The drawn core takes 0.0335 mm2 against 0.02 mm2.
+- After a tsel change the extracted trim mirror's IOUT and comparator path take up to 9.7 us at ff
+  to come within 0.1%, against 5 us, although vcas settles in 3 us. The drawn core takes
+  0.0351 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about 0.008 mm2.
 - Core targets not yet shown by a bench: M6 saturation at ff, M5's margin, gate leakage on VB
   and fb, sigma_eff (2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss
   trim into the window), and bmul's cascode bias without thin gates at VDD.
