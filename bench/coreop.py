@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Operating point of the settled core: M5 and M6 saturation margins, gate leakage on VB and fb."""
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError  # noqa: E402
+from spice_run import run_deck, signoff_paths  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_US = 400
@@ -40,10 +42,6 @@ echo "point_late = $&late"
 """
 
 
-class OpError(Exception):
-    pass
-
-
 def subckt_devices(text, name):
     """(instance, drain, gate, source, nmos or pmos) of each MOS in subcircuit name; continuation lines joined."""
     lines = []
@@ -66,11 +64,11 @@ def subckt_devices(text, name):
             continue
         if inside and head.startswith("x") and any(w.startswith("sg13_lv_") for w in words[1:7]):
             if len(words) < 6:
-                raise OpError(f"coreop: short device line in {name}: {line}")
+                raise MeasureError(f"coreop: short device line in {name}: {line}")
             model = next(w for w in words[1:7] if w.startswith("sg13_lv_"))
             devices.append((words[0].lower(), words[1], words[2], words[3], model[len("sg13_lv_"):]))
     if not devices:
-        raise OpError(f"coreop: no subcircuit {name} with MOS devices in the netlist")
+        raise MeasureError(f"coreop: no subcircuit {name} with MOS devices in the netlist")
     return devices
 
 
@@ -79,7 +77,7 @@ def drain_end(devices, gate, end, inner_prefix):
     found = [(d[0], d[4]) for d in devices if d[2] == gate and (
         (d[1] == end and d[3].startswith(inner_prefix)) or (d[3] == end and d[1].startswith(inner_prefix)))]
     if not found:
-        raise OpError(f"coreop: no element with gate {gate} between {end} and {inner_prefix}*")
+        raise MeasureError(f"coreop: no element with gate {gate} between {end} and {inner_prefix}*")
     return found
 
 
@@ -90,7 +88,7 @@ def gated(devices, gate):
 def leak_pct(gate_currents, channel_current):
     """Gate current drawn from a node as a share of what its branch delivers (channel plus gates)."""
     if channel_current <= 0:
-        raise OpError(f"coreop: branch current {channel_current} is not positive")
+        raise MeasureError(f"coreop: branch current {channel_current} is not positive")
     leak = sum(gate_currents)
     return 100.0 * leak / (channel_current + leak)
 
@@ -100,21 +98,17 @@ def parse_values(log, keys):
     for key in keys:
         found = re.search(rf"^{re.escape(key)} = (\S+)\s*$", log, re.M)
         if not found:
-            raise OpError(f"coreop: {key} missing from the simulation log")
+            raise MeasureError(f"coreop: {key} missing from the simulation log")
         try:
             values[key] = float(found[1])
         except ValueError:
-            raise OpError(f"coreop: {key} = {found[1]} is not a number")
+            raise MeasureError(f"coreop: {key} = {found[1]} is not a number")
     return values
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            sys.exit(f"coreop: {name} is not set; run through 'signoff sim' or 'signoff run'")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    folder, netlist, header_path = signoff_paths("coreop")
+    header = header_path.read_text()
     try:
         text = netlist.read_text()
         blocks = {inst: subckt_devices(text, block) for inst, block in CORE_BLOCKS.items()}
@@ -126,7 +120,7 @@ def main():
             "vb_gates": [(inst, *d) for inst, devs in blocks.items() for d in gated(devs, "vb")],
             "fb_gates": [(inst, *d) for inst, devs in blocks.items() for d in gated(devs, "fb")],
         }
-    except (OSError, OpError) as error:
+    except (OSError, MeasureError) as error:
         sys.exit(str(error))
 
     def vector(inst, name, kind, field):
@@ -146,18 +140,12 @@ def main():
 
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, saves=" ".join(saves), stop=STOP_US,
                        early=STOP_US - 110, early_end=STOP_US - 100, late=STOP_US - 10, prints="\n".join(prints))
-    path = folder / "coreop.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "coreop.log").write_text(log)
     try:
-        if result.returncode != 0 or re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", log, re.M):
-            raise OpError(f"coreop: simulation {path} failed (see coreop.log)")
+        log = run_deck(folder, "coreop", deck, "coreop")
         values = parse_values(log, ["point_early", "point_late"] + keys)
         late = values["point_late"]
         if abs(late) < 5e-9 or abs(values["point_early"] - late) > SETTLED * abs(late):
-            raise OpError("coreop: IOUT has not settled or not started")
+            raise MeasureError("coreop: IOUT has not settled or not started")
 
         def group(name, field):
             return [values[k] for k in keys if k.startswith(name + "_") and k.endswith("_" + field)]
@@ -166,7 +154,7 @@ def main():
         m6_margin = min(group("m6", "vsat"))
         vb_leak = leak_pct(group("vb_gates", "ige"), sum(abs(i) for i in group("m4", "ids")))
         fb_leak = leak_pct(group("fb_gates", "ige"), sum(abs(i) for i in group("m6", "ids")))
-    except OpError as error:
+    except MeasureError as error:
         sys.exit(str(error))
 
     print(f"iout_na = {abs(late) * 1e9:.3f}")

@@ -2,12 +2,12 @@
 """Trim search at 27 C and 1.08 V on IOUT, then the temperature and supply grid at that code."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, TARGET_A, search_code, window_pct  # noqa: E402
+from spice_run import run_deck, signoff_paths  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27
@@ -61,16 +61,11 @@ def run_point(folder, header, code, temp, vdd):
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl(0 0 {RAMP_US}u {vdd if code >> bit & 1 else 0})" for bit in range(6))
     deck = DECK.format(code=code, temp=temp, vdd=vdd, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 10, early=STOP_US - 120, early_end=STOP_US - 110)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = run_deck(folder, name, deck, "trimsweep")
     found = re.search(r"^point_iout = (\S+)", log, re.M)
     early = re.search(r"^point_early = (\S+)", log, re.M)
-    failed = re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", log, re.M)
-    if result.returncode != 0 or failed or not found:
-        raise MeasureError(f"trimsweep: simulation {path} failed (see {name}.log)")
+    if not found:
+        raise MeasureError(f"trimsweep: no point_iout in {name}.log")
     current = float(found[1])
     if not early or abs(float(early[1]) - current) > SETTLED * abs(current):
         raise MeasureError(f"trimsweep: IOUT has not settled in {path}")
@@ -78,10 +73,7 @@ def run_point(folder, header, code, temp, vdd):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            sys.exit(f"trimsweep: {name} is not set; run through 'signoff sim' or 'signoff run'")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder, _, _ = signoff_paths("trimsweep")
     header = header_text()
     # The mismatch samples skip the neighbouring codes, whose figure only the nominal run reports.
     shifts = (0,) if os.environ.get("SIGNOFF_SEED") else (-1, 0, 1)

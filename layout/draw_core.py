@@ -574,6 +574,25 @@ def free_x(x, taken):
     raise LayoutError("no free place for a riser")
 
 
+def assign_risers(channels):
+    """Metal4 risers near the middle of the pins of each net found in several channels."""
+    taken = [x for ch in channels for x, _ in ch.above]
+    risers = {}
+    for net in sorted({n for ch in channels for n in ch.nets()}):
+        used = [i for i, ch in enumerate(channels) if net in ch.nets()]
+        if len(used) < 2:
+            continue
+        xs = sorted(x for i in used for x, n in channels[i].below + channels[i].above if n == net)
+        x = free_x(xs[len(xs) // 2], taken)
+        taken.append(x)
+        risers[net] = (x, used)
+        for i in used:
+            channels[i].risers.append((x, net))
+    for channel in channels:
+        channel.assign()
+    return risers
+
+
 def draw_trimdac():
     canvas = Canvas("trimdac")
     ports, devices = read_subckt(ROOT / "netlist" / "trimdac.spice", "trimdac")
@@ -653,20 +672,7 @@ def draw_trimdac():
 
     # nets in several channels climb on Metal4 risers near the middle of their pins,
     # clear of every other Metal4 line
-    taken = [x for ch in channels for x, _ in ch.above]
-    risers = {}
-    for net in sorted({n for ch in channels for n in ch.nets()}):
-        used = [i for i, ch in enumerate(channels) if net in ch.nets()]
-        if len(used) < 2:
-            continue
-        xs = sorted(x for i in used for x, n in channels[i].below + channels[i].above if n == net)
-        x = free_x(xs[len(xs) // 2], taken)
-        taken.append(x)
-        risers[net] = (x, used)
-        for i in used:
-            channels[i].risers.append((x, net))
-    for channel in channels:
-        channel.assign()
+    risers = assign_risers(channels)
 
     # stack downwards from the array
     channels[0].above_from = drops
@@ -800,20 +806,7 @@ def draw_rows(canvas, device_rows, ports):
         else:
             channel.below += list(row.terminals(x0))
 
-    taken = [x for ch in channels for x, _ in ch.above]
-    risers = {}
-    for net in sorted({n for ch in channels for n in ch.nets()}):
-        used = [i for i, ch in enumerate(channels) if net in ch.nets()]
-        if len(used) < 2:
-            continue
-        xs = sorted(x for i in used for x, n in channels[i].below + channels[i].above if n == net)
-        x = free_x(xs[len(xs) // 2], taken)
-        taken.append(x)
-        risers[net] = (x, used)
-        for i in used:
-            channels[i].risers.append((x, net))
-    for channel in channels:
-        channel.assign()
+    risers = assign_risers(channels)
 
     # from the top down
     y = 0.0

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from coreop import OpError, drain_end, gated, leak_pct, parse_values, subckt_devices  # noqa: E402
+from coreop import drain_end, gated, leak_pct, parse_values, subckt_devices  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TEXT = (CASES / "coreop_cells.spice").read_text()
@@ -33,20 +34,28 @@ def test_leak_share_of_the_branch():
 
 
 def test_no_branch_current_fails():
-    with pytest.raises(OpError):
+    with pytest.raises(MeasureError):
         leak_pct([1e-12], 0.0)
 
 
 def test_missing_block_or_stack_fails():
-    with pytest.raises(OpError):
+    with pytest.raises(MeasureError):
         subckt_devices(TEXT, "trimdac")
-    with pytest.raises(OpError):
+    with pytest.raises(MeasureError):
         drain_end(subckt_devices(TEXT, "stcell"), "fb", "fb", "m7_")
 
 
 def test_values_missing_or_garbled_fail():
     assert parse_values("a = 1.5e-3\nb = 2\n", ["a", "b"]) == {"a": 1.5e-3, "b": 2.0}
-    with pytest.raises(OpError):
+    with pytest.raises(MeasureError):
         parse_values("a = 1.5e-3\n", ["a", "b"])
-    with pytest.raises(OpError):
+    with pytest.raises(MeasureError):
         parse_values("a = garbage\n", ["a"])
+
+
+def test_stopped_run_is_caught():
+    from spice_run import stopped
+    assert stopped("doAnalyses: TRAN:  Timestep too small; time = 4.4e-06", 0)
+    assert stopped("Error: no such vector iout\n", 0)
+    assert stopped("point_late = 1e-7\n", 1)
+    assert not stopped("point_late = 1e-7\n", 0)
