@@ -70,27 +70,35 @@ xupa ka vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 xupb kb vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * senses on VB and fb
-* The 0.15u-wide chains they replace leaked 1.1 nA into VB at ff and 70 C. These leak 22 pA on VB
-* and 15 pA on fb there. xsb is long so that kb holds the cell kick on a 1 ms ramp at tt and 0 C,
-* where a 1u x 2u sense let go at fb = 0.14 V and left the cell loop at 1 nA.
-xsa ka vb vss vss sg13_lv_nmos w=1u l=1u
-xsb kb fb vss vss sg13_lv_nmos w=0.5u l=10u
+* xsa is long so that ka holds the bias kick until the M1 diode (n1, about 2000 um2 of M1 and
+* M2 gates) is charged near its working point. A 1u x 1u sense let go at VB = 0.39 V with n1 at
+* 0.06 V against 0.24 V, and the bias then crept back with a 30 us time constant (settling 72 us
+* at tt and 0 C). xsb is long and narrow so that kb holds the cell kick on a 1 ms ramp until the
+* cell loop carries itself (a 0.5u x 10u sense let go at fb = 0.15 V at ss and 0 C).
+* Gate leakage at ff and 70 C: 140 pA on VB and 42 pA on fb, within 0.2 nA together.
+xsa ka vb vss vss sg13_lv_nmos w=0.45u l=9u
+xsb kb fb vss vss sg13_lv_nmos w=0.3u l=20u
 
-* kick paths, four short narrow devices each
+* kick paths of short narrow devices
 * Short 0.15u channels have the highest threshold of the kit (0.54 V), so the off paths leak
-* 36 pA from pb and 77 pA from pg at ff and 70 C. Longer channels leak more, having lower thresholds.
+* 37 pA from pb and 80 pA from pg at ff and 70 C. Longer channels leak more, having lower thresholds.
 xka1_1 pb ka ka1_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xka1_2 ka1_1 ka ka1_2 vss sg13_lv_nmos w=0.15u l=0.13u
 xka1_3 ka1_2 ka ka1_3 vss sg13_lv_nmos w=0.15u l=0.13u
 xka1_4 ka1_3 ka vss vss sg13_lv_nmos w=0.15u l=0.13u
+* pg kicks limited by a 0.15u x 2u device under the four short ones
+* Unlimited, they copied 2 uA to IOUT (peak 20 times the final value at tt and 0 C).
+* At 4u, ss needed 46 to 61 us to reach 90%, so 2u is the longest that keeps the locked t90.
 xka2_1 pg ka ka2_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xka2_2 ka2_1 ka ka2_2 vss sg13_lv_nmos w=0.15u l=0.13u
 xka2_3 ka2_2 ka ka2_3 vss sg13_lv_nmos w=0.15u l=0.13u
-xka2_4 ka2_3 ka vss vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_4 ka2_3 ka ka2_4 vss sg13_lv_nmos w=0.15u l=0.13u
+xka2_5 ka2_4 ka vss vss sg13_lv_nmos w=0.15u l=2u
 xkb2_1 pg kb kb2_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.15u l=0.13u
 xkb2_3 kb2_2 kb kb2_3 vss sg13_lv_nmos w=0.15u l=0.13u
-xkb2_4 kb2_3 kb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_4 kb2_3 kb kb2_4 vss sg13_lv_nmos w=0.15u l=0.13u
+xkb2_5 kb2_4 kb vss vss sg13_lv_nmos w=0.15u l=2u
 
 cw1 ka vss 5f  ; wire estimate
 cw2 kb vss 5f  ; wire estimate
