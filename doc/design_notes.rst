@@ -144,7 +144,7 @@ Tracking from the bias outwards
    full core then gave 101, 105 and 92 nA at 27 C and 92, 263 and 556 ppm/C at tt, ss and ff
    (tc bench, schematic, sim runs of 2026-12-24 near 15:05 UTC), with the searched codes at
    31, 27 and 42. The ff line regulation stayed high (4.9 %/V), see the start-up notes.
-Start-up overshoot and slow settling (open)
+Start-up overshoot and slow settling
    The first crossing of 90% hides how the core really starts. With the start-up as committed
    and stcell and bmul extracted, the startup bench reads t90 of 5.8 to 8.8 us at every corner
    and at 0 and 70 C, but IOUT peaks at 11.6 to 53.9 times its final value and stays outside
@@ -155,6 +155,8 @@ Start-up overshoot and slow settling (open)
    mirror. kb lets go as fb rises, but ka holds pb at ground and pc sits within 0.15 V of VDD,
    so the mirror cascodes are off and VB stays below 0.15 V until about 40 us. Then ka lets
    go, IOUT falls to 18 nA at 50 us, overshoots to 155 nA at 80 us and settles after 122 us.
+   The cascode bias now follows pb, and the notes from "Bias kick released before n1 was
+   charged" on describe the start-up as it is now.
 
 Start-up leakage on VB, pb and pg
    The 0.15u-wide sense chains put 1.1 nA on VB at ff and 70 C, and the 0.5u x 0.13u kick
@@ -296,7 +298,7 @@ Release on the loop's imbalance (open)
    over a copy of the bias branch (the mp stack on pb, drain at 0.3 V) is 1.40 and 1.21 at ff (0 and 70 C),
    1.54 and 1.51 at ss and 1.47 and 1.44 at tt, a spread of +-12% before any dynamic error.
 
-Slow tail at 70 C from the cascode bias (open)
+Slow tail at 70 C from the cascode bias
    The approach time constant of 60 to 103 us at 70 C is not the start-up's. At ff_70C_1v32
    with the committed start-up, pc sits at 1.22 V (0.1 V below VDD) at 10 us and falls only
    through bmul's cascode-bias sink, which runs on gate leakage: 1.10 V at 50 us, 0.96 V at
@@ -304,6 +306,9 @@ Slow tail at 70 C from the cascode bias (open)
    104 nA at 150 us before it creeps down to 98.7 nA (scratch run of the startup deck with the
    new step, 2026-12-24 near 19:55 UTC). Any release of the start-up is followed by this tail
    until pc has a sink whose current follows the core (review V3).
+   With pc now taken from a follower on pb, pc settles with pb within 10 us at tt and 0 C and
+   at ss and 70 C (scratch runs of the startup deck, 2026-12-24 near 20:15 UTC), and the
+   remaining tail follows n1 instead (see "Bias kick released before n1 was charged").
 
 Timestep too small at ss after the drawn blocks came in (open)
    In the clean-clone run started 16:20 UTC the tc, line and stability benches at ss_0C_1v08
@@ -314,6 +319,96 @@ Timestep too small at ss after the drawn blocks came in (open)
    schematics, so none of those alone is the cause. What changed in between and was not tried
    back is the dummies added to the trim mirror and stcell schematics. The rows stand on
    signoff/pending until it is isolated.
+
+Bias kick released before n1 was charged
+   With the cascode bias on a follower from pb, the committed start-up released ka by 8 us at
+   tt and 0 C, but the M1 diode node n1 (about 2000 um2 of M1 and M2 gates) was then at 0.06 V
+   against its final 0.24 V. The mirror lost the kick, VB fell from 0.57 to 0.48 V and came
+   back with n1, which only the M1 branch charges, over a 30 us time constant (settling 72 us,
+   peak 19.9, scratch run of the startup deck, stcell and bmul extracted, 2026-12-24 near
+   20:05 UTC). A longer VB sense (now 0.45u x 9u) holds ka until n1 is near 0.2 V, which
+   brought the settling at tt and 0 C to 19.7 us. Limiting the pb kick instead (0.15u x 2u or
+   x 8u at the foot) did not help, and neither did a 1u x 4u sense (66.6 us).
+
+Unlimited pg kicks
+   Both pg kicks pulled pg to 0.5 V below VDD within the ramp and copied 2 uA to IOUT at tt and
+   0 C. A 0.15u x 2u device under each pair of short kick devices cut the peak from 19.9 to
+   5.6 there. Longer limiters trade the peak for the locked t90 at ss. At 4u the peak was 1.7
+   at tt and 0 C but t90 was 46 and 61 us at ss (0 and 70 C), and at 10u the peak was 1.0
+   everywhere but ss and 0 C took 174 us. Keeping only one of the two pg kicks gave a peak of
+   1.45 to 2.2 at 0 C and t90 of 67 to 79 us at ss. Without any pg kick the cell never
+   started, and a pg kick through a 24-unit copy of M4 on VB took 250 us (scratch runs,
+   schematic start-up, 2026-12-24 near 20:10 UTC).
+
+pg kick gated by VB
+   Gating the foot of the kb kick with VB, so that the cell is kicked only once the bias runs,
+   left pg to a kick that is almost off. After the ramp kb rests at about 0.45 V, where the
+   four 0.15u x 0.13u devices (threshold 0.54 V) pass tens of nA, and the cell took 124 to
+   219 us at tt and ss (scratch runs). The kicks are strong only while ka and kb ride up with
+   the supply.
+
+Where the start-up peak comes from now
+   The remaining peak (2.2 to 6.7 at tt and ff, 0 C) is not a kick that is still on. ka and kb
+   both let go by 9 us at tt and 0 C, but VB overshoots to 0.60 V while the supply is still
+   rising, and pg, with about 14 pF of trim-mirror gates, lags the ramp, so IOUT reaches 545 nA
+   at 9 to 10 us and falls back to 100 nA by 20 us. A kick that is released on the loop's own
+   state would still leave this, since it comes from the ramp. Holding the cell's kick until
+   the ramp is over, or a pull-up on pg while VB overshoots, has not been tried.
+
+Brownout without a kick
+   During the 20 us at 0.4 V, VB stays at 0.31 V and fb at 0.23 V at tt and 0 C, so neither
+   sense lets ka or kb rise when the supply returns. The core then climbs back from 6 nA with
+   the bias loop's own time constant (n1 from 0.17 to 0.24 V) and settles after 75 to 93 us
+   (brownout bench at every corner, 0 and 70 C). A kick that fires on the supply edge, not on
+   VB and fb, is needed.
+
+1 ms ramp at ss
+   With the new bmul the committed start-up also left ss and 0 C at 5 nA at the end of the
+   slow ramp (scratch run). A 0.5u x 10u fb sense lets kb go at fb = 0.15 V, before the cell
+   carries itself, and the loop then grows for hundreds of us. The 0.3u x 20u sense holds kb
+   longer and starts tt and 0 C (settling 212 us), but ss stays unsettled at the end of the run
+   at 0 and 70 C, and at 70 C ka stays low on the slow ramp (see "1 ms supply ramp").
+
+Start-up figures as built
+   The start-up in the netlist has the 0.45u x 9u VB sense, the 0.3u x 20u fb sense and the
+   limited pg kicks above. The figures come from signoff sim of the startup, brownout and
+   startup_slow benches at the three corners, 0 and 70 C, with stcell and bmul extracted and
+   the start-up schematic (2026-12-24, 20:31 to 20:34 UTC).
+
+   =====================  ========  ========  ========  ========  ========  ========
+   Figure                 tt 0 C    tt 70 C   ss 0 C    ss 70 C   ff 0 C    ff 70 C
+   =====================  ========  ========  ========  ========  ========  ========
+   t90 (us)               7.99      7.50      10.0      9.92      6.30      5.70
+   settling (us)          19.7      50.7      40.5      57.8      19.2      41.5
+   peak / final           5.63      2.19      2.72      1.13      6.75      2.19
+   brownout settling (us) 85.0      86.1      89.5      92.6      77.9      74.5
+   1 ms ramp settling     211.6     0         void      void      145.8     0
+   =====================  ========  ========  ========  ========  ========  ========
+
+   "void" is a run that had not settled at 1.3 ms. Before this change the startup bench read
+   72.3 us and 19.9 at tt and 0 C, and 79.1 us and 23.6 at ss and 0 C (signoff sim near
+   20:01 UTC).
+
+   The leakage figures of the same metered copy of the startup deck as before (scratch runs,
+   averaged over 390 to 400 us) are below. At ff and 70 C the senses leak 182 pA from VB and
+   fb together, the off pg kicks 0.080% of IOUT and the off pb kick 0.05% of the pb branch, and
+   the start-up draws 9.26 nA.
+
+   ======================  ===========  ==========
+   Current                 ff_70C_1v32  ss_0C_1v08
+   ======================  ===========  ==========
+   VB sense gate           139.7 pA     10.4 pA
+   fb sense gate           42.1 pA      5.0 pA
+   pb kick, off            36.7 pA      0.04 pA
+   pg kicks, off           79.6 pA      0.09 pA
+   start-up supply         9.26 nA      0.78 nA
+   IOUT                    99.4 nA      104.1 nA
+   ======================  ===========  ==========
+
+   The tc bench at ss_0C_1v08 still stops with "Timestep too small" on IOUT, at 4.5 us into
+   the ramp (signoff sim, 20:35 UTC). With 0.5u x 10u senses on both it stopped at 9.2 us. The
+   limiters do not slow the kick's first edge, which comes from ka and kb riding up with the
+   supply, so the stop is not removed.
 
 Trim mirror (trimdac)
 ---------------------
