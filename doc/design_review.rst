@@ -141,37 +141,42 @@ case and whether that run exists yet.
        50 us) and startup_peak (at most 1.5) judge the settling and the peak, with the
        approach time constant printed beside them (startup.tau_us).
      - bench/startup.sp at every corner, 0 and 70 C, and a measurement test with an
-       overshooting record (tests/cases/startup_overshoot.dat). Exist. The signoff sim run of
-       2026-12-24 near 19:47 UTC (stcell and bmul extracted) reads settling 92 to 137 us and a
-       peak of 11.6 to 53.9, so both rows are listed as pending.
+       overshooting record (tests/cases/startup_overshoot.dat). Exist. With the longer VB sense
+       and the limited pg kicks, the signoff sim runs of 2026-12-24, 20:31 to 20:32 UTC (stcell
+       and bmul extracted, start-up schematic) read settling 19.2 to 57.8 us (missed at tt and
+       ss, 70 C) and a peak of 1.13 to 6.75 (met nowhere), against 72 to 137 us and 11.6 to
+       53.9 before. Both rows stay pending.
    * - V4
      - The start-up's 0.15u x 10u sense gates on VB leak 1.1 nA at ff and 70 C, part of the
        7.7% lost on VB.
      - serious
-     - One 1u x 1u sense device on VB and one 0.5u x 10u on fb. The start-up's share is
-       27.9 pA on VB and 24.4 pA on fb at ff_70C_1v32, 52 pA against the 0.2 nA budget. The
-       rest of V4 belongs to bmul.
+     - One 0.45u x 9u sense device on VB and one 0.3u x 20u on fb, both long for the start-up's
+       timing. The start-up's share is 139.7 pA on VB and 42.1 pA on fb at ff_70C_1v32, 182 pA
+       against the 0.2 nA budget. The rest of V4 belongs to bmul.
      - A copy of bench/startup.sp with 0 V meters in the start-up, at ff_70C_1v32 and
-       ss_0C_1v08, averaged over 390 to 400 us (scratch run of 2026-12-24 near 19:35 UTC,
+       ss_0C_1v08, averaged over 390 to 400 us (scratch runs of 2026-12-24 near 20:35 UTC,
        stcell and bmul extracted; not a committed bench).
    * - V6
      - With the kicks off at ff and 70 C the kick devices leak 0.11 nA from pb and 0.28 nA
        from pg, and the leak follows the supply.
      - serious
-     - Each kick path is four 0.15u x 0.13u devices, which have the kit's highest threshold.
-       The off paths leak 36.0 pA from pb and 76.6 pA from pg at ff_70C_1v32, 0.05% and 0.08%
-       of the branch currents, and the start-up draws 9.27 nA there.
-     - The same metered copy at ff_70C_1v32. The line bench has not been rerun.
+     - Each kick path is four 0.15u x 0.13u devices, which have the kit's highest threshold,
+       and the pg paths have a 0.15u x 2u limiter below them. The off paths leak 36.7 pA from pb
+       and 79.6 pA from pg at ff_70C_1v32, 0.05% and 0.08% of the branch currents, and the
+       start-up draws 9.26 nA there.
+     - The same metered copy at ff_70C_1v32 (scratch run of 2026-12-24 near 20:35 UTC). The
+       line bench has not been rerun.
    * - W1
      - Released at half the current, the loop closes the rest with a time constant of 50 to
        80 us, so startup_time holds only through the overshoot.
      - serious
-     - Release on the loop's own imbalance. Not built. Three scratch attempts (a limited pg
-       kick with a pc kick, a mirror copy against an M4 replica on VB, and the cell-to-bias
-       ratio) either missed the locked startup_time at ss, failed to start or did not track
-       the corners, see doc/design_notes.rst, "Release on the loop's imbalance".
-     - bench/startup.sp prints tau_us, 20 to 103 us in the signoff sim run of 2026-12-24
-       near 19:47 UTC. Listed as pending.
+     - Release on the loop's own imbalance. Not built. The slow return came from n1, the M1
+       diode node, which the kick left uncharged. A longer VB sense now holds the bias kick
+       until n1 is near its working point, and limiters on the pg kicks cut the peak. The peak
+       left is VB's overshoot and pg's lag while the supply still rises, see
+       doc/design_notes.rst, "Where the start-up peak comes from now".
+     - bench/startup.sp prints tau_us, 15.0 to 43.2 us and settling 19.2 to 57.8 us in the
+       signoff sim runs of 2026-12-24, 20:31 to 20:32 UTC. Listed as pending.
    * - V2
      - cmp_en, az and rnd came from the state register alone, which powers up in any state
        while the clock is stopped in use, so IOUT could sit near zero until a reset and a
