@@ -330,6 +330,14 @@ Bias kick released before n1 was charged
    brought the settling at tt and 0 C to 19.7 us. Limiting the pb kick instead (0.15u x 2u or
    x 8u at the foot) did not help, and neither did a 1u x 4u sense (66.6 us).
 
+A weaker VB sense that held the kick longer
+   A 0.3u x 15u VB sense held ka until n1 was closer still and met the 50 us settling at every
+   corner and both ends (23.5 to 44.3 us), but the peak rose to 2.0 to 9.6 and the 1 ms ramp
+   at ss and 70 C still did not start (scratch runs, 2026-12-24 near 20:45 UTC). Its narrow
+   gate leaked 195 pA on VB at ff and 70 C, 237 pA with the fb sense against the 0.2 nA
+   budget, so it was not kept. Narrow gates leak more for their area here, so a lower W/L at
+   the same leakage is not available from one device.
+
 Unlimited pg kicks
    Both pg kicks pulled pg to 0.5 V below VDD within the ramp and copied 2 uA to IOUT at tt and
    0 C. A 0.15u x 2u device under each pair of short kick devices cut the peak from 19.9 to
