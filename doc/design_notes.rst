@@ -338,6 +338,15 @@ A weaker VB sense that held the kick longer
    budget, so it was not kept. Narrow gates leak more for their area here, so a lower W/L at
    the same leakage is not available from one device.
 
+A 0.4u x 10u VB sense
+   Between the two, a 0.4u x 10u sense (146 pA on VB at ff and 70 C, 188 pA with the fb sense)
+   met the 50 us settling at five points (14.3 to 48.7 us, peak 1.29 to 7.28, signoff sim of
+   the startup bench, 2026-12-24 near 20:45 UTC). At tt and 0 C the post step voided the run,
+   because IOUT came within 1% of its final value so soon after its last 20% error that the
+   time-constant fit had fewer than 5 samples. A run without a figure cannot stand for the
+   locked rows, so the 0.45u x 9u sense was kept. The fit in bench/measure.py (tau_us) needs a
+   rule for an approach that is too fast to fit before this sense can be used.
+
 Unlimited pg kicks
    Both pg kicks pulled pg to 0.5 V below VDD within the ramp and copied 2 uA to IOUT at tt and
    0 C. A 0.15u x 2u device under each pair of short kick devices cut the peak from 19.9 to
