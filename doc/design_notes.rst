@@ -392,15 +392,15 @@ Start-up figures as built
    startup_slow benches at the three corners, 0 and 70 C, with stcell and bmul extracted and
    the start-up schematic (2026-12-24, 20:31 to 20:34 UTC).
 
-   =====================  ========  ========  ========  ========  ========  ========
-   Figure                 tt 0 C    tt 70 C   ss 0 C    ss 70 C   ff 0 C    ff 70 C
-   =====================  ========  ========  ========  ========  ========  ========
-   t90 (us)               7.99      7.50      10.0      9.92      6.30      5.70
-   settling (us)          19.7      50.7      40.5      57.8      19.2      41.5
-   peak / final           5.63      2.19      2.72      1.13      6.75      2.19
-   brownout settling (us) 85.0      86.1      89.5      92.6      77.9      74.5
-   1 ms ramp settling     211.6     0         void      void      145.8     0
-   =====================  ========  ========  ========  ========  ========  ========
+   ======================  ========  ========  ========  ========  ========  ========
+   Figure                  tt 0 C    tt 70 C   ss 0 C    ss 70 C   ff 0 C    ff 70 C
+   ======================  ========  ========  ========  ========  ========  ========
+   t90 (us)                7.99      7.50      10.0      9.92      6.30      5.70
+   settling (us)           19.7      50.7      40.5      57.8      19.2      41.5
+   peak / final            5.63      2.19      2.72      1.13      6.75      2.19
+   brownout settling (us)  85.0      86.1      89.5      92.6      77.9      74.5
+   1 ms ramp settling      211.6     0         void      void      145.8     0
+   ======================  ========  ========  ========  ========  ========  ========
 
    "void" is a run that had not settled at 1.3 ms. Before this change the startup bench read
    72.3 us and 19.9 at tt and 0 C, and 79.1 us and 23.6 at ss and 0 C (signoff sim near
