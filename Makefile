@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp yosys klayout $(SIGNOFF)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tools rtl gmid layout layout-png sim test pytest signoff lint plots clean
+.PHONY: all tools rtl gmid layout layout-png sim test pytest signoff lint plots clean crossings crossing-runs FORCE
 
 all: tools rtl gmid layout
 
@@ -70,6 +70,30 @@ signoff: all
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# each block's shortest bench once at the further corner crossings (not part of CI)
+CROSSING_CONFIG  := signoff/crossings/iref.toml
+CROSSING_BENCHES := tc line stability startup trimdac icomp power
+CROSSING_CORNERS := ss_0C_1v08 ff_70C_1v08 sf_27C_1v20 fs_27C_1v20 ff_70C_1v32_rcwcs ss_0C_1v08_rcbcs
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j2 crossing-runs
+	@mkdir -p runs
+	$(PYTHON) tools/crossings.py --logs build/crossings --commit $$(git rev-parse --short HEAD) \
+	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out runs/crossings.rst
+
+crossing-runs: $(CROSSING_LOGS)
+
+# a run that stops leaves its exit code beside the log, and the table reports it
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	@echo "signoff sim $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*))"
+	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@ 2>&1; echo $$? > build/crossings/$*.rc
+
+FORCE:
 
 # datasheet plots from the last signoff run (needs matplotlib; not part of CI)
 plots:
