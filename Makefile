@@ -90,7 +90,7 @@ crossing-runs: $(CROSSING_LOGS)
 build/crossings/%.log: FORCE
 	@mkdir -p $(@D)
 	@echo "signoff sim $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*))"
-	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	@$(SIGNOFF) sim -j 1 $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1; echo $$? > build/crossings/$*.rc
 
 FORCE:
