@@ -84,3 +84,14 @@ def test_corner_line_and_unknown_corner():
     assert crossings.corner_line("sf_27C_1v20", corners["sf_27C_1v20"])[4] == "typical"
     with pytest.raises(crossings.CrossingError):
         crossings.corner_line("xx_27C_1v20", corners.get("xx_27C_1v20"))
+
+
+def test_exit_code_without_a_miss_fails(tmp_path):
+    for name in ("tc.ff_70C_1v08.log", "power.ff_70C_1v08.log"):
+        (tmp_path / name).write_text((RUN / name).read_text())
+    (tmp_path / "tc.ff_70C_1v08.rc").write_text("2\n")
+    (tmp_path / "power.ff_70C_1v08.rc").write_text("1\n")
+    arguments = ["--logs", str(tmp_path), "--commit", "abc1234", "--corners", "ff_70C_1v08",
+                 "--out", str(tmp_path / "out.rst"), "--benches"]
+    assert crossings.main(arguments + ["power"]) == 0
+    assert crossings.main(arguments + ["tc"]) == 1

@@ -128,6 +128,13 @@ def render(cases, benches, corners, rows, stamp, commit, corner_entries):
            "extraction (signoff/pending, signoff_sim_label), so each bench also names the cells "
            "that signoff sim listed as schematics. The bench's other cells are extracted. A stopped "
            "run gave no value, and its ngspice message stands in the last column.", ""]
+    # rows that name fewer corners are still judged at each crossing
+    narrowed = sorted({row["name"] for (bench, corner), case in cases.items()
+                       for row in case["rows"] if "corners" in rows.get(row["name"], {})})
+    if narrowed:
+        out += [f"The rows {', '.join(narrowed)} hold only at the corners that signoff/iref.toml "
+                "names for them, but signoff sim judges them at any corner that it is given, so a "
+                "miss of theirs at a crossing is printed and is not a failure of the block.", ""]
     out += rst_table(["Crossing", "MOS", "VDD", "Temperature", "Resistors and capacitors"],
                      [corner_line(name, corner_entries.get(name)) for name in corners])
     out.append("")
@@ -168,14 +175,21 @@ def main(argv=None):
                       args.commit, load_entries(args.config, "corner"))
     except CrossingError as error:
         sys.exit(f"crossings: {error}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
 
     # misses are only listed; a run that stopped fails the target
-    failed = [f"{bench} at {corner}: {row['name']} stopped ({row['where']})"
-              for (bench, corner), case in cases.items() for row in case["rows"]
-              if row["status"] == "stopped"]
-    failed += [f"{bench} at {corner}: signoff sim exited {case['exit']}"
-               for (bench, corner), case in cases.items() if case["exit"] != 0]
+    failed, missed = [], []
+    for (bench, corner), case in cases.items():
+        statuses = {row["status"] for row in case["rows"]}
+        failed += [f"{bench} at {corner}: {row['name']} stopped ({row['where']})"
+                   for row in case["rows"] if row["status"] == "stopped"]
+        missed += [f"{bench} at {corner}: {row['name']} missed ({row['figure']})"
+                   for row in case["rows"] if row["status"] == "missed"]
+        if case["exit"] != 0 and not statuses & {"stopped", "missed"}:
+            failed.append(f"{bench} at {corner}: signoff sim exited {case['exit']}")
+    for line in missed:
+        print(f"crossings: {line}")
     for line in failed:
         print(f"crossings: {line}", file=sys.stderr)
     return 1 if failed else 0
