@@ -315,6 +315,18 @@ Timestep too small at ss after the drawn blocks came in (open)
    back is the dummies added to the trim mirror and stcell schematics. The rows stand on
    signoff/pending until it is isolated.
 
+Corner crossings (open)
+   make crossings runs the core's benches at ss and 0 C, ff and 70 C at 1.08 V, sf and fs at
+   27 C, and the passive corners crossed against ff and ss (runs/crossings.rst, 2026-12-24 near
+   20:30 UTC). The tc bench at ss and 0 C stops with "Timestep too small" at 4.367 us whatever
+   the passive corner, exactly as at ss_0C_1v08. At that time VDD is 0.47 V and the core is
+   still off (fb 9 mV, VB 26 mV, IOUT 2.9 nA in a scratch run to 4.36 us), so the stop comes
+   with the start-up's kicks. The fs stop of review V13 is gone on the current core. At ff and
+   70 C IOUT rises without overshoot but slowly, and t90 reads 106 us at 1.32 V and 138 us at
+   1.08 V, which is the cascode-bias tail above. Note that the same 106 us comes out of the
+   startup bench at ff_70C_1v32 itself (signoff sim near 20:25 UTC), so startup_time is missed
+   there too and not only at the crossing. The fix belongs with the start-up's release.
+
 Trim mirror (trimdac)
 ---------------------
 

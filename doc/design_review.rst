@@ -226,8 +226,14 @@ case and whether that run exists yet.
    * - V13
      - At the fs crossing the tc bench stopped with 'timestep too small'.
      - serious
-     - Not rerun on the new core; the crossings target is not built.
-     - Listed as pending.
+     - None needed on the current core. At fs_27C_1v20 the tc bench runs through at every
+       temperature (103.8, 104.5 and 105.0 nA at 0, 27 and 70 C, 165.5 ppm/C) and the
+       startup bench reads t90 of 7.0 and 8.0 us at 0 and 70 C (make crossings, signoff sim,
+       stcell and bmul extracted, 2026-12-24 near 20:05 UTC). A scratch copy of the tc deck at
+       27 C shows IOUT at 1.33 uA at 8 us, 58.5 nA at its lowest after 20 us and 104.5 nA from
+       200 us on, which is the start-up overshoot of startup_peak and no solver stop. sf reads
+       193.6 ppm/C and 103.6 nA at 27 C.
+     - make crossings (runs/crossings.rst, fs_27C_1v20 and sf_27C_1v20). Exists.
    * - W2
      - Redefining startup.t90_us as a settle time would change a locked row.
      - serious

@@ -104,6 +104,7 @@ signoff/pending.
 | `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
 | `make plots` | redraws the datasheet plots from the last signoff run (needs matplotlib) |
+| `make crossings` | runs the tc, line, stability, startup, trimdac, icomp and power benches once at six further corner crossings (signoff/crossings/iref.toml) and writes runs/crossings.rst; not used by CI, and it fails while a run stops |
 
 `bash .ci/run` installs what CI needs (pytest) and calls `make test`.
 
@@ -187,7 +188,10 @@ run. In short:
   and fb, sigma_eff (2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss
   trim into the window), and bmul's cascode bias without thin gates at VDD.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
-  test, the OpenROAD flow on trim_ctrl, the faults that come with them, and `make crossings`.
+  test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
+- At the corner crossings (runs/crossings.rst) the tc bench stops at ss and 0 C exactly as at
+  ss_0C_1v08, and the start-up misses the same rows as at the three corners. Every other row of
+  the seven benches is met.
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
 cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
