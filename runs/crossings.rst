@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Collected 2026-12-24 20:32 UTC from the runs of ``make crossings`` on commit d8ca6be. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
+Collected 2026-12-24 20:46 UTC from the runs of ``make crossings`` on commit 3321a8c. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
 
 The status and the netlist of each figure are those that signoff sim printed. It labels every row 'on the schematic', also where stcell and bmul are simulated from their extraction (signoff/pending, signoff_sim_label), so each bench also names the cells that signoff sim listed as schematics. The bench's other cells are extracted. A stopped run gave no value, and its ngspice message stands in the last column.
 
