@@ -9,9 +9,8 @@ Hirose, "A Current Reference Circuit Consisting of Subthreshold MOSFETs", Sectio
 and a 6-bit pMOS mirror scales it to the output. The code comes from a SAR during production test
 and from fuses in use.
 
-The characteristics below come from one signoff run, with stcell and bmul simulated as their
-extracted layouts and the other blocks as schematics (the trim mirror's extraction failed the
-whole-macro run at the time, so its schematic was simulated).
+The characteristics below come from one signoff run, with stcell, bmul and the trim mirror
+simulated as their extracted layouts and the start-up and comparator as schematics.
 
 Pins
 ----
@@ -70,14 +69,14 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 101 nA
 Characteristics
 ---------------
 
-The figures below come from the signoff run of ``.ci/run`` on a clean clone, started 2026-12-24
-16:20 UTC (finished 16:52 UTC) on commit 7042a1f (``signoff run signoff/iref.toml``), with stcell
-and bmul extracted and the other blocks as schematics; tools/results_table.py types the rows out
-of that run. Rows whose simulation stopped in that run (signoff/pending) are left out. Each
-corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V
-and 70 C) unless the condition says otherwise; the start-up rows show the worse of 0 and 70 C.
-Figures marked with an asterisk miss their limit and are listed in signoff/pending. Rows of
-parts not built yet (the model, the logic bench and the flow) are left out.
+The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-24 20:51 UTC
+(finished 21:41 UTC) on commit e0e9e8c, with stcell, bmul and the trim mirror extracted and the
+start-up and comparator as schematics; tools/results_table.py types the rows out of that run.
+Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff
+1.32 V and 70 C) unless the condition says otherwise; rows with two temperatures show the worse
+of 0 and 70 C. Figures marked with an asterisk miss their limit and are listed in
+signoff/pending. Rows of parts not built yet (the model, the logic bench and the flow) are left
+out.
 
 .. list-table::
    :header-rows: 1
@@ -90,49 +89,73 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - Limit
    * - function_tt
      - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
-     - 0.473
+     - 0.363
      -
      -
      - ≤ 2 %
    * - function
      - The same whole-macro run at every corner's own supply and temperature
-     - 0.473
-     - 0.0642
-     - 0.116
+     - 0.363
+     - 0.16
+     - 0.0913
      - ≤ 2 %
    * - sar_trim
      - SAR trim lands within 2% of the forced current at 27 C and 1.08 V, at every process corner (whole macro, transistors)
-     - 0.084
-     - 0.351
-     - 0.147
+     - 0.347
+     - 0.294
+     - 0.306
      - ≤ 2 %
    * - sar_trim_mismatch
      - The SAR trim row in a short fixed-seed mismatch run at the typical corner: comparator offset and the test-current mirror
-     - 0.482 (worst of 10 samples)
+     - 0.897 (worst of 10 samples)
      -
      -
      - ≤ 2 %
+   * - trimmed_window
+     - Code chosen at 27 C and 1.08 V by a code search on IOUT, then max \|IOUT/100 nA - 1\| over 0, 27, 70 C (and any points between) and 1.08, 1.2, 1.32 V
+     - 1.28
+     - 1.9
+     - 4.62
+     - ≤ 8 %
    * - mismatch_yield
      - Share of 40 fixed-seed mismatch samples at the slow corner that meet the 8% window after their own trim at 27 C (at least 38 of 40); worst point 1.08 V, 0 C
      -
      - 1 (mean of 40 samples)
      -
      - ≥ 0.95
+   * - tc_untrimmed
+     - Untrimmed IOUT at the reset code over 0 to 70 C by the box method: (Imax - Imin) / (Imean * 70 C)
+     - 197
+     - 340
+     - 587
+     - ≤ 1000 ppm/C
+   * - line_regulation
+     - (max - min of IOUT over 1.08 to 1.32 V) / IOUT(1.2 V) / 0.24 V, at 27 C
+     - 2.28
+     - 1.84
+     - 5.52*
+     - ≤ 3 %/V
    * - startup_time
      - From the start of a 10 us supply ramp (0 V to the corner's supply, all nodes at 0 V) until IOUT first reaches 90% of its final value
-     - 7.21
-     - 8.84
-     - 6.1
+     - 8.35
+     - 10.9
+     - 7.26
      - ≤ 50 us
    * - startup_no_zero_state
      - IOUT at the end of the same run: the core leaves the zero-current state
      - 103
      - 104
-     - 98.7
+     - 94.2
      - ≥ 50 nA
+   * - loop_stability
+     - Largest magnitude over frequency of the return ratio of each self-biasing loop of the core, broken at its operating point: below 0 dB the positive-feedback loop can neither oscillate nor latch
+     - -1.68
+     - -1.63
+     - -1.81
+     - ≤ 0 dB
    * - power
      - Supply power at 1.2 V, 27 C, typical, comparator off, from a settled transient: VDD * (I(VDD) - IOUT), the output current delivered into its load excluded
-     - 0.517
+     - 0.507
      -
      -
      - ≤ 1.5 uW
@@ -140,31 +163,49 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - (Ic - I(code 0)) / Ic, with Ic = (I(0) + I(63)) / 2 the centre of the trim range
      - 30.7
      - 30.7
-     - 30.7
+     - 30.6
      - ≥ 30 %
    * - trim_range_up
      - (I(code 63) - Ic) / Ic
      - 30.7
      - 30.7
-     - 30.7
+     - 30.6
      - ≥ 30 %
    * - trim_step
      - Largest step between neighbouring codes, (I(k+1) - I(k)) / Ic, over all 63 steps
      - 0.975
      - 0.976
-     - 0.975
+     - 0.972
      - ≤ 1 %
+   * - trimmed_window_sar
+     - The trimmed window at the searched code and one step to either side, the code that a SAR with its own comparator, mirror and settling error can deliver
+     - 2.29
+     - 2.91
+     - 5.58
+     - ≤ 8 %
+   * - trim_code_margin
+     - Code found by the search at 27 C and 1.08 V, at least 8 codes from either end, so that mismatch and the untrimmed spread stay inside the trim range
+     - 29
+     - 26
+     - 39
+     - ≥ 8, ≤ 55
+   * - trim_select_settle
+     - Trim mirror alone at code 63 with tsel toggled: time until IOUT (tsel falling) and the comparator path (tsel rising) stay within 0.1% of their final values, and vcas within 0.1%, the worst of the three
+     - 5.85*
+     - 3.22
+     - 9.71*
+     - ≤ 5 us
    * - trim_leak
      - Leakage of one off trim path, the worst of the output, comparator and half-unit switches at code 63
-     - 0.233
-     - 0.0365
-     - 2.26
+     - 0.198
+     - 0.0302
+     - 2.97
      - ≤ 15 pA
    * - comparator_decision
      - Time from the end of auto-zero until the comparator resolves a quarter step (0.25 nA), right after a bit decided with a 30 nA difference
-     - 0.116
-     - 0.0437
-     - 15.2
+     - 1.06
+     - 7.44
+     - 0.572
      - ≤ 25 us
    * - comparator_bits
      - Wrong decisions over the three bits of the comparator bench (+30 nA, -0.25 nA, +0.25 nA)
@@ -174,58 +215,94 @@ parts not built yet (the model, the logic bench and the flow) are left out.
      - ≤ 0
    * - comparator_on
      - Comparator supply current while on (trim only)
-     - 2.43
-     - 1.98
-     - 2.58
+     - 3.46
+     - 2.91
+     - 3.31
      - ≤ 5 uA
    * - comparator_off
      - Comparator supply current with en low
-     - 0.152
+     - 0.145
      -
      -
      - ≤ 1 nA
    * - comparator_off_corners
      - Comparator supply current with en low, at every corner; the follower's drain is open while off
-     - 0.152
-     - 0.0231
-     - 2.35
+     - 0.145
+     - 0.0204
+     - 2.15
      - ≤ 5 nA
    * - comparator_pin_settle
      - Spread of the 1 us time means of the current into ITEST over the second half of bits B and C (-0.25 and +0.25 nA), the worse bit, in % of 100 nA
-     - 6.13*
-     - 5.93*
-     - 4.17*
+     - 0.09
+     - 0.05
+     - 0.03
      - ≤ 0.2 %
    * - comparator_offset
      - Input-referred offset of the comparator and test mirror, in % of 100 nA
-     - 0.123
-     - -0.113
-     - 0.107
+     - -0.101
+     - -0.103
+     - 0.102
      - ≥ -0.4, ≤ 0.4 %
+   * - use_current
+     - In use (TRIM_EN low from power-up, RST_N never pulsed, CLK stopped, fuse word 010110), IOUT against the same macro with code 54 driven directly and the comparator held off
+     - 0.000716
+     - 0.000791
+     - 0.000421
+     - ≤ 0.5 %
+   * - use_code
+     - In use, \|CODE - (FUSE xor 100000)\| on the code pins, with an unknown logic level bridged as a set bit
+     - 0
+     - 0
+     - 0
+     - ≤ 0
    * - startup_settle
      - From the start of the 10 us supply ramp until IOUT stays within +-10% of its final value
-     - 122*
-     - 118*
-     - 138*
+     - 52.3*
+     - 57.5*
+     - 44.6
      - ≤ 50 us
    * - startup_peak
      - Peak of IOUT over its final value in the same run
-     - 49.4*
-     - 43.4*
-     - 53.2*
+     - 12*
+     - 14.9*
+     - 7.07*
      - ≤ 1.5
    * - brownout_settle
      - From the return of VDD after 20 us at 0.4 V until IOUT stays within +-10% of its final value
-     - 89.6*
-     - 93.2*
-     - 88.4*
+     - 86.2*
+     - 92.5*
+     - 79.6*
      - ≤ 50 us
    * - brownout_final
      - IOUT at the end of the brownout run
      - 103
      - 104
-     - 98.6
+     - 94.2
      - ≥ 50 nA
+   * - core_m5_margin
+     - VDS over VDSsat of M5's drain-end element in the settled core
+     - 2.49*
+     - -2.9*
+     - 4.67*
+     - ≥ 50 mV
+   * - core_m6_margin
+     - VDS over VDSsat of the M6 diode's drain-end element in the settled core
+     - -57.4*
+     - -12.3*
+     - -92.7*
+     - ≥ 50 mV
+   * - core_vb_leakage
+     - Gate current drawn from VB over what the mirror delivers to the M4 branch
+     - 1.01
+     - 0.373
+     - 2.59*
+     - ≤ 2 %
+   * - core_fb_leakage
+     - Gate current drawn from fb over what the trim mirror feeds the M6 branch
+     - 0.338
+     - 0.129
+     - 0.887
+     - ≤ 2 %
 
 .. figure:: iout_untrimmed.png
 

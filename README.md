@@ -29,42 +29,38 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-24 16:20 UTC (finished 16:52 UTC) on
-commit 7042a1f, the run of `.ci/run` on a clean clone, verdict SIGNOFF FAIL (not signed off).
-tools/results_table.py types the table out of that run's build/signoff/iref. stcell and bmul are
-simulated as their extracted layouts (Magic, capacitance only). In that run trimdac was simulated
-as its schematic, because the macro run failed on its extraction. Since then vcas is driven by a
-replica follower and every bench of signoff/iref.toml simulates the extracted trim mirror too
-(figures below the layout table). Since that run the in-use bench lasts 700 us instead of
-400 us, because its ff run had not settled (use_current and use_code then read 0.0014% and 0 at
-ff, signoff sim at 17:03 UTC). startup and icomp are
-schematics with estimated wire loads. A row shown as 'not built' below is built, but a
-simulation of that run stopped ('Timestep too small' at ss and 0 C, or an unsettled run), so
-signoff printed no figure for it; signoff/pending gives each one with its cause. Each corner runs at its own supply and
+Figures from `signoff run signoff/iref.toml` started 2026-12-24 20:51 UTC (finished 21:41 UTC) on
+commit e0e9e8c, verdict SIGNOFF FAIL (not signed off): line_regulation at ff missed and was not
+yet on signoff/pending, where it now stands with its cause. tools/results_table.py types the
+table out of that run's build/signoff/iref. stcell, bmul and trimdac are simulated as their
+extracted layouts (Magic, capacitance only); startup and icomp are schematics with estimated
+wire loads. signoff labels every row "schematic" in values.csv, also where the [[cell]] entries
+make it simulate extracted netlists (signoff/pending, signoff_sim_label). A row shown as 'not
+built' has no bench yet. Each corner runs at its own supply and
 temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C
-and 1.08 V, line_regulation at 27 C, and the start-up rows, which show the worse of 0 and 70 C.
-The rows and their wording are in signoff/iref.limits.toml, and from trimmed_window_sar on in the
+and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which show the worse of
+0 and 70 C. The rows and their wording are in signoff/iref.limits.toml, and from trimmed_window_sar on in the
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-24 16:52 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-24 21:41 UTC -->
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 % | 0.473 |  |  | schematic |
-| function | ≤ 2 % | 0.473 | 0.0642 | 0.116 | schematic |
-| sar_trim | ≤ 2 % | 0.084 | 0.351 | 0.147 | schematic |
-| sar_trim_mismatch | ≤ 2 % | 0.482 (worst of 10 samples) |  |  | schematic |
-| trimmed_window | ≤ 8 % | not built |  |  |  |
+| function_tt | ≤ 2 % | 0.363 |  |  | schematic |
+| function | ≤ 2 % | 0.363 | 0.16 | 0.0913 | schematic |
+| sar_trim | ≤ 2 % | 0.347 | 0.294 | 0.306 | schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.897 (worst of 10 samples) |  |  | schematic |
+| trimmed_window | ≤ 8 % | 1.28 | 1.9 | 4.62 | schematic |
 | mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
-| tc_untrimmed | ≤ 1000 ppm/C | not built |  |  |  |
-| line_regulation | ≤ 3 %/V | not built |  |  |  |
-| startup_time | ≤ 50 us | 7.21 | 8.84 | 6.1 | schematic |
-| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 98.7 | schematic |
-| loop_stability | ≤ 0 dB | not built |  |  |  |
-| power | ≤ 1.5 uW | 0.517 |  |  | schematic |
-| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
-| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
-| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.975 | schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | 197 | 340 | 587 | schematic |
+| line_regulation | ≤ 3 %/V | 2.28 | 1.84 | 5.52* | schematic |
+| startup_time | ≤ 50 us | 8.35 | 10.9 | 7.26 | schematic |
+| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 94.2 | schematic |
+| loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.81 | schematic |
+| power | ≤ 1.5 uW | 0.507 |  |  | schematic |
+| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.6 | schematic |
+| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.6 | schematic |
+| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.972 | schematic |
 | model_agreement | ≤ 1.5 % | not built |  |  |  |
 | model_yield | printed | not built |  |  |  |
 | output_noise | printed | not built |  |  |  |
@@ -75,24 +71,29 @@ signoff/pending.
 | logic_hold_slack | ≥ 0 ns | not built |  |  |  |
 | logic_derate | ≥ 5 % | not built |  |  |  |
 | logic_route | ≤ 0 | not built |  |  |  |
-| trimmed_window_sar | ≤ 8 % | not built |  |  |  |
-| trim_code_margin | ≥ 8, ≤ 55 | not built |  |  |  |
-| trim_leak | ≤ 15 pA | 0.233 | 0.0365 | 2.26 | schematic |
-| comparator_decision | ≤ 25 us | 0.116 | 0.0437 | 15.2 | schematic |
+| trimmed_window_sar | ≤ 8 % | 2.29 | 2.91 | 5.58 | schematic |
+| trim_code_margin | ≥ 8, ≤ 55 | 29 | 26 | 39 | schematic |
+| trim_select_settle | ≤ 5 us | 5.85* | 3.22 | 9.71* | schematic |
+| trim_leak | ≤ 15 pA | 0.198 | 0.0302 | 2.97 | schematic |
+| comparator_decision | ≤ 25 us | 1.06 | 7.44 | 0.572 | schematic |
 | comparator_bits | ≤ 0 | 0 | 0 | 0 | schematic |
-| comparator_on | ≤ 5 uA | 2.43 | 1.98 | 2.58 | schematic |
-| comparator_off | ≤ 1 nA | 0.152 |  |  | schematic |
-| comparator_off_corners | ≤ 5 nA | 0.152 | 0.0231 | 2.35 | schematic |
-| comparator_pin_settle | ≤ 0.2 % | 6.13* | 5.93* | 4.17* | schematic |
-| comparator_offset | ≥ -0.4, ≤ 0.4 % | 0.123 | -0.113 | 0.107 | schematic |
-| use_current | ≤ 0.5 % | not built |  |  |  |
-| use_code | ≤ 0 | not built |  |  |  |
-| startup_settle | ≤ 50 us | 122* | 118* | 138* | schematic |
-| startup_peak | ≤ 1.5 | 49.4* | 43.4* | 53.2* | schematic |
+| comparator_on | ≤ 5 uA | 3.46 | 2.91 | 3.31 | schematic |
+| comparator_off | ≤ 1 nA | 0.145 |  |  | schematic |
+| comparator_off_corners | ≤ 5 nA | 0.145 | 0.0204 | 2.15 | schematic |
+| comparator_pin_settle | ≤ 0.2 % | 0.09 | 0.05 | 0.03 | schematic |
+| comparator_offset | ≥ -0.4, ≤ 0.4 % | -0.101 | -0.103 | 0.102 | schematic |
+| use_current | ≤ 0.5 % | 0.000716 | 0.000791 | 0.000421 | schematic |
+| use_code | ≤ 0 | 0 | 0 | 0 | schematic |
+| startup_settle | ≤ 50 us | 52.3* | 57.5* | 44.6 | schematic |
+| startup_peak | ≤ 1.5 | 12* | 14.9* | 7.07* | schematic |
 | startup_slow_settle | ≤ 50 us | not built |  |  |  |
 | startup_slow_final | ≥ 50 nA | not built |  |  |  |
-| brownout_settle | ≤ 50 us | 89.6* | 93.2* | 88.4* | schematic |
-| brownout_final | ≥ 50 nA | 103 | 104 | 98.6 | schematic |
+| brownout_settle | ≤ 50 us | 86.2* | 92.5* | 79.6* | schematic |
+| brownout_final | ≥ 50 nA | 103 | 104 | 94.2 | schematic |
+| core_m5_margin | ≥ 50 mV | 2.49* | -2.9* | 4.67* | schematic |
+| core_m6_margin | ≥ 50 mV | -57.4* | -12.3* | -92.7* | schematic |
+| core_vb_leakage | ≤ 2 % | 1.01 | 0.373 | 2.59* | schematic |
+| core_fb_leakage | ≤ 2 % | 0.338 | 0.129 | 0.887 | schematic |
 
 ## Use
 
@@ -143,57 +144,36 @@ DRC runs the kit's deck, which holds them.
 |---|---|---|---|
 | trimdac | 142.8 x 111.8 um, 0.0160 mm2 | 2501 fF | `make layout`, `signoff run signoff/trimdac.toml` |
 | stcell | 101.9 x 28.9 um, 0.0029 mm2 | 161 fF | `make layout`, `signoff run signoff/stcell.toml` |
-| bmul | 119.0 x 136.0 um, 0.0162 mm2 | 2145 fF | `make layout`, `signoff run signoff/bmul.toml` |
+| bmul | 119.0 x 73.8 um, 0.0088 mm2 | not read | `make layout`, `signoff run signoff/bmul.toml` |
 
-The drawn core takes 0.0351 mm2 against 0.02 mm2 in the budget.
+The drawn core takes 0.0277 mm2 against 0.02 mm2 in the budget.
 
-With all three blocks extracted and the earlier start-up, the untrimmed core gave 101.2, 104.8
-and 91.7 nA at 27 C and 92, 265 and 556 ppm/C at tt, ss and ff (`signoff sim signoff/iref.toml
-tc --corner NAME`, 2026-12-24 near 16:00 UTC), against 101, 105 and 92 nA and 92, 263 and
-556 ppm/C with every core block as a schematic.
-startup_time is 14.0, 26.4 and 11.6 us and loop_stability -1.66, -1.63 and -1.79 dB on the
-extracted blocks (startup and stability benches, `signoff sim`, one corner each). The results
-table above predates the drawn stcell and bmul.
-
-| Figure | trimdac | From |
-|---|---|---|
-| trim_range_down, trim_range_up | 30.7, 30.7, 30.6 % (tt, ss, ff) | extracted layout, `signoff sim signoff/iref.toml trimdac --corner NAME` |
-| trim_step | 0.975, 0.976, 0.972 % | the same runs |
-| trim_leak | 0.198, 0.030, 2.97 pA | the same runs |
-| trim_select_settle | 5.85, 3.22, 9.71 us | extracted layout, `signoff sim signoff/iref.toml trimdac_settle --corner NAME` |
-| function, sar_trim | 0.116, 0.484 % (tt); 0.064, 0.255 % (ss) | whole macro with trimdac, stcell and bmul extracted, `signoff sim signoff/iref.toml macro --corner NAME --samples 0` |
-| IOUT within 0.1% after DONE | 14.5 us (tt), 12.4 us (ss) | the same runs (macro.out_settle_us) |
-| power | 0.548 uW (tt) | extracted blocks, `signoff sim signoff/iref.toml power --corner tt_27C_1v20` |
-
-These are runs of 2026-12-24 between 19:50 and 20:20 UTC. The other benches of signoff/iref.toml
-were not rerun with the extracted trim mirror.
+The figures of the trim mirror, the trim select settling and the whole macro on the extracted
+blocks are those of the results table above.
 
 ## Not done yet
 
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- Several benches stop with 'Timestep too small' on IOUT early in the supply ramp: tc, line
-  and stability at ss and 0 C, and one trimsweep point at tt and 0 C. The same benches ran at
-  every corner with every core block as a schematic before the drawn blocks' dummies and
-  extraction came in (tc 92, 263 and 556 ppm/C, line 1.88 and 1.78 %/V at tt and ss, loop
-  stability below -1.6 dB, signoff sim runs of 2026-12-24 near 15:05 UTC). The cause is not
-  isolated yet.
-- Line regulation at ff is 4.3 %/V against 3 %/V (signoff sim, schematic).
-- The start-up still releases its kick on a fixed VB level: IOUT overshoots 43 to 53 times and
-  settles in 118 to 138 us (rows of the project's own), the 1 ms ramp does not start at three of
-  six points, and the brownout recovers in about 90 us.
-- The comparator's forced pin moved 4 to 6% within a bit in that run. With the comparator change
-  since, it moves 0.09, 0.05 and 0.03% at tt, ss and ff against 0.2% (signoff sim of the icomp
-  bench, schematic, 2026-12-24 near 19:50 UTC).
-- After a tsel change the extracted trim mirror's IOUT and comparator path take up to 9.7 us at ff
-  to come within 0.1%, against 5 us, although vcas settles in 3 us. The drawn core takes
-  0.0277 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about 0.008 mm2.
-- Core targets not yet shown by a bench: M6 saturation at ff, M5's margin, gate leakage on VB
-  and fb, sigma_eff (2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss
-  trim into the window), and bmul's cascode bias without thin gates at VDD.
+- Line regulation at ff reads 5.5 %/V against 3 %/V since the trim mirror's vcas is driven by
+  a follower (2.2 %/V with the former trim mirror as a schematic, signoff sim at 21:45 UTC).
+- The start-up overshoots (peak 1.7 to 14.9 times the final current), settles in up to 57 us at
+  70 C, does not settle on the 1 ms ramp at ss, and recovers from a brownout in 75 to 92 us
+  (rows of the project's own). The locked startup_time (5.5 to 10.9 us) and
+  startup_no_zero_state are met.
+- After a tsel change the extracted trim mirror's IOUT and comparator path take up to 9.7 us at
+  ff to come within 0.1%, against 5 us. The drawn core takes 0.0277 mm2 against 0.02 mm2, the
+  trim mirror 0.0160 mm2 against about 0.008 mm2.
+- Core targets of the project's own (coreop bench): M5's and M6's margin over VDSsat misses
+  50 mV at every corner, gate leakage on VB is 2.59% at ff and 70 C against 2%, and sigma_eff
+  is 2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss trim into the
+  window.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
-  test, the OpenROAD flow on trim_ctrl, the faults that come with them, and `make crossings`.
+  test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
+
+`make crossings` runs the short benches at the corner crossings outside CI; runs/crossings.rst
+holds its last run.
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
 cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
