@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure we met while designing the first cut, with its cause and the fix that went in. Every
-figure here is from the schematic, and the bench and corner that gave it are named.
+Each failure we met while designing, with its cause and the fix that went in. Every figure names
+the bench and corner that gave it; figures after the drawn blocks came in say whether their
+netlists were extracted.
 
 Core (bmul, stcell, startup)
 ----------------------------
@@ -441,6 +442,16 @@ Corner crossings (open)
    1.08 V, which is the cascode-bias tail above. Note that the same 106 us comes out of the
    startup bench at ff_70C_1v32 itself (signoff sim near 20:25 UTC), so startup_time is missed
    there too and not only at the crossing. The fix belongs with the start-up's release.
+
+sigma_eff as built against the mismatch samples (open)
+   With the sizes as built (M1 160 um2, M2 1920, M3 30, M4 60, M5 45, M6 48 and M7 88 um2 of
+   gate) and the weights of the plan at G = 4, sM = 3.9 mV um / sqrt(W L) gives
+   sigma_eff = 2.12 mV, against the 1.5 mV budget. The plan's 0.35% per mV at 70 C then
+   predicts a spread of 0.74% in IOUT(70 C) / IOUT(27 C) after the 27 C trim, and 0.59% at 0 C.
+   The 40 mismatch samples of the trimsweep bench at ss_0C_1v08 (signoff run started 20:51 UTC
+   on commit e0e9e8c, extracted core) spread by 0.50% at 70 C and 0.38% at 0 C, which is what
+   about 1.4 mV would give; the worst sample's window is 2.77% and all 40 pass. The weights of
+   the plan overstate the spread here. The figure as built stays on signoff/pending.
 
 Trim mirror (trimdac)
 ---------------------
