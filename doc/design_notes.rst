@@ -523,6 +523,15 @@ Dummies on the pg sheet
    implants of the two sheets came within 0.31 um, and a pSD strip now bridges it. Shorted
    dummies are dropped by LVS on both sides.
 
+Line regulation with the follower-driven vcas (open)
+   With the stiff vcas and the extracted trim mirror the line bench reads 5.52 %/V at
+   ff_70C_1v32 and 27 C (signoff run started 20:51 UTC on commit e0e9e8c; tt 2.28, ss 1.84).
+   The same bench with the trim mirror of commit a0fa454 as a schematic reads 2.20 %/V, and
+   with the start-up of before its last change 5.51 %/V (signoff sim at ff, 21:44 UTC), so the
+   trim mirror adds about 3.3 %/V. Its own bench reads 1.66 %/V at ff against 0.19 before. The
+   units sit at 0.13 to 0.16 V of VSD, so any supply slope of vcas against VDD reaches their
+   current; the follower's level shift has not been checked against VDD yet.
+
 Trim comparator (icomp)
 -----------------------
 

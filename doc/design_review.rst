@@ -195,7 +195,9 @@ case and whether that run exists yet.
      - serious
      - pc now comes from an nMOS follower on pb into two long diodes (netlist/core_gen.py), so
        no thin gate sits at VDD and pc tracks pb. The follower and diodes draw tens of nA:
-       core 397 nA at tt (power bench). The line figure at ff fell from 4.33 to 2.19 %/V.
+       core 397 nA at tt (power bench). The line figure at ff fell from 4.33 to 2.19 %/V;
+       with the trim mirror's follower-driven vcas since, it reads 5.52 %/V (signoff run
+       started 20:51 UTC on commit e0e9e8c), listed as pending.
      - bench/line.sp and bench/power.sp at ff_70C_1v32.
    * - V7
      - M6 left saturation at ff and 70 C (fb - vp of 40 mV).
