@@ -2,9 +2,9 @@ IREF100N whole macro: power-up, SAR trim against the forced test current, delive
 .include $ROOT/netlist/iref_core.spice
 .include $ROOT/netlist/iref_macro.spice
 * reltol 1e-5: at 1e-4 some mismatch samples stop with 'timestep too small' on the test pin
-* about 10 us after the comparator turns on, whatever abstol, trtol or gmin are set to.
-* A tighter truncation error than the default 7: the start-up's turn-on near VDD = 0.45 V
-* stopped runs with 'Timestep too small' at ss and 0 C.
+* about 10 us after the comparator turns on, and no abstol, trtol or gmin setting cured that.
+* trtol 3 is for a different stop: the start-up's turn-on near VDD = 0.45 V stopped runs at ss
+* and 0 C with the default of 7.
 .options method=gear reltol=1e-5 trtol=3
 
 * supply and tester pins
