@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Trim search at 27 C and 1.08 V on IOUT, then the temperature and supply grid at that code."""
+import math
 import os
 import re
 import sys
@@ -15,22 +16,25 @@ TRIM_VDD = 1.08
 TEMPS = (0, 27, 70)
 VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
-STOP_US = 400
+START_US = 400
+STEP_US = 200
+EDGE_US = 2
 SETTLED = 3e-3
 RAMP_US = 10
 
-DECK = """* trimsweep point code={code} temp={temp} vdd={vdd}
+DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
 {header}
 .temp {temp}
-.param vdd={vdd}
 .include {netlist}
 .include {root}/netlist/iref_core.spice
 .include {root}/netlist/iref_macro.spice
 * A tighter truncation error than the default 7: the start-up's turn-on and release stopped
-* runs with 'Timestep too small'.
-.options method=gear reltol=1e-5 trtol=3
+* runs with 'Timestep too small'. reltol 1e-4 takes a third fewer steps than 1e-5 and moved
+* IOUT by 2e-5 of its value at ss_0C_1v08.
+.options method=gear reltol=1e-4 trtol=3
 
-vdd vdd 0 pwl(0 0 {ramp}u {vdd})
+* The core starts at the first supply, then the supply steps to the others.
+vdd vdd 0 pwl({supply})
 {codes}
 vlow low 0 0
 * ITEST is tied to VSS in use
@@ -42,10 +46,7 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 .control
 save i(vout)
 tran 2u {stop}u
-meas tran iout_early avg i(vout) from={early}u to={early_end}u
-meas tran iout_a avg i(vout) from={average}u to={stop}u
-echo "point_early = $&iout_early"
-echo "point_iout = $&iout_a"
+{measures}
 .endc
 .end
 """
@@ -56,19 +57,49 @@ def header_text():
     return "\n".join(line for line in text.split("\n") if not re.match(r"\.(temp|param vdd)\b", line))
 
 
-def run_point(folder, header, code, temp, vdd):
-    name = f"point_c{code}_t{temp}_v{vdd:.2f}"
-    codes = "\n".join(f"vcode{bit} code{bit} 0 pwl(0 0 {RAMP_US}u {vdd if code >> bit & 1 else 0})" for bit in range(6))
-    deck = DECK.format(code=code, temp=temp, vdd=vdd, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, ramp=RAMP_US, codes=codes, stop=STOP_US, average=STOP_US - 10, early=STOP_US - 120, early_end=STOP_US - 110)
+def segment_ends(count):
+    return [START_US + index * STEP_US for index in range(count)]
+
+
+def supply_pwl(levels):
+    """PWL points: a ramp to the first level, then an edge to each further level at a segment end."""
+    points = [(0, 0), (RAMP_US, levels[0])]
+    for end, level in zip(segment_ends(len(levels)), levels[1:]):
+        points += [(end, points[-1][1]), (end + EDGE_US, level)]
+    return " ".join(f"{time}u {level:g}" for time, level in points)
+
+
+def run_point(folder, header, code, temp, vdds=VDDS):
+    """IOUT at each supply of vdds, in one run at one code and temperature."""
+    name = f"point_c{code}_t{temp}"
+    codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({supply_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds])})"
+                      for bit in range(6))
+    ends = segment_ends(len(vdds))
+    measures = "\n".join(f"meas tran early{index} avg i(vout) from={end - 120}u to={end - 110}u\n"
+                         f"meas tran iout{index} avg i(vout) from={end - 10}u to={end}u\n"
+                         f"echo \"point_early{index} = $&early{index}\"\n"
+                         f"echo \"point_iout{index} = $&iout{index}\""
+                         for index, end in enumerate(ends))
+    deck = DECK.format(code=code, temp=temp, vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, supply=supply_pwl(list(vdds)),
+                       codes=codes, stop=ends[-1], measures=measures)
     log = run_deck(folder, name, deck, "trimsweep")
-    found = re.search(r"^point_iout = (\S+)", log, re.M)
-    early = re.search(r"^point_early = (\S+)", log, re.M)
-    if not found:
-        raise MeasureError(f"trimsweep: no point_iout in {name}.log")
-    current = float(found[1])
-    if not early or abs(float(early[1]) - current) > SETTLED * abs(current):
-        raise MeasureError(f"trimsweep: IOUT has not settled in {path}")
+    return {vdd: point_current(log, name, index) for index, vdd in enumerate(vdds)}
+
+
+def point_current(log, name, index):
+    found = re.search(rf"^point_iout{index} = (\S+)", log, re.M)
+    early = re.search(rf"^point_early{index} = (\S+)", log, re.M)
+    if not found or not early:
+        raise MeasureError(f"trimsweep: no point_iout{index} or point_early{index} in {name}.log")
+    try:
+        current, before = float(found[1]), float(early[1])
+    except ValueError:
+        raise MeasureError(f"trimsweep: unreadable current in {name}.log")
+    if not (math.isfinite(current) and math.isfinite(before)) or current <= 0:
+        raise MeasureError(f"trimsweep: IOUT of {current} in segment {index} of {name}.log")
+    if abs(before - current) > SETTLED * abs(current):
+        raise MeasureError(f"trimsweep: IOUT has not settled in segment {index} of {name}.log")
     return current
 
 
@@ -78,19 +109,19 @@ def main():
     # The mismatch samples skip the neighbouring codes, whose figure only the nominal run reports.
     shifts = (0,) if os.environ.get("SIGNOFF_SEED") else (-1, 0, 1)
     try:
-        points = {}
+        runs = {}
 
-        def trim_point(c):
-            points[(c, TRIM_TEMP, TRIM_VDD)] = run_point(folder, header, c, TRIM_TEMP, TRIM_VDD)
-            return points[(c, TRIM_TEMP, TRIM_VDD)]
+        def currents(code, temp):
+            if (code, temp) not in runs:
+                runs[(code, temp)] = run_point(folder, header, code, temp)
+            return runs[(code, temp)]
 
-        code, trimmed, tried = search_code(trim_point)
+        code, trimmed, tried = search_code(lambda c: currents(c, TRIM_TEMP)[TRIM_VDD])
         grid = {}
         for neighbour in sorted({min(max(code + shift, 0), 63) for shift in shifts}):
             for temp in TEMPS:
-                for vdd in VDDS:
-                    key = (neighbour, temp, vdd)
-                    grid[key] = points[key] if key in points else run_point(folder, header, neighbour, temp, vdd)
+                for vdd, current in currents(neighbour, temp).items():
+                    grid[(neighbour, temp, vdd)] = current
     except MeasureError as error:
         sys.exit(str(error))
 
@@ -102,6 +133,7 @@ def main():
                 key=lambda point: abs(grid[(code, *point)] / TARGET_A - 1))
     print(f"code = {code}")
     print(f"search_runs = {len(tried)}")
+    print(f"runs = {len(runs)}")
     print(f"trimmed_na = {trimmed * 1e9:.4f}")
     for temp in TEMPS:
         for vdd in VDDS:
