@@ -8,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table  # noqa: E402
 CONFIG = ROOT / "signoff" / "crossings" / "iref.toml"
 
 ROW = re.compile(r"^row (?P<name>[\w-]+), (?P<status>[^:]+): (?P<rest>.*)$")
@@ -46,13 +48,7 @@ def corner_line(name, corner):
 def limit_text(row):
     if row is None:
         return "unknown row"
-    unit = row.get("unit", "")
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return (", ".join(parts) + f" {unit}").strip() if parts else "printed"
+    return results_table.limit_text(row, ("at least", "at most"))
 
 
 def parse_row(line):

@@ -68,13 +68,13 @@ def missed(row, value):
     return ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
 
 
-def limit_text(row):
+def limit_text(row, words=("≥", "≤")):
     unit = row.get("unit", "")
     parts = []
     if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
+        parts.append(f"{words[0]} {row['min']:g}")
     if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
+        parts.append(f"{words[1]} {row['max']:g}")
     return (", ".join(parts) + f" {unit}").strip() if parts else "printed"
 
 
