@@ -222,8 +222,8 @@ case and whether that run exists yet.
        so that the loop repeats VB's own corner shift (doc/design_notes.rst, "Tracking from
        the bias outwards"). The searched codes at 27 C and 1.08 V are now 31, 27 and 42 at
        tt, ss and ff (scratch runs of the full core, schematic).
-     - bench/trimsweep.py at every corner and in 40 samples at ss (mismatch_yield). No row
-       on the code's distance from the ends exists yet; listed as pending.
+     - bench/trimsweep.py at every corner and in 40 samples at ss (mismatch_yield), and the
+       row trim_code_margin (searched code 8 to 55 at every corner).
    * - V10
      - The macro bench's operating point converged only through the transient fallback.
      - minor
@@ -235,7 +235,8 @@ case and whether that run exists yet.
      - The settle checks of tc and trimsweep pass up to 1.5% of remaining error.
      - minor
      - Both benches now compare the last 10 us with the 10 us that end 100 us earlier, at the
-       same 0.3% (tc) and 0.3% (trimsweep) bound.
+       same 0.3% (tc) and 0.3% (trimsweep) bound. The trim sweep steps the supply from 1.08
+       to 1.2 and 1.32 V within one run, and checks each 200 us step the same way.
      - bench/tc.sp and bench/trimsweep.py: tc met at tt_27C_1v20 (196 ppm/C) and
        ff_70C_1v32 (170 ppm/C) with the new check (signoff sim, 2026-12-24 near 20:20 UTC).
    * - V13
@@ -262,5 +263,5 @@ case and whether that run exists yet.
        difference between ss and ff, but with it sigma_eff as built is 2.1 mV (M1 1.05,
        M2 0.30, M3 1.00, M4 1.21, M5 0.58, M6 0.56, M7 0.42 mV). The VB branch still carries
        the M3 branch's current.
-     - trimsweep mismatch_yield (40 samples at ss). The leakage share on VB is not measured
-       by a committed bench; listed as pending.
+     - trimsweep mismatch_yield (40 samples at ss), and bench/coreop.py for the leakage share
+       on VB (row core_vb_leakage, listed as pending with sigma_eff).
