@@ -633,7 +633,10 @@ def draw_trimdac():
         if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
             raise LayoutError(f"{d['name']}: bulk {d['b']} is not the well or substrate of this block")
         device = Device(canvas, d["model"], d["w"], d["l"])
-        stacks = math.ceil(d["m"] / STACK_LIMIT)
+        # Copies of a 0.15u device on one gate sheet do not extract as parallel
+        # devices (LVS), so narrow ones go one to a stack.
+        limit = STACK_LIMIT if microns(d["w"]) >= 0.3 else 1
+        stacks = math.ceil(d["m"] / limit)
         for k in range(stacks):
             count = d["m"] // stacks + (1 if k < d["m"] % stacks else 0)
             group = f"bias {device.kind}" if {d["d"], d["g"], d["s"]} <= BIAS_NETS else device.kind

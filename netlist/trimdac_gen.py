@@ -30,8 +30,9 @@ def pmos(name, d, g, s, size, m=1):
     return f"x{name} {d} {g} {s} vdd sg13_lv_pmos {size}{tail}"
 
 
-def nmos(name, d, g, s, size):
-    return f"x{name} {d} {g} {s} vss sg13_lv_nmos {size}"
+def nmos(name, d, g, s, size, m=1):
+    tail = f" m={m}" if m > 1 else ""
+    return f"x{name} {d} {g} {s} vss sg13_lv_nmos {size}{tail}"
 
 
 def units(prefix, drain, count):
@@ -130,11 +131,15 @@ def build():
 
     out.append("* cascode bias, 2 units a branch")
     out.append("* The stack on top runs 10x a unit's current density. Its drop, about nVT ln 10")
-    out.append("* plus the VSG difference of unit and switch, sets every unit's VSD (0.13 to 0.16 V).")
+    out.append("* plus the VSG difference of unit and switch, sets every unit's VSD (0.135 V at ss")
+    out.append("* and 0 C to 0.21 V at ff and 70 C). Below about 0.15 V the unit current still")
+    out.append("* follows VSD (weak inversion, knee near 4 kT/q), so this drop sets the line figure.")
     out.append("* The bias units are not cascoded, so the loop cannot rest with vcas at the rail.")
     out += units("bias", "nb", BIAS_UNITS)
     out.append(nmos("nb", "nb", "nb", "vss", "w=0.15u l=20u") + "  ; long, to stay above the leakage at ff")
-    out.append(nmos("nc", "vl", "nb", "vss", "w=0.6u l=20u") + "  ; 4x nb, 8 nA, so that vr and vl recover fast")
+    out.append(nmos("nc", "vl", "nb", "vss", "w=0.15u l=20u", 4) + "  ; 4 copies of nb, 8 nA, so that vr and vl recover fast")
+    out.append("* nc repeats nb's own size: one 0.6u device gave 1x nb's current at ff and 4.5x at ss")
+    out.append("* (narrow-width threshold), which left the units 78 mV of VSD at ff and 27 C.")
     out.append(pmos("ct0", "ctm", "vr", "vdd", "w=0.6u l=15u") + "  ; 0.6u/30u in all, 4/5 of a unit's W/L at 8 units")
     out.append(pmos("ct1", "xc", "vr", "ctm", "w=0.6u l=15u"))
     out.append(pmos("cb", "vr", "vr", "xc", CASCODE, REPLICA_UNITS) + "  ; replica of the switches")
