@@ -391,15 +391,18 @@ class Channel:
 
 # The trim mirror
 
-ARRAY_NETS = ["pg", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5", "vdd"]
+# vdd runs beside pg in every column: a unit drain next to it kicked pg at each tsel
+# change, and pg (several pF on one diode) takes microseconds to come back.
+ARRAY_NETS = ["pg", "vdd", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5"]
 ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
                 "d0": "b0", "d1": "b1", "d2": "b2", "d3": "b3", "d4": "b4", "d5": "b5"}
 ARRAY_COLUMNS = 5
 STACK_LIMIT = 6
 
-# High-impedance bias nets of a few nA: a logic edge coupled onto them moves vcas for
-# tens of microseconds, so their tracks keep the tracks beside them empty.
-QUIET_NETS = {"vr", "vl", "nb"}
+# High-impedance bias nets of a few nA, and the mirror gate pg: a logic edge coupled
+# onto them moves vcas or the output for microseconds, so their tracks keep the
+# tracks beside them empty.
+QUIET_NETS = {"vr", "vl", "nb", "pg"}
 BIAS_NETS = {"vdd", "vss", "pg", "vcas", "vr", "vl", "nb", "xc", "ctm"}
 
 
