@@ -506,13 +506,44 @@ Logic wiring coupled onto the bias nodes
    and nb an empty track on either side, and places the cascode bias in a pMOS and an nMOS row of
    its own at the bottom, which face a channel that holds no logic net. The coupling to any
    switching net fell below 0.1 fF, and the settling time to 4.3 us. At ff_70C_1v32 vcas
-   settles in 2.9 us, but IOUT and the comparator path keep a tail of about 0.5% that takes
-   9.2 and 9.6 us to fall below 0.1%, while vcas, pg and the unit drains are already within
-   0.5 mV (scratch run of the same deck with the extracted block). Its cause is not isolated.
+   settled in 2.9 us, but IOUT and the comparator path kept a tail of about 0.5% for 9.2 and
+   9.7 us. The next note gives its cause.
+
+Tail on pg after a tsel change
+   The tail came from pg. At a tsel change vcas jumps by about 160 mV, the cascodes let go for
+   a moment, and the unit drains (dbase, d5) and dfb rise by 40 to 70 mV. In the extracted
+   block pg had 48 fF of wiring to dfb, 27 fF to dbase and 20 fF to vcas, since its Metal2
+   track ran beside dfb down every column of the array and took any neighbour in the
+   channels. The edge kicked pg by 1.1 mV, the reference diode pulled it back with a time
+   constant of a few us, and pg then sat about 0.1 mV low for several us. That looked small
+   beside the 0.5 mV we had judged by, but 0.1 mV on pg is 0.25% of a weak-inversion unit's
+   current at 70 C. With pg's wiring to every signal net removed from a scratch copy of the
+   extracted netlist, the settling times fell from 6.9 and 7.4 us to 3.0 and 3.7 us at ff and
+   70 C (after the line fix below). The array now runs vdd beside pg in every column, and pg
+   keeps an empty track on either side in the channels, like vr, vl and nb. Its coupling fell
+   to 13 fF (dbase), 7 fF (vcas) and 4 fF (dfb), and trim_select_settle reads 4.51, 4.30 and
+   4.34 us at ff, tt and ss (signoff sim of the trimdac_settle bench, extracted, 2026-12-24
+   near 23:45 UTC). Moving vdd beside pg in the array without the empty tracks in the
+   channels read 5.73 us at ff.
+
+   At ss_0C_1v08 the output path is now the worst. There vcas undershoots by 1.3 mV after its
+   kick and climbs back through vl, and the unit drains follow it. About 0.9 pF of drain
+   capacitance moving at 0.3 mV/us takes 0.2% of IOUT. A smaller level shift (ls and fol at
+   1u x 1u instead of 2u x 2u, scratch copy of the extracted netlist) brought ss to 4.00 us but
+   took ff to 4.90 us, so it was not kept.
 
 Narrow switches that did not extract
    Switches of 0.15u x 1u failed LVS (409 pMOS in the layout against 118 in the schematic), so
    the PCell does not draw that size as the stack expects. The switches are 0.3u x 1u.
+
+Narrow stacks with floating gates
+   The four 0.15u copies of nc (line fix below) first came out as one stack, and LVS found 14
+   nMOS in the layout against 11, with three nc gates on nets of their own (signoff run
+   signoff/trimdac.toml --only lvs). The gate sheets of 0.15u fingers do not join at the stack
+   pitch, which is probably what failed for the narrow switches as well. The script now draws
+   any device narrower than 0.3 um one to a stack. Note that signoff sim extracts and
+   simulates a layout that fails LVS: a line run on that layout read 3.18 %/V at ff with three
+   sinks floating, so LVS has to pass before a figure counts.
 
 Dummies on the pg sheet
    The 16 dummies had their gates on pg, which added 160 um2 of gate and its leakage to the
@@ -523,14 +554,40 @@ Dummies on the pg sheet
    implants of the two sheets came within 0.31 um, and a pSD strip now bridges it. Shorted
    dummies are dropped by LVS on both sides.
 
-Line regulation with the follower-driven vcas (open)
-   With the stiff vcas and the extracted trim mirror the line bench reads 5.52 %/V at
-   ff_70C_1v32 and 27 C (signoff run started 20:51 UTC on commit e0e9e8c; tt 2.28, ss 1.84).
-   The same bench with the trim mirror of commit a0fa454 as a schematic reads 2.20 %/V, and
-   with the start-up of before its last change 5.51 %/V (signoff sim at ff, 21:44 UTC), so the
-   trim mirror adds about 3.3 %/V. Its own bench reads 1.66 %/V at ff against 0.19 before. The
-   units sit at 0.13 to 0.16 V of VSD, so any supply slope of vcas against VDD reaches their
-   current; the follower's level shift has not been checked against VDD yet.
+Line regulation with the follower-driven vcas
+   With the stiff vcas and the extracted trim mirror the line bench read 5.52 %/V at
+   ff_70C_1v32 and 27 C (signoff run started 20:51 UTC on commit e0e9e8c; tt 2.28, ss 1.84),
+   and the trimdac bench 1.66 %/V at ff against 0.19 before the follower. Operating points of
+   the trim mirror alone (scratch copy of the trimdac bench with I5 fixed, code 32, at 1.08 and
+   1.32 V) showed the units at only 78 to 83 mV of VSD at ff and 27 C. That is inside the
+   weak-inversion knee, where a unit's current still follows VSD by about 0.2 %/mV, and VDD -
+   vcas grew by 5 mV over the supply range. The cause was the sink nc. It was one 0.6u x 20u
+   device meant to carry four times the 2 nA of nb (0.15u x 20u), but the narrow device's
+   threshold moves differently over the corners, so nc carried 1.0 times nb at ff and 27 C,
+   2.2 times at tt and 4.5 times at ss. At 2 nA the replica stack (ct, cb) and the level shift
+   (ls) each sat about 50 mV short of their design drop. nc's drain is vl, which follows VDD,
+   and nc also gained 6% of current over the supply range, which accounts for the 5 mV.
+
+   nc is now four copies of nb's own size, 7.8 to 10.3 nA over the corners. The units' VSD
+   and the line figure of the trim mirror alone (same scratch operating points, schematic):
+
+   =============  ===================  ===============  ===================  ===============
+   Corner         VSD before (mV)      before (%/V)     VSD now (mV)         now (%/V)
+   =============  ===================  ===============  ===================  ===============
+   ss, 0 C        143 to 149           0.14             135 to 138           0.08
+   tt, 27 C       112 to 117           0.72             157 to 159           0.07
+   ff, 27 C       78 to 83             3.62             172 to 175           0.16
+   ff, 70 C       109 to 113           1.84             206 to 209           0.27
+   =============  ===================  ===============  ===================  ===============
+
+   The line bench now reads 1.58, 1.59 and 1.77 %/V at ff, tt and ss, the trimdac bench
+   0.197 %/V at ff, and the tc bench 157 and 175 ppm/C at ff and tt (from 587 and 197), all
+   with stcell, bmul and trimdac extracted (signoff sim, 2026-12-24 between 23:37 and 23:55
+   UTC). IOUT at 1.2 V rose from 94.6 to 98.8 nA at ff and 27 C, since the units no longer
+   lose 4% to the knee. The trim rows stay met (trimdac bench, range 30.67 to 30.73% each
+   way, largest step 0.974 to 0.976%, off path at most 1.97 pA at ff), and power reads
+   0.512 uW at tt (from 0.507). At ff and 70 C the units now take 0.21 V, so with the IOUT pin
+   at VDD - 0.4 V an on switch still keeps 0.19 V, past its knee.
 
 Trim comparator (icomp)
 -----------------------

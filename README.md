@@ -157,8 +157,6 @@ blocks are those of the results table above.
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- Line regulation at ff reads 5.5 %/V against 3 %/V since the trim mirror's vcas is driven by
-  a follower (2.2 %/V with the former trim mirror as a schematic, signoff sim at 21:45 UTC).
 - The start-up overshoots (peak 1.7 to 14.9 times the final current), settles in up to 57 us at
   70 C, does not settle on the 1 ms ramp at ss, and recovers from a brownout in 75 to 92 us
   (rows of the project's own). The locked startup_time (5.5 to 10.9 us) and
