@@ -398,6 +398,7 @@ ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
                 "d0": "b0", "d1": "b1", "d2": "b2", "d3": "b3", "d4": "b4", "d5": "b5"}
 ARRAY_COLUMNS = 5
 STACK_LIMIT = 6
+STACK_HEIGHT = 5.0
 
 # High-impedance bias nets of a few nA, and the mirror gate pg: a logic edge coupled
 # onto them moves vcas or the output for microseconds, so their tracks keep the
@@ -637,8 +638,12 @@ def draw_trimdac():
             raise LayoutError(f"{d['name']}: bulk {d['b']} is not the well or substrate of this block")
         device = Device(canvas, d["model"], d["w"], d["l"])
         # Copies of a 0.15u device on one gate sheet do not extract as parallel
-        # devices (LVS), so narrow ones go one to a stack.
-        limit = STACK_LIMIT if microns(d["w"]) >= 0.3 else 1
+        # devices (LVS), so narrow ones go one to a stack. Wide ones stack no higher
+        # than STACK_HEIGHT: four 2u fol fingers in one stack made the bias row 9.4 um.
+        limit = 1
+        if microns(d["w"]) >= 0.3:
+            while limit < STACK_LIMIT and limit * device.pitch + device.top + Stack.HEAD <= STACK_HEIGHT:
+                limit += 1
         stacks = math.ceil(d["m"] / limit)
         for k in range(stacks):
             count = d["m"] // stacks + (1 if k < d["m"] % stacks else 0)

@@ -149,9 +149,10 @@ def build():
     out.append("* vcas follower")
     out.append("* Every switch gate that turns on is pulled from vdd to vcas and dumps its charge there")
     out.append("* (about 0.15 pC at code 63). The follower sinks it with a current that grows tenfold")
-    out.append("* per 80 mV, and ls cancels its VSG, so vcas sits on vr.")
-    out.append(pmos("fs", "vcas", "pg", "vdd", FOLLOWER_BIAS) + "  ; 32 units of current; short, to keep the area")
-    out.append(pmos("fol", "vss", "vl", "vcas", LEVEL, FOLLOWER_UNITS) + "  ; ls's density at 32 units")
+    out.append("* per 80 mV, and ls cancels most of its VSG, so vcas sits near vr.")
+    out.append(pmos("fs", "vcas", "pg", "vdd", FOLLOWER_BIAS) + "  ; 20 to 27 nA over the corners; short, to keep the area")
+    out.append(pmos("fol", "vss", "vl", "vcas", LEVEL, FOLLOWER_UNITS)
+               + "  ; at 2/3 of ls's density or less, so vcas sits 4 to 23 mV below vr")
     out.append("")
 
     out.append(".ends trimdac")
