@@ -521,9 +521,9 @@ Tail on pg after a tsel change
    extracted netlist, the settling times fell from 6.9 and 7.4 us to 3.0 and 3.7 us at ff and
    70 C (after the line fix below). The array now runs vdd beside pg in every column, and pg
    keeps an empty track on either side in the channels, like vr, vl and nb. Its coupling fell
-   to 13 fF (dbase), 7 fF (vcas) and 4 fF (dfb), and trim_select_settle reads 4.51, 4.30 and
-   4.34 us at ff, tt and ss (signoff sim of the trimdac_settle bench, extracted, 2026-12-24
-   near 23:45 UTC). Moving vdd beside pg in the array without the empty tracks in the
+   to 13 fF (dbase), 7 fF (vcas) and 4 fF (dfb), and trim_select_settle reads 4.53, 4.32 and
+   4.34 us at ff, tt and ss (signoff sim of the trimdac_settle bench, extracted, 2026-12-25
+   near 00:08 UTC). Moving vdd beside pg in the array without the empty tracks in the
    channels read 5.73 us at ff.
 
    At ss_0C_1v08 the output path is now the worst. There vcas undershoots by 1.3 mV after its
@@ -580,14 +580,17 @@ Line regulation with the follower-driven vcas
    ff, 70 C       109 to 113           1.84             206 to 209           0.27
    =============  ===================  ===============  ===================  ===============
 
-   The line bench now reads 1.58, 1.59 and 1.77 %/V at ff, tt and ss, the trimdac bench
-   0.197 %/V at ff, and the tc bench 157 and 175 ppm/C at ff and tt (from 587 and 197), all
-   with stcell, bmul and trimdac extracted (signoff sim, 2026-12-24 between 23:37 and 23:55
+   The line bench now reads 1.60, 1.59 and 1.77 %/V at ff, tt and ss, and the trimdac bench
+   0.20 %/V at ff (signoff sim, stcell, bmul and trimdac extracted, 2026-12-25 near 00:15
    UTC). IOUT at 1.2 V rose from 94.6 to 98.8 nA at ff and 27 C, since the units no longer
-   lose 4% to the knee. The trim rows stay met (trimdac bench, range 30.67 to 30.73% each
-   way, largest step 0.974 to 0.976%, off path at most 1.97 pA at ff), and power reads
-   0.512 uW at tt (from 0.507). At ff and 70 C the units now take 0.21 V, so with the IOUT pin
-   at VDD - 0.4 V an on switch still keeps 0.19 V, past its knee.
+   lose 4% to the knee. On the layout of commit de3a464, which differs only in how fol's
+   fingers are stacked, the tc bench read 157 and 175 ppm/C at ff and tt (from 587 and 197),
+   the macro bench at tt function 0.250% and sar_trim 0.045% at code 28, and the power bench
+   0.512 uW at tt (from 0.507). The trim rows stay met there (range 30.67 to 30.73% each way,
+   largest step 0.974 to 0.976%, off path at most 1.97 pA at ff). These runs are signoff sims
+   with the three blocks extracted, 2026-12-24 between 23:37 and 00:01 UTC. At ff and 70 C the
+   units now take 0.21 V, so with the IOUT pin at VDD - 0.4 V an on switch still keeps
+   0.19 V, past its knee.
 
 Trim comparator (icomp)
 -----------------------
@@ -813,8 +816,17 @@ Centre place of the centroid plan
 Area over the budget
    The block was 144.3 x 99.8 um, 0.0144 mm2, against about 0.008 mm2 in the plan. With the
    vcas follower, the cascode bias in rows of its own and the dummies on sheets of their own it
-   is 142.8 x 111.8 um, 0.0160 mm2 (make layout, 2026-12-24), and it was not brought down. The
-   follower row is 9.4 um high because of the 4-finger stack of 2 um fol devices. The first cut
+   was 142.8 x 111.8 um, 0.0160 mm2 (make layout, 2026-12-24). Four nc copies one to a stack
+   and pg's empty tracks in the channels took it to 142.8 x 116.3 um, 0.0166 mm2. The follower
+   row was 9.4 um high because of the 4-finger stack of 2 um fol devices. Stacks of the trim
+   mirror are now at most 5 um high, so fol's fingers stand in stacks of their own, the row is
+   4.9 um high and the block is again 142.8 x 111.8 um, 0.0160 mm2 (0.01597, make layout,
+   2026-12-24; signoff run signoff/trimdac.toml passes DRC, LVS, extraction, trim_step and the
+   planted layout fault). Stacks of at most 3.6 um, with fs split into two 2u x 5u fingers,
+   gave 0.0156 mm2, but the channels' tracks moved with the risers and trim_select_settle read
+   5.18 us at tt and 5.03 us at ss (signoff sim, extracted), so that was not kept. The
+   settling time at tt and ss is within 15% of its limit and moves by tenths of a
+   microsecond with the routing. The first cut
    was 0.0199 mm2 with one channel above every row and every riser at the right edge. Rows now
    face each other in pairs across one channel, risers sit near the middle of their pins, and
    switch stacks hold at most 6 fingers, which gave 0.0144 mm2. The unit array alone takes

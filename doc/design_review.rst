@@ -197,9 +197,9 @@ case and whether that run exists yet.
        no thin gate sits at VDD and pc tracks pb. The follower and diodes draw tens of nA:
        core 397 nA at tt (power bench). The line figure at ff fell from 4.33 to 2.19 %/V.
        The trim mirror's follower-driven vcas then took it to 5.52 %/V (signoff run started
-       20:51 UTC on commit e0e9e8c) until its cascode bias sink was fixed. It now reads 1.58,
+       20:51 UTC on commit e0e9e8c) until its cascode bias sink was fixed. It now reads 1.60,
        1.59 and 1.77 %/V at ff, tt and ss (signoff sim, stcell, bmul and trimdac extracted,
-       2026-12-24 near 23:50 UTC).
+       2026-12-25 near 00:15 UTC).
      - bench/line.sp and bench/power.sp at ff_70C_1v32.
    * - V7
      - M6 left saturation at ff and 70 C (fb - vp of 40 mV).

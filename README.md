@@ -143,7 +143,7 @@ DRC runs the kit's deck, which holds them.
 
 | Block | Size | Wiring | From |
 |---|---|---|---|
-| trimdac | 142.8 x 111.8 um, 0.0160 mm2 | 2501 fF | `make layout`, `signoff run signoff/trimdac.toml` |
+| trimdac | 142.8 x 111.8 um, 0.0160 mm2 | 2519 fF | `make layout`, `signoff run signoff/trimdac.toml` |
 | stcell | 101.9 x 28.9 um, 0.0029 mm2 | 161 fF | `make layout`, `signoff run signoff/stcell.toml` |
 | bmul | 119.0 x 73.8 um, 0.0088 mm2 | not read | `make layout`, `signoff run signoff/bmul.toml` |
 
@@ -161,9 +161,8 @@ run. In short:
   70 C, does not settle on the 1 ms ramp at ss, and recovers from a brownout in 75 to 92 us
   (rows of the project's own). The locked startup_time (5.5 to 10.9 us) and
   startup_no_zero_state are met.
-- After a tsel change the extracted trim mirror's IOUT and comparator path take up to 9.7 us at
-  ff to come within 0.1%, against 5 us. The drawn core takes 0.0277 mm2 against 0.02 mm2, the
-  trim mirror 0.0160 mm2 against about 0.008 mm2.
+- The drawn core takes 0.0277 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about
+  0.008 mm2.
 - Core targets of the project's own (coreop bench): M5's and M6's margin over VDSsat misses
   50 mV at every corner, gate leakage on VB is 2.59% at ff and 70 C against 2%, and sigma_eff
   is 2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss trim into the
