@@ -588,7 +588,7 @@ Line regulation with the follower-driven vcas
    the macro bench at tt function 0.250% and sar_trim 0.045% at code 28, and the power bench
    0.512 uW at tt (from 0.507). The trim rows stay met there (range 30.67 to 30.73% each way,
    largest step 0.974 to 0.976%, off path at most 1.97 pA at ff). These runs are signoff sims
-   with the three blocks extracted, 2026-12-24 between 23:37 and 00:01 UTC. At ff and 70 C the
+   with the three blocks extracted, 2026-12-24 23:37 UTC to 2026-12-25 00:01 UTC. At ff and 70 C the
    units now take 0.21 V, so with the IOUT pin at VDD - 0.4 V an on switch still keeps
    0.19 V, past its knee.
 
