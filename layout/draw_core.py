@@ -391,15 +391,19 @@ class Channel:
 
 # The trim mirror
 
-ARRAY_NETS = ["pg", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5", "vdd"]
+# vdd runs beside pg in every column: a unit drain next to it kicked pg at each tsel
+# change, and pg (several pF on one diode) takes microseconds to come back.
+ARRAY_NETS = ["pg", "vdd", "dfb", "dbase", "d0", "d1", "d2", "d3", "d4", "d5"]
 ARRAY_GROUPS = {"pg": "ref", "dfb": "fb", "dbase": "base",
                 "d0": "b0", "d1": "b1", "d2": "b2", "d3": "b3", "d4": "b4", "d5": "b5"}
 ARRAY_COLUMNS = 5
 STACK_LIMIT = 6
+STACK_HEIGHT = 5.0
 
-# High-impedance bias nets of a few nA: a logic edge coupled onto them moves vcas for
-# tens of microseconds, so their tracks keep the tracks beside them empty.
-QUIET_NETS = {"vr", "vl", "nb"}
+# High-impedance bias nets of a few nA, and the mirror gate pg: a logic edge coupled
+# onto them moves vcas or the output for microseconds, so their tracks keep the
+# tracks beside them empty.
+QUIET_NETS = {"vr", "vl", "nb", "pg"}
 BIAS_NETS = {"vdd", "vss", "pg", "vcas", "vr", "vl", "nb", "xc", "ctm"}
 
 
@@ -633,7 +637,14 @@ def draw_trimdac():
         if (d["model"] == "sg13_lv_pmos") != (d["b"] == "vdd") or (d["model"] == "sg13_lv_nmos") != (d["b"] == "vss"):
             raise LayoutError(f"{d['name']}: bulk {d['b']} is not the well or substrate of this block")
         device = Device(canvas, d["model"], d["w"], d["l"])
-        stacks = math.ceil(d["m"] / STACK_LIMIT)
+        # Copies of a 0.15u device on one gate sheet do not extract as parallel
+        # devices (LVS), so narrow ones go one to a stack. Wide ones stack no higher
+        # than STACK_HEIGHT: four 2u fol fingers in one stack made the bias row 9.4 um.
+        limit = 1
+        if microns(d["w"]) >= 0.3:
+            while limit < STACK_LIMIT and limit * device.pitch + device.top + Stack.HEAD <= STACK_HEIGHT:
+                limit += 1
+        stacks = math.ceil(d["m"] / limit)
         for k in range(stacks):
             count = d["m"] // stacks + (1 if k < d["m"] % stacks else 0)
             group = f"bias {device.kind}" if {d["d"], d["g"], d["s"]} <= BIAS_NETS else device.kind
