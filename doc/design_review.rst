@@ -267,3 +267,86 @@ case and whether that run exists yet.
        the M3 branch's current.
      - trimsweep mismatch_yield (40 samples at ss), and bench/coreop.py for the leakage share
        on VB (row core_vb_leakage, listed as pending with sigma_eff).
+
+Review of the proposed level shift for M6
+-----------------------------------------
+
+The proposal puts a follower between fb and a new node g that carries the gates of M6 and M7, so
+that M6's drain sits 0.18 to 0.28 V above its gate, and lets the VB branch carry twice the M3
+branch (scratch figures in doc/design_notes.rst, "Level shift for M6"). A reviewer who read only
+the specification, the plan and the proposal judged it by hand, without simulation, on
+2026-12-25. The verdict was to build it with changes: a capacitor between fb and g, the start-up
+sense on g, and M4's gate area kept. It is not built yet, so every finding below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - fb becomes M6's saturated drain, a high-impedance node, and g holds 0.5 to 1 pF driven by
+       about 100 nS at ss and 0 C. fb, the follower, g and M6 then form a local loop with two
+       slow poles and a gain of 50 to 100, about 15 to 20 degrees of margin by hand. The
+       stability bench breaks the loop at the fb port and cannot open this one.
+     - blocking
+     - 0.2 to 0.5 pF (MIM) between fb and g, so that M6 is a diode again at high frequency.
+     - A return-ratio probe in M6's drain lead beside the fb-port probe, every corner at 0 and
+       70 C, and a 1 nA step into fb, on the extracted stcell. Not built.
+   * - L2
+     - The start-up senses fb, which sits higher by the shift, so kb lets go at a cell current
+       about a hundred times lower, and fb can rise ahead of g during the ramp.
+     - serious
+     - Sense g in xsb and kb; at DC g equals today's fb.
+     - startup, startup_slow and brownout benches at every corner and both temperature ends,
+       plus starts from g at VDD/2 with fb at 0 and fb at VDD with g at 0. Not built.
+   * - L3
+     - Only the sink discharges g (2 to 4 mV/us at ss and 0 C), so after a kick, a dip or a trim
+       edge the core overshoots and settles slowly.
+     - serious
+     - The capacitor of L1, and a sink that carries a fixed share of I7 (L7).
+     - Start-up and brownout benches at ss and 0 C, sar_trim and sar_trim_mismatch, settling
+       after each code change. Not built.
+   * - L4
+     - Halving M4 raises sigma_eff from 2.12 to about 2.45 mV.
+     - serious
+     - Two parallel strings of today's 24 units for twice K4 (about 1.9 mV), then the VB
+       leakage measured again.
+     - coreop (core_vb_leakage) and trimsweep mismatch_yield. Not built.
+   * - L5
+     - The proposal's tc figures are two-point slopes, and every corner now rises with
+       temperature, which suggests dVTH about 3 mV off.
+     - minor
+     - Re-centre dVTH if the tc bench shows it, then recheck the code margin.
+     - tc and trimsweep at every corner. Not built.
+   * - L6
+     - The trim mirror's fb leg keeps 0.38 V of VSD at ss, 0 C and 1.08 V, and no figure
+       shows that it is enough.
+     - minor
+     - The plan's headroom paragraph for the fb branch.
+     - A coreop figure for the fb leg's margin over VDSsat in mismatch. Not built.
+   * - L7
+     - A minimum-width follower gives the smallest shift at ff and 70 C, where M6 needs the
+       most, and its two-diode sink runs at 2 to 21 nA.
+     - minor
+     - A sink of M7's unit geometry, so that the follower current tracks I7.
+     - coreop at every corner and at ff, 70 C, 1.08 V. Not built.
+   * - L8
+     - Twice the VB branch moves bmul's poles, and VB moves about 4.5 mV for 1% of kG; G stays
+       4 only with M4's units in series, and m= only on kit devices.
+     - minor
+     - Check the netlist.
+     - VB at tt and 27 C within 1 mV of today's, bmul's return ratio. Not built.
+   * - L9
+     - The gate current of M6 and M7 comes from the follower, not from I6.
+     - minor
+     - None needed.
+     - coreop leakage rows.
+   * - L10
+     - coreop finds M6 by its gate on fb; the model's fit and noise change.
+     - minor
+     - coreop with M6 on gate g and drain fb, and its tests.
+     - coreop tests, the model bench. Not built.
