@@ -1,4 +1,4 @@
-* IREF100N start-up: pulls pb and pg low while VB or fb sits below its trip point
+* IREF100N start-up: pulls pb and pg low while VB or fb sits below its trip point or VDD returns from a dip
 .subckt startup vdd vss pb vb pg fb
 
 * pull-up head, 60 x (0.15u x 10u) pMOS diode in series
@@ -99,6 +99,59 @@ xkb2_2 kb2_1 kb kb2_2 vss sg13_lv_nmos w=0.15u l=0.13u
 xkb2_3 kb2_2 kb kb2_3 vss sg13_lv_nmos w=0.15u l=0.13u
 xkb2_4 kb2_3 kb kb2_4 vss sg13_lv_nmos w=0.15u l=0.13u
 xkb2_5 kb2_4 kb vss vss sg13_lv_nmos w=0.15u l=2u
+
+* supply-dip memory
+* hold follows VDD through a pMOS diode and keeps its charge when VDD falls. xdip turns on once
+* VDD sits about one threshold below hold and lifts dip to hold, and dip then closes the plate
+* switches below while VDD comes back. On a first power-up hold never leads VDD, so dip stays
+* low and the plates float. Both wells sit on hold, so no junction drains it into VDD.
+xhold hold hold vdd hold sg13_lv_pmos w=1u l=2u  ; low-threshold diode, hold within 0.15 V of VDD
+xchold hold vss cap_cmim w=10u l=10u  ; 0.15 pF, 0.79 to 1.12 V left after 20 us at 0.4 V
+xdip dip vdd hold hold sg13_lv_pmos w=0.5u l=2u
+
+* dip's only pull-down is the leakage of xdipoff
+* It must outleak xdip, whose gate sits at VDD with hold just below it: with a 0.13u channel
+* dip settled at 0.88 V at ss (DC operating point), which closes the switches for good. 0.5u
+* holds dip below 20 mV at every corner and still lets hold keep 0.79 V through the dip at
+* ff and 70 C. After the return dip falls within 1 us there, and over ms at ss and 0 C.
+xdipoff dip vss vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* capacitors that hold pb and pg down on the returning supply edge
+* A return from 0.4 V otherwise lifts pb and pg with VDD through the mirror gates, and the core
+* climbs back from a few nA with the bias loop's own time constant. The charge scales with the
+* supply step. Larger capacitors overshot at ff (n1 overcharged, 52 us at ff, 0 C with 0.48 pF
+* on pb) and smaller ones left ss, 0 C at 52 us (0.29 pF).
+xcpb pb zb cap_cmim w=16u l=16u  ; 0.38 pF
+xcpg pg zg cap_cmim w=22u l=22u  ; 0.73 pF
+
+* plate switches, stacks of short devices
+* Off, a switch leaks into its floating plate, and the capacitor passes that on to pb or pg until
+* the plate reaches ground (ms). At ff and 70 C eight in series leak 21 pA and sixteen 11 pA. pg
+* gets sixteen to stay within 0.1% of IOUT beside the pg kicks' own 80 pA.
+xswb_1 zb dip swb_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_2 swb_1 dip swb_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_3 swb_2 dip swb_3 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_4 swb_3 dip swb_4 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_5 swb_4 dip swb_5 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_6 swb_5 dip swb_6 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_7 swb_6 dip swb_7 vss sg13_lv_nmos w=0.15u l=0.13u
+xswb_8 swb_7 dip vss vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_1 zg dip swg_1 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_2 swg_1 dip swg_2 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_3 swg_2 dip swg_3 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_4 swg_3 dip swg_4 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_5 swg_4 dip swg_5 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_6 swg_5 dip swg_6 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_7 swg_6 dip swg_7 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_8 swg_7 dip swg_8 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_9 swg_8 dip swg_9 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_10 swg_9 dip swg_10 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_11 swg_10 dip swg_11 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_12 swg_11 dip swg_12 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_13 swg_12 dip swg_13 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_14 swg_13 dip swg_14 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_15 swg_14 dip swg_15 vss sg13_lv_nmos w=0.15u l=0.13u
+xswg_16 swg_15 dip vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 cw1 ka vss 5f  ; wire estimate
 cw2 kb vss 5f  ; wire estimate
