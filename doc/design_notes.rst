@@ -324,6 +324,14 @@ Timestep too small at ss after the drawn blocks came in (open)
    core benches use it; the tc and coreop decks at ss and 0 C still stop there. A start-up
    whose kicks turn on gradually is the fix.
 
+   With the core as it stands since the trim mirror's follower-driven vcas came in, the stop
+   no longer appears. The tc bench at ss_0C_1v08 ran through with the committed start-up
+   (340 ppm/C, signoff sim started 2026-12-24 23:42 UTC) and with the supply-dip memory
+   (340.0 ppm/C, 104.18, 105.85 and 106.70 nA at 0, 27 and 70 C, signoff sim of 2026-12-25
+   near 00:20 UTC on commit 3c3f9d9), and the coreop bench at ss_0C_1v08 and 0 C ran through
+   as well (M5 margin -2.9 mV). The kicks still turn on within a step, so the stop may come
+   back with the next change of the core, and the stacks were not made gradual.
+
 Bias kick released before n1 was charged
    With the cascode bias on a follower from pb, the committed start-up released ka by 8 us at
    tt and 0 C, but the M1 diode node n1 (about 2000 um2 of M1 and M2 gates) was then at 0.06 V
@@ -381,7 +389,7 @@ Brownout without a kick
    sense lets ka or kb rise when the supply returns. The core then climbs back from 6 nA with
    the bias loop's own time constant (n1 from 0.17 to 0.24 V) and settles after 75 to 93 us
    (brownout bench at every corner, 0 and 70 C). A kick that fires on the supply edge, not on
-   VB and fb, is needed.
+   VB and fb, is needed. The supply-dip memory below is that kick.
 
 1 ms ramp at ss
    With the new bmul the committed start-up also left ss and 0 C at 5 nA at the end of the
@@ -430,6 +438,124 @@ Start-up figures as built
    the ramp (signoff sim, 20:35 UTC). With 0.5u x 10u senses on both it stopped at 9.2 us. The
    limiters do not slow the kick's first edge, which comes from ka and kb riding up with the
    supply, so the stop is not removed.
+
+Brownout kick from a supply-dip memory
+   A returning supply lifts pb and pg with it through the mirror gates, so after a dip the
+   core restarts from a few nA with VB held up at 0.3 V by its own gate charge. The start-up
+   now remembers that VDD was high and grounds two capacitors, 0.38 pF on pb and 0.73 pF on
+   pg, while VDD comes back. pb and pg then lag the supply edge and the mirrors deliver a burst
+   that scales with the step. Between dips the capacitors float and do nothing.
+
+   The memory is hold, a 0.15 pF node charged through a pMOS diode to within 0.15 V of VDD.
+   When VDD falls about one threshold below hold, xdip turns on and lifts dip to hold, and dip
+   closes the plate switches. On a first power-up hold never leads VDD, so the ramp start-up
+   is unchanged. dip has no pull-down but the leakage of a 0.15u x 0.5u device, which must
+   outleak xdip (gate at VDD, source at hold just below it). With a 0.13u device the DC
+   operating point of dip sat at 0.88 V at ss, which would close the switches for good. After
+   the return dip falls below the switch threshold within 1 us at ff and 70 C and over ms at
+   ss and 0 C. In that time the plates sit at ground and the capacitors load pb and pg as
+   fixed capacitors, which does no harm.
+
+   A plate that floats follows pb or pg up at power-up and then leaks down through its
+   switch, and the capacitor passes that leakage on to pb or pg. The switches are therefore
+   stacks of short devices, eight on pb and sixteen on pg.
+
+   The figures come from signoff sim of the three benches at the three corners, 0 and 70 C
+   (2026-12-25, 00:15 to 00:19 UTC, commit 3c3f9d9, stcell, bmul and trimdac extracted, start-up
+   schematic).
+
+   ======================  ========  ========  ========  ========  ========  ========
+   Figure                  tt 0 C    tt 70 C   ss 0 C    ss 70 C   ff 0 C    ff 70 C
+   ======================  ========  ========  ========  ========  ========  ========
+   brownout settling (us)  11.1      11.3      30.5      36.1      32.0      1.41
+   brownout final (nA)     102.6     104.1     104.2     106.7     94.2      98.3
+   t90 (us)                8.35      6.92      9.88      10.9      7.26      5.55
+   settling (us)           19.5      52.3      37.7      57.6      19.5      44.7
+   peak / final            12.0      1.74      14.9      2.43      7.06      2.33
+   1 ms ramp settling      176.8     0         void      void      105.5     0
+   ======================  ========  ========  ========  ========  ========  ========
+
+   The startup and startup_slow figures match the former start-up to within 0.1 us and 0.01.
+   For the startup bench that is against the signoff run started 20:51 UTC on commit e0e9e8c,
+   and for the slow ramp against scratch runs of the former start-up (176.8 us at tt and 0 C,
+   105.5 us at ff and 0 C, 2026-12-25 near 00:22 UTC). The 211.6 and 145.8 us in "Start-up
+   figures as built" came from the core of 20:31 UTC. The brownout deck takes 15.5 to 20.8 CPU s
+   on the shared machine, the same as the deck with the former start-up under the same load
+   (15.1 against 15.2 s at tt and 0 C).
+
+   The metered copy of the startup deck (as in "Start-up leakage on VB, pb and pg", averaged
+   over 390 to 400 us, scratch runs of 2026-12-25 near 00:20 UTC) reads at ff_70C_1v32 17.3 pA
+   through the pb capacitor and 9.2 pA through the pg capacitor. Beside the kicks that makes
+   54.1 pA off pb (0.07% of the pb branch) and 88.8 pA off pg (0.09% of IOUT). hold draws
+   24.6 pA and xdip's gate 2.5 pA, so the start-up draws 9.29 nA. The senses are unchanged
+   (140.0 pA on VB, 42.1 pA on fb). At ss_0C_1v08 every new path is below 0.03 pA and hold
+   draws 10 pA.
+
+   The memory fires only when VDD drops about 0.5 V or more below hold (0.4 V at ss and
+   0 C), so a shallower dip gets no kick. A power-up within a few ms of a dip at ss and cold
+   finds dip still high and starts with the capacitors in place. Neither case is simulated.
+
+Brownout attempts
+   Every figure below is the brownout settling time of a scratch copy of the brownout deck
+   (startup deck where named), with stcell, bmul and trimdac extracted as signoff extracts
+   them and the start-up schematic, at 10 to 24 CPU s a run (2026-12-24 23:35 to 2026-12-25
+   00:15 UTC). The former start-up read 89.3 us at ss and 0 C and 74.9 us at ff and 70 C in
+   the same copies.
+
+   - A 0.1 pF capacitor from VDD to ka and to kb (89.1 and 74.8 us). The VB sense sinks about
+     0.1 uA at VB = 0.35 V and kept ka at 0.06 V. With 1 pF on ka, ka reached 0.58 V, but the
+     short kick stacks barely conduct there at ss (77.1 us), and the startup peak at tt and
+     0 C rose to 39.8. Not kept.
+   - A fixed 1 pF capacitor from pb to ground. VB was back within 3 us (39.7 and 30.9 us), and
+     with 1.5 pF on pg as well 8.5 and 32.6 us. The same capacitor acts on the 10 us ramp and
+     overcharged n1 (0.281 V against 0.241 V at tt and 0 C), and the startup settling rose to
+     100 us at tt and at ss, 0 C. 0.22 pF and 0.38 pF on pb gave startup settling of 48.8 and
+     68.6 us at tt and 0 C and brownout settling of 76.9 and 63.8 us at ss and 0 C. 0.5 and
+     0.7 pF with a weaker pb kick (a 0.15u x 10u foot) gave 24.2 to 72.6 us on the startup
+     bench. A capacitor from pb to VB (1 pF) gave 23.5 us with the pg capacitor but 156 us on
+     the startup bench. None kept: a fixed capacitor cannot tell a ramp from a return.
+   - The pg capacitor alone (1.5 pF): 91.2 and 76.0 us, since the bias is the slow part, and
+     a startup peak of 18.8. Not kept.
+   - A dip memory that turned on a kick of its own on pb, or lifted ka and kb through an
+     inverter, overcharged n1 in the 1 us of the edge (0.30 V against 0.27 V at ss and 0 C,
+     60.1 us). Not kept.
+   - The switched capacitors behind a two-inverter buffer (1 pF and 1.5 pF): 12.9 us at ss and
+     0 C, but overshoot at ff. 0.48 and 0.73 pF gave 15.8 to 52.0 us (ff and 0 C missed),
+     0.29 and 0.48 pF 51.9 us at ss and 0 C. At 0.38 and 0.73 pF all six points met (1.6 to
+     36.1 us), but while dip decayed over ms the first inverter passed its crowbar current,
+     and the supply read 1.77 uA against 0.55 uA at tt and 70 C at the end of the run. Not
+     kept. The switches now take dip directly.
+   - A single 0.5u x 0.13u switch under each plate: the floating plates leaked down and pulled
+     IOUT at ff and 70 C to 101.5 nA against 98.1 nA at the end of the startup run. A stack of
+     four leaked 48 pA into pb, eight 21 to 23 pA, twelve 18 pA, sixteen 11 pA.
+   - pb capacitor only, stacks of eight: 0.40 to 0.44 pF gave 40.7 to 42.5 us at ss and 0 C
+     and 43.0 to 51.5 us at ff and 0 C. Too little margin, so pg keeps its capacitor.
+   - A 74 fF capacitor on dip shared hold's charge, and dip reached only 0.50 V at ss and 0 C,
+     where the switches barely close (35.2 us). It was taken out. A 1u x 1u leakage device on
+     dip drained hold to 0.52 V during the dip at ff and 70 C and the kick was lost (73.9 us).
+
+1 ms ramp with a raised VB trip (open)
+   On the slow ramp at ss and 70 C, VB sits at 0.12 to 0.14 V in the zero state on leakage,
+   and the 0.45u x 9u sense sinks more there than the head supplies (1.0 nA), so ka stays
+   below 0.06 V and the core ends at 0.76 nA. At ss and 0 C the bias starts, but kb lets go
+   while the cell still grows and IOUT ends at 3.2 nA (scratch runs of the startup_slow deck,
+   20.7 and 32.2 CPU s). The dip memory changes neither. Scratch runs, stcell, bmul and
+   trimdac extracted, start-up schematic (2026-12-25 near 00:00 UTC):
+
+   - A 0.15u x 0.13u device in series with the VB sense, on VB too, which has a threshold of
+     about 0.5 V. The slow ramp then settled at once at ss and 0 C (104.2 nA, 15 CPU s) and
+     after 31 us at ss and 70 C. On the 10 us ramp ka let go 0.5 us later (8.5 against 8.0 us
+     at tt and 0 C), VB overshot to 0.69 V and n1 to 0.259 V, and the startup bench read
+     settling 65.6 us and peak 37.4 at tt and 0 C, 66.7 us at ss and 70 C. Not kept.
+   - The same device in series with the fb sense as well: the same startup figures. On fb
+     alone the slow ramp still failed (5.4 nA at ss and 70 C, 170 us at ss and 0 C).
+   - A 1u x 0.13u series device on VB, which limits less once VB is up: 30.8 and 56.7 us at tt
+     and 0 C on the startup bench, 205 us at ss and 70 C on the slow ramp, and ss and 0 C
+     stayed at 1.5 nA. Not kept.
+
+   The ramp start-up's release is timed to within 0.5 us by the VB sense, and every sense that
+   holds ka on the slow ramp also holds it longer on the fast one. A trigger for the slow ramp
+   needs a state that the 10 us ramp never shows, and none was found.
 
 Corner crossings (open)
    make crossings runs the core's benches at ss and 0 C, ff and 70 C at 1.08 V, sf and fs at

@@ -141,11 +141,13 @@ case and whether that run exists yet.
        50 us) and startup_peak (at most 1.5) judge the settling and the peak, with the
        approach time constant printed beside them (startup.tau_us).
      - bench/startup.sp at every corner, 0 and 70 C, and a measurement test with an
-       overshooting record (tests/cases/startup_overshoot.dat). Exist. With the longer VB sense
-       and the limited pg kicks, the signoff sim runs of 2026-12-24, 20:31 to 20:32 UTC (stcell
-       and bmul extracted, start-up schematic) read settling 19.2 to 57.8 us (missed at tt and
-       ss, 70 C) and a peak of 1.13 to 6.75 (met nowhere), against 72 to 137 us and 11.6 to
-       53.9 before. Both rows stay pending.
+       overshooting record (tests/cases/startup_overshoot.dat). Exist. With the longer VB sense,
+       the limited pg kicks and the supply-dip memory, the signoff sim runs of 2026-12-25,
+       00:15 to 00:19 UTC on commit 3c3f9d9 (stcell, bmul and trimdac extracted, start-up
+       schematic) read settling 19.5 to 57.6 us (missed at tt and ss, 70 C) and a peak of 1.74
+       to 14.9 (met nowhere), against 72 to 137 us and 11.6 to 53.9 before the longer sense.
+       Both rows stay pending. bench/brownout.sp in the same runs reads 1.4 to 36.1 us after
+       the supply returns (met everywhere).
    * - V4
      - The start-up's 0.15u x 10u sense gates on VB leak 1.1 nA at ff and 70 C, part of the
        7.7% lost on VB.
@@ -164,11 +166,13 @@ case and whether that run exists yet.
        from pg, and the leak follows the supply.
      - serious
      - Each kick path is four 0.15u x 0.13u devices, which have the kit's highest threshold,
-       and the pg paths have a 0.15u x 2u limiter below them. The off paths leak 36.7 pA from pb
-       and 79.6 pA from pg at ff_70C_1v32, 0.05% and 0.08% of the branch currents, and the
-       start-up draws 9.26 nA there.
-     - The same metered copy at ff_70C_1v32 (scratch run of 2026-12-24 near 20:35 UTC). The
-       line bench has not been rerun.
+       and the pg paths have a 0.15u x 2u limiter below them. The brownout capacitors' floating
+       plates sit behind stacks of eight (pb) and sixteen (pg) short switches. Off, the paths
+       leak 54.1 pA from pb (kick 36.8, capacitor 17.3) and 88.8 pA from pg (kicks 79.6,
+       capacitor 9.2) at ff_70C_1v32, 0.07% and 0.09% of the branch currents, and the start-up
+       draws 9.29 nA there.
+     - The same metered copy at ff_70C_1v32 with commit 3c3f9d9 (scratch run of 2026-12-25
+       near 00:20 UTC). The line bench has not been rerun.
    * - W1
      - Released at half the current, the loop closes the rest with a time constant of 50 to
        80 us, so startup_time holds only through the overshoot.
@@ -178,8 +182,8 @@ case and whether that run exists yet.
        until n1 is near its working point, and limiters on the pg kicks cut the peak. The peak
        left is VB's overshoot and pg's lag while the supply still rises, see
        doc/design_notes.rst, "Where the start-up peak comes from now".
-     - bench/startup.sp prints tau_us, 15.0 to 43.2 us and settling 19.2 to 57.8 us in the
-       signoff sim runs of 2026-12-24, 20:31 to 20:32 UTC. Listed as pending.
+     - bench/startup.sp prints tau_us, 16.9 to 53.1 us and settling 19.5 to 57.6 us in the
+       signoff sim runs of 2026-12-25, 00:15 to 00:19 UTC on commit 3c3f9d9. Listed as pending.
    * - V2
      - cmp_en, az and rnd came from the state register alone, which powers up in any state
        while the clock is stopped in use, so IOUT could sit near zero until a reset and a

@@ -160,9 +160,10 @@ run. In short:
 - Line regulation at ff reads 5.5 %/V against 3 %/V since the trim mirror's vcas is driven by
   a follower (2.2 %/V with the former trim mirror as a schematic, signoff sim at 21:45 UTC).
 - The start-up overshoots (peak 1.7 to 14.9 times the final current), settles in up to 57 us at
-  70 C, does not settle on the 1 ms ramp at ss, and recovers from a brownout in 75 to 92 us
-  (rows of the project's own). The locked startup_time (5.5 to 10.9 us) and
-  startup_no_zero_state are met.
+  70 C and does not settle on the 1 ms ramp at ss (rows of the project's own). The locked
+  startup_time (5.5 to 10.9 us) and startup_no_zero_state are met. Since the run in the table,
+  a supply-dip memory in the start-up brings the core back from a brownout within 36 us at
+  every corner (signoff sim of 2026-12-25 near 00:15 UTC, against 75 to 92 us).
 - After a tsel change the extracted trim mirror's IOUT and comparator path take up to 9.7 us at
   ff to come within 0.1%, against 5 us. The drawn core takes 0.0277 mm2 against 0.02 mm2, the
   trim mirror 0.0160 mm2 against about 0.008 mm2.
