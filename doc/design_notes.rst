@@ -479,9 +479,9 @@ Brownout kick from a supply-dip memory
    For the startup bench that is against the signoff run started 20:51 UTC on commit e0e9e8c,
    and for the slow ramp against scratch runs of the former start-up (176.8 us at tt and 0 C,
    105.5 us at ff and 0 C, 2026-12-25 near 00:22 UTC). The 211.6 and 145.8 us in "Start-up
-   figures as built" came from the core of 20:31 UTC. The brownout deck takes 15.5 to 20.8 CPU s
-   on the shared machine, the same as the deck with the former start-up under the same load
-   (15.1 against 15.2 s at tt and 0 C).
+   figures as built" came from the core of 20:31 UTC. The brownout deck took 15.5 to 20.8 CPU s
+   at the four points timed (first version of the memory, shared machine), and the memory and
+   the former start-up run side by side took 15.1 and 15.2 s at tt and 0 C.
 
    The metered copy of the startup deck (as in "Start-up leakage on VB, pb and pg", averaged
    over 390 to 400 us, scratch runs of 2026-12-25 near 00:20 UTC) reads at ff_70C_1v32 17.3 pA
@@ -491,9 +491,11 @@ Brownout kick from a supply-dip memory
    (140.0 pA on VB, 42.1 pA on fb). At ss_0C_1v08 every new path is below 0.03 pA and hold
    draws 10 pA.
 
-   The memory fires only when VDD drops about 0.5 V or more below hold (0.4 V at ss and
-   0 C), so a shallower dip gets no kick. A power-up within a few ms of a dip at ss and cold
-   finds dip still high and starts with the capacitors in place. Neither case is simulated.
+   xdip conducts once VDD sits about a long pMOS threshold below hold, so by estimate the
+   memory fires for dips below about 0.5 V at ss and 0 C and below about 0.9 V at ff and 70 C,
+   and a shallower dip gets no kick. A power-up within a few ms of a dip at ss and cold finds
+   dip still high and starts with the capacitors in place. Only the 0.4 V dip of the brownout
+   bench was simulated.
 
 Brownout attempts
    Every figure below is the brownout settling time of a scratch copy of the brownout deck
@@ -506,14 +508,14 @@ Brownout attempts
      0.1 uA at VB = 0.35 V and kept ka at 0.06 V. With 1 pF on ka, ka reached 0.58 V, but the
      short kick stacks barely conduct there at ss (77.1 us), and the startup peak at tt and
      0 C rose to 39.8. Not kept.
-   - A fixed 1 pF capacitor from pb to ground. VB was back within 3 us (39.7 and 30.9 us), and
-     with 1.5 pF on pg as well 8.5 and 32.6 us. The same capacitor acts on the 10 us ramp and
-     overcharged n1 (0.281 V against 0.241 V at tt and 0 C), and the startup settling rose to
-     100 us at tt and at ss, 0 C. 0.22 pF and 0.38 pF on pb gave startup settling of 48.8 and
-     68.6 us at tt and 0 C and brownout settling of 76.9 and 63.8 us at ss and 0 C. 0.5 and
-     0.7 pF with a weaker pb kick (a 0.15u x 10u foot) gave 24.2 to 72.6 us on the startup
-     bench. A capacitor from pb to VB (1 pF) gave 23.5 us with the pg capacitor but 156 us on
-     the startup bench. None kept: a fixed capacitor cannot tell a ramp from a return.
+   - A fixed 1 pF capacitor from pb to ground. VB was back within 3 us (39.7 and 30.9 us), and with
+     1.5 pF on pg as well 8.5 and 32.6 us. The same capacitor acts on the 10 us ramp and overcharged
+     n1 (0.281 V against 0.241 V at tt and 0 C), and the startup settling rose to 100 us at tt and
+     at ss, 0 C. 0.22 pF and 0.38 pF on pb (with the pg capacitor) gave startup settling of 48.8 and
+     68.6 us at tt and 0 C and brownout settling of 76.9 and 63.8 us at ss and 0 C. 0.5 and 0.7 pF
+     with a weaker pb kick (a 0.15u x 10u foot) gave 24.2 to 72.6 us on the startup bench. A
+     capacitor from pb to VB (1 pF) gave 23.5 us with the pg capacitor but 156 us on the startup
+     bench. None kept: a fixed capacitor cannot tell a ramp from a return.
    - The pg capacitor alone (1.5 pF): 91.2 and 76.0 us, since the bias is the slow part, and
      a startup peak of 18.8. Not kept.
    - A dip memory that turned on a kick of its own on pb, or lifted ka and kb through an
@@ -553,9 +555,19 @@ Brownout attempts
      and 0 C on the startup bench, 205 us at ss and 70 C on the slow ramp, and ss and 0 C
      stayed at 1.5 nA. Not kept.
 
+   - A 1u x 0.13u VB sense in place of the 0.45u x 9u one, with about the same pull-down near
+     VB = 0.4 V at tt and 0 C, a tenth of the current at VB = 0.13 V at ss and 70 C and a
+     thirtieth of the gate area. On the slow ramp at ss and 70 C ka then rose, but only to
+     0.27 V, the kicks stayed weak and IOUT reached 104.9 nA just at the end of the run (still
+     moving, 41 CPU s). The startup bench read settling 26.7, 35.6 and 40.6 us and a peak of
+     20.0, 24.5 and 2.29 at tt 0 C, ss 0 C and ff 70 C, and IOUT at ff and 70 C came out 1%
+     higher with the smaller gate leakage on VB. Not kept.
+
    The ramp start-up's release is timed to within 0.5 us by the VB sense, and every sense that
-   holds ka on the slow ramp also holds it longer on the fast one. A trigger for the slow ramp
-   needs a state that the 10 us ramp never shows, and none was found.
+   holds ka on the slow ramp also holds it longer on the fast one. On the slow ramp ka rises
+   only as far as the head lets it (0.2 to 0.3 V at ss), where the short kick stacks barely
+   conduct, so even a sense that lets go needs a stage that drives ka to VDD once it trips. A
+   trigger for the slow ramp needs a state that the 10 us ramp never shows, and none was found.
 
 Corner crossings (open)
    make crossings runs the core's benches at ss and 0 C, ff and 70 C at 1.08 V, sf and fs at
