@@ -581,6 +581,11 @@ Corner crossings (open)
    startup bench at ff_70C_1v32 itself (signoff sim near 20:25 UTC), so startup_time is missed
    there too and not only at the crossing. The fix belongs with the start-up's release.
 
+   With the core of 2026-12-25 (commit 3c3f9d9) the tc bench of the crossings configuration
+   runs through at ss_0C_1v08 and at ss_0C_1v08_rcbcs (340.0 and 340.2 ppm/C, 104.18 nA at
+   0 C, signoff sim of signoff/crossings/iref.toml near 00:25 UTC). runs/crossings.rst has not
+   been regenerated.
+
 sigma_eff as built against the mismatch samples (open)
    With the sizes as built (M1 160 um2, M2 1920, M3 30, M4 60, M5 45, M6 48 and M7 88 um2 of
    gate) and the weights of the plan at G = 4, sM = 3.9 mV um / sqrt(W L) gives

@@ -107,7 +107,7 @@ xkb2_5 kb2_4 kb vss vss sg13_lv_nmos w=0.15u l=2u
 * low and the plates float. Both wells sit on hold, so no junction drains it into VDD.
 xhold hold hold vdd hold sg13_lv_pmos w=1u l=2u  ; low-threshold diode, hold within 0.15 V of VDD
 xchold hold vss cap_cmim w=10u l=10u  ; 0.15 pF, 0.79 to 1.12 V left after 20 us at 0.4 V
-xdip dip vdd hold hold sg13_lv_pmos w=0.5u l=2u
+xdip dip vdd hold hold sg13_lv_pmos w=0.5u l=2u  ; long for a low threshold, so 0.4 V trips it at ss and 0 C
 
 * dip's only pull-down is the leakage of xdipoff
 * It must outleak xdip, whose gate sits at VDD with hold just below it: with a 0.13u channel
@@ -126,7 +126,7 @@ xcpg pg zg cap_cmim w=22u l=22u  ; 0.73 pF
 
 * plate switches, stacks of short devices
 * Off, a switch leaks into its floating plate, and the capacitor passes that on to pb or pg until
-* the plate reaches ground (ms). At ff and 70 C eight in series leak 21 pA and sixteen 11 pA. pg
+* the plate reaches ground (ms). At ff and 70 C eight in series pass 17 pA and sixteen 9 pA. pg
 * gets sixteen to stay within 0.1% of IOUT beside the pg kicks' own 80 pA.
 xswb_1 zb dip swb_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xswb_2 swb_1 dip swb_2 vss sg13_lv_nmos w=0.15u l=0.13u
