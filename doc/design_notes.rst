@@ -495,7 +495,10 @@ Brownout kick from a supply-dip memory
    memory fires for dips below about 0.5 V at ss and 0 C and below about 0.9 V at ff and 70 C,
    and a shallower dip gets no kick. A power-up within a few ms of a dip at ss and cold finds
    dip still high and starts with the capacitors in place. Only the 0.4 V dip of the brownout
-   bench was simulated.
+   bench was simulated. A second dip 128 us after the first return, with dip still high and the
+   plates already grounded, took longer: 62.8 us at ss and 0 C and 46.1 us at tt and 70 C
+   against 30.2 and 9.9 us for the first (scratch copy of the brownout deck with two dips,
+   24 and 20 CPU s). Back-to-back dips are not a row, and this is not fixed.
 
 Brownout attempts
    Every figure below is the brownout settling time of a scratch copy of the brownout deck
