@@ -498,7 +498,10 @@ Brownout kick from a supply-dip memory
    bench was simulated. A second dip 128 us after the first return, with dip still high and the
    plates already grounded, took longer: 62.8 us at ss and 0 C and 46.1 us at tt and 70 C
    against 30.2 and 9.9 us for the first (scratch copy of the brownout deck with two dips,
-   24 and 20 CPU s). Back-to-back dips are not a row, and this is not fixed.
+   24 and 20 CPU s). Back-to-back dips are not a row, and this is not fixed. A reset of dip
+   from VB (two or four short devices gated by VB) let the plates go during the dip at ff and
+   70 C, where VB still sits at 0.28 V (74.7 us), and the two-dip deck stopped with "Timestep
+   too small" at ss and 0 C, so it was not kept.
 
 Brownout attempts
    Every figure below is the brownout settling time of a scratch copy of the brownout deck
