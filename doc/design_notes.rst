@@ -590,7 +590,8 @@ Corner crossings (open)
    With the core of 2026-12-25 (commit 3c3f9d9) the tc bench of the crossings configuration
    runs through at ss_0C_1v08 and at ss_0C_1v08_rcbcs (340.0 and 340.2 ppm/C, 104.18 nA at
    0 C, signoff sim of signoff/crossings/iref.toml near 00:25 UTC). runs/crossings.rst has not
-   been regenerated.
+   been regenerated. The startup bench at ff_70C_1v32 itself now reads t90 of 7.26 and 5.55 us
+   at 0 and 70 C (signoff sim of 00:15 UTC), so the 106 us above no longer holds there.
 
 sigma_eff as built against the mismatch samples (open)
    With the sizes as built (M1 160 um2, M2 1920, M3 30, M4 60, M5 45, M6 48 and M7 88 um2 of
