@@ -23,7 +23,7 @@ def figure():
 
 
 def save(fig, name, run):
-    fig.text(0.99, 0.01, f"schematic, {run}", ha="right", va="bottom", fontsize=6, color="gray")
+    fig.text(0.99, 0.01, f"stcell, bmul, trim mirror extracted; {run}", ha="right", va="bottom", fontsize=6, color="gray")
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / name)
     plt.close(fig)
