@@ -453,6 +453,150 @@ sigma_eff as built against the mismatch samples (open)
    about 1.4 mV would give; the worst sample's window is 2.77% and all 40 pass. The weights of
    the plan overstate the spread here. The figure as built stays on signoff/pending.
 
+M5 cascode in deeper weak inversion
+   Both gates of M5 and its cascode sit on VB, so VDS5 = VGS5 - VGS(cascode). The former
+   10u x 1u cascode ran at 10 nA/um, and M5's drain-end element sat 2.9 mV below PSP's VDSsat
+   at ss_0C_1v08 and 0 C (core_m5_margin). A 20u x 0.5u cascode in 4 fingers did not help
+   because the short channel raised its threshold. At tt and 0 C its vth read 0.326 V against
+   0.275 V for 10u x 1u, which ate the gain of the fourfold W/L, and the margin fell from 2.5
+   to -2.2 mV. The gm/ID tables show why a longer channel does not help either: in weak
+   inversion the cascode's VGS follows its current per um of width and hardly its length
+   between 1u and 5u. So the cascode has to be wide.
+
+   Scratch runs of the full core (schematic, settled at 400 us, 2026-12-24 near 23:40 UTC)
+   gave these margins. "stop" is a run that ended with "Timestep too small" at 4.5 us in the
+   ramp, as described under "Timestep too small at ss after the drawn blocks came in".
+
+   ==============  ============  ============
+   Cascode         ss 0 C (mV)   ff 70 C (mV)
+   ==============  ============  ============
+   10u x 1u        -2.9          9.0
+   40u x 2u        stop          41.8
+   80u x 2u        stop          62.8
+   80u x 1u        47.3          72.5
+   120u x 1u       57.1
+   160u x 2u       68.5          83.9
+   160u x 1u       64.0          93.6
+   ==============  ============  ============
+
+   The cascode is now 12 parallel 10u x 1u units, drawn side by side in the output row, so
+   stcell keeps its 0.00294 mm2. We first built 16 units, but the ff line figure rose from 5.52
+   to 6.52 %/V (line bench, extracted). The cascode's gate-drain tunnelling feeds VB from pg,
+   which follows VDD. At ff and 27 C its gate current went from -16 to -60 pA between 1.08 and
+   1.32 V, and IOUT's slope between the two supplies rose from 5.7 %/V with one unit to 6.3,
+   6.7 and 7.1 %/V with 8, 12 and 16 units (scratch). 12 units are the compromise. With them
+   the line bench reads 2.27, 1.70 and 6.26 %/V at tt, ss and ff, against 2.28, 1.84 and 5.52
+   before, so the ff figure, which is the trim mirror's today, carries about 0.7 %/V of ours.
+
+   The figures as built (signoff sim, stcell, bmul and trimdac extracted, start-up schematic,
+   2026-12-25 between 00:10 and 00:20 UTC):
+
+   ==========================  =============  =============  =============
+   Figure                      tt_27C_1v20    ss_0C_1v08     ff_70C_1v32
+   ==========================  =============  =============  =============
+   M5 margin, 0 / 70 C (mV)    63.6 / 80.9    57.1 / 72.6    66.4 / 84.9
+   M6 margin, 0 / 70 C (mV)    40.2 / -57.2   87.1 / -12.0   -4.7 / -92.4
+   VB leakage, 0 / 70 C (%)    0.60 / 1.01    0.23 / 0.37    1.46 / 2.53
+   tc_untrimmed (ppm/C)        206            346            618
+   line_regulation (%/V)       2.27           1.70           6.26
+   ==========================  =============  =============  =============
+
+   Before, the tc bench read 197, 340 and 587 ppm/C. The cascode's overlap current into VB
+   also trims the VB leakage share at ff and 70 C from 2.59 to 2.53%. loop_stability at tt
+   reads -1.68 dB and power 0.509 uW, as before.
+
+M6 margin within the present topology (open)
+   M6 is a diode, so its VDS is its VGS, 64 mV for the whole stack and 31 mV for the drain-end
+   element at ff_70C_1v32 and 70 C, against a VDSsat of 123 mV. Within the topology only VGS6
+   can grow, and the loop then moves the current. Scratch runs at ff and 70 C (full core,
+   schematic):
+
+   ===========================  ===========  ==========
+   M6                           M6 margin    IOUT
+   ===========================  ===========  ==========
+   4 x (12u x 1u), as built     -92.4 mV     99.3 nA
+   1 x (12u x 4u), same W/L     -84.9 mV     82.3 nA
+   4 x (3u x 1u), W/L / 4       -42.8 mV     143.2 nA
+   4 x (1.2u x 1u), W/L / 10    -1.3 mV      182.4 nA
+   ===========================  ===========  ==========
+
+   The single long element has a lower threshold than the 1u units, so its VGS is smaller
+   still. Even a tenfold narrower M6 stays short of 50 mV, and the current nearly doubles, so
+   M5 and M7 would have to be sized again for the temperature coefficient. The fix is a level
+   shift for M6's drain (below).
+
+M6 drain level shift (analysed, not built)
+   Only M6's drain has to sit above its gate. A cascode between fb and M6's drain cannot do
+   that, since its source sits below its drain. The change we analysed moves the gates of M6
+   and M7 to a new internal node g and leaves fb, where the trim mirror's quarter current
+   enters, as M6's drain only. An nMOS follower (drain vdd, gate fb, source g) closes the diode
+   loop with fb = g + VGS(follower), and a pair of long nMOS diodes from g to vss is its sink.
+   The loop equation keeps its form (VP = VGS7(g) - VGS6(g)), so the cell's sizes stay.
+
+   Scratch runs of the full core (schematic, 2026-12-24 near 23:45 UTC) with the one-unit
+   cascode:
+
+   =====================================  ========  =========  ==========  ========  =======
+   Follower, sink                         Point     fb - g     M6 margin   Follower  IOUT
+   =====================================  ========  =========  ==========  ========  =======
+   none (as built)                        ff 70 C   0          -92.7 mV              98.0 nA
+   0.5u x 2u, 2 x 0.5u x 20u              ff 70 C   0.091 V    -19.4 mV              94.0 nA
+   0.15u x 10u, 2 x 0.5u x 20u            ff 70 C   0.144 V    31.3 mV     11.9 nA   93.4 nA
+   0.15u x 10u, 2 x 0.5u x 20u            ss 0 C    0.278 V    355 mV      1.7 nA    102.3 nA
+   1u x 2u, 1 x 1u x 5u                   ff 70 C   0.248 V    130 mV      630 nA    92.4 nA
+   0.15u x 2u, 1 x 1u x 5u                ss 0 C    0.604 V    671 mV                100.0 nA
+   =====================================  ========  =========  ==========  ========  =======
+
+   With M6 saturated, IOUT at ff and 70 C falls by about 5%, while 0 C hardly moves. The
+   1u x 2u follower drew far too much current, and the 0.15u x 2u one put fb at 1.02 V at ss and
+   0 C, where the trim mirror's fb leg ran out of VSD and I6 fell by 10%. fb must stay below
+   about 0.83 V there (pg sits at 0.71 V).
+
+   The last step combined the 12-unit cascode, a 0.15u x 10u follower on two 0.5u x 10u
+   diodes and, in bmul, twice the M3 current in the VB branch (see "Gate leakage on VB against
+   the ff temperature coefficient"). The VB leakage in this table leaves out the start-up's VB
+   sense, about 0.1% more in coreop (scratch, schematic, 2026-12-24 near 23:50 UTC):
+
+   ==========  =========  ==========  ==========  ==========  ========  ========
+   Point       IOUT       M5 margin   M6 margin   VB leak     fb - g    Follower
+   ==========  =========  ==========  ==========  ==========  ========  ========
+   tt 0 C      100.9 nA   70.7 mV     261 mV      0.20%       0.230 V   4.0 nA
+   tt 70 C     102.8 nA   89.5 mV     162 mV      0.34%       0.232 V   14.0 nA
+   ss 0 C      101.4 nA   64.0 mV     360 mV      0.08%       0.283 V   2.1 nA
+   ss 70 C     104.4 nA   81.1 mV     259 mV      0.13%       0.285 V   8.9 nA
+   ff 0 C      94.9 nA                166 mV      0.48%       0.177 V   7.5 nA
+   ff 70 C     98.3 nA                67 mV       0.83%       0.180 V   21.0 nA
+   ==========  =========  ==========  ==========  ==========  ========  ========
+
+   From the two ends the box figure would be about 270, 410 and 500 ppm/C at tt, ss and ff.
+   fb sits at 0.70 V at ss and 0 C. The change costs about 25 um2 of gate and one more net in
+   stcell, 2 to 21 nA in the follower, and about 70 nA in bmul. M4 at half its area would
+   raise sigma_eff to about 2.45 mV. fb, which the start-up senses, would sit 0.18 to 0.28 V
+   higher, so the start-up would have to be checked again (startup, brownout and 1 ms ramp
+   benches), and g is a new slow node inside the cell loop (loop_stability at every corner).
+   coreop would look for M6 by its gate on g. The change waits for a fresh review of the
+   topology before it is built, so core_m6_margin stays on signoff/pending.
+
+Gate leakage on VB against the ff temperature coefficient (open)
+   At ff and 70 C the thin gates on VB take 2.53% of the M4 branch (coreop, extracted): M3
+   about 0.70 nA, M4 0.92 nA, M5 0.07 nA and the start-up's VB sense 0.14 nA, while the
+   cascode's overlap returns about 0.08 nA. Two changes of sizes and counts were tried in
+   scratch runs of the full core (schematic, 2026-12-25 near 00:00 to 00:25 UTC):
+
+   - The VB branch at twice the M3 branch (xmp4 and xmp4c with m=2) with M4 as 12 units, which
+     keeps G at 4 and VB in place, reads 0.83% at ff and 70 C. But VB then rises by 5.5 mV
+     there, and with the 16-unit cascode IOUT at ff went from 95.2 and 99.5 nA to 96.5 and
+     103.2 nA at 0 and 70 C,
+     about 960 ppm/C against the 700 of the plan. sigma_eff would rise to about 2.45 mV.
+   - M3 and M4 from 0.35u x 3.5u units (the same W/L, half the area) read 1.37% at ff and
+     70 C, but IOUT at ff became 92.6 and 100.1 nA at 0 and 70 C, about 1100 ppm/C, beyond
+     the 1000 ppm/C limit. sigma_eff would rise to about 2.66 mV.
+
+   The leakage has been lowering VB at the hot ff end, which hides the lift that M6 out of
+   saturation gives there. Any cut that reaches 2% raises IOUT at ff and 70 C by more than
+   the coefficient can take, unless M6 is saturated at the same time, as in the combined
+   scratch run above. core_vb_leakage stays on signoff/pending with the level shift.
+
 Trim mirror (trimdac)
 ---------------------
 

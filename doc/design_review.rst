@@ -202,19 +202,23 @@ case and whether that run exists yet.
    * - V7
      - M6 left saturation at ff and 70 C (fb - vp of 40 mV).
      - serious
-     - M6 is now four 12u x 1u units in deep weak inversion, but fb - vp is still 61 mV at
-       ff_70C_1v32 (scratch operating point, schematic), about 2 VT, so the diode keeps 13%
-       of drain dependence there. The temperature coefficient at ff (tc bench) includes it.
-       The coreop bench reads PSP's VDS - VDSsat of its drain-end element: -92 mV at
-       ff_70C_1v32 and 70 C, 40 mV at tt and 0 C (row core_m6_margin). Listed as pending.
+     - Not fixed. M6 is four 12u x 1u units in deep weak inversion, and as a diode its VDS is
+       its VGS, 64 mV at ff_70C_1v32 and 70 C against PSP's VDSsat of 123 mV. The coreop
+       bench reads -92.4 mV at ff and 70 C, -57.2 mV at tt and 70 C and -12.0 mV at ss and
+       70 C (row core_m6_margin, extracted, 2026-12-25). Narrower M6 units stay short of
+       50 mV and move the current by up to 80%. A follower-driven level shift for M6's drain
+       read 67 mV at ff and 70 C in a scratch run and waits for a review of the topology
+       (doc/design_notes.rst). Listed as pending.
      - bench/coreop.py at every corner and both temperature ends; bench/tc.sp.
    * - V8
      - M5 sat at the edge of saturation at ss, 0 C, 1.08 V.
      - minor
-     - Not fixed. The coreop bench reads PSP's VDS - VDSsat of M5's drain-end element: -1 to
-       9 mV over the corners and temperature ends (row core_m5_margin). A wider, shorter
-       cascode (20u x 0.5u) did not raise it.
-     - bench/coreop.py at every corner and both temperature ends. Listed as pending.
+     - The cascode is now 12 parallel 10u x 1u units in deep weak inversion, so its VGS leaves
+       M5 more VDS. The coreop bench reads at least 57.1 mV of VDS - VDSsat on M5's drain-end
+       element (ss_0C_1v08 and 0 C) and up to 84.9 mV (ff and 70 C), extracted, 2026-12-25.
+       The cascode's gate-drain tunnelling into VB costs about 0.7 %/V of line regulation at
+       ff (doc/design_notes.rst, "M5 cascode in deeper weak inversion").
+     - bench/coreop.py at every corner and both temperature ends (row core_m5_margin). Met.
    * - V9
      - The untrimmed current spread 2.45 to 1 over the corners, beyond the trim's 1.89 to 1.
      - serious
@@ -261,6 +265,9 @@ case and whether that run exists yet.
      - Partly. M3 and M4 have a quarter of their former gate area, which halves the VB slope
        difference between ss and ff, but with it sigma_eff as built is 2.1 mV (M1 1.05,
        M2 0.30, M3 1.00, M4 1.21, M5 0.58, M6 0.56, M7 0.42 mV). The VB branch still carries
-       the M3 branch's current.
-     - trimsweep mismatch_yield (40 samples at ss). The leakage share on VB is not measured
-       by a committed bench; listed as pending.
+       the M3 branch's current, and the leakage share on VB is 2.53% at ff and 70 C (coreop,
+       extracted, 2026-12-25). Twice the M3 current in the VB branch gave 0.83% but 2.45 mV
+       and about 960 ppm/C at ff, because M6 out of saturation then lifts the hot end; it
+       waits for the M6 level shift (doc/design_notes.rst).
+     - bench/coreop.py (row core_vb_leakage) and trimsweep mismatch_yield (40 samples at ss).
+       Listed as pending.
