@@ -503,7 +503,20 @@ M5 cascode in deeper weak inversion
 
    Before, the tc bench read 197, 340 and 587 ppm/C. The cascode's overlap current into VB
    also trims the VB leakage share at ff and 70 C from 2.59 to 2.53%. loop_stability at tt
-   reads -1.68 dB and power 0.509 uW, as before.
+   reads -1.68 dB and power 0.509 uW, as before. The tc bench at 1.08 V gives an untrimmed
+   current of 104.1, 106.6 and 94.7 nA at 27 C at tt, ss and ff, and the trimdac bench gives
+   103.0 nA out at code 32 per 100 nA of M5 current (scratch copy of its deck at tt), so the
+   search lands near codes 28, 26 and 38 (before 29, 26 and 39), well inside 8 to 55. The
+   trimsweep bench itself was not run.
+
+   The 12 units add 120 um2 of thin gate on VB. The startup benches were not run, but the same
+   scratch runs of the full core from the 10 us ramp (all blocks schematic, 0.5 us maximum
+   step, so peaks are coarse) show t90 unchanged within 0.6 us, while the settling to 10%
+   moved from 18.2 to 23.0 us at tt and 0 C, 20.8 to 30.2 us at ss and 0 C, 33.1 to 19.1 us at
+   ff and 0 C and stayed at 69 us at ss and 70 C. The peak rose from 16.8 to 22.5 and from 23.5
+   to 28.1 times the final current at tt and ss at 0 C and fell at ff and 0 C and at ss and 70 C.
+   The start-up rows (startup_settle, startup_peak) are already on signoff/pending and need
+   their own benches after this change.
 
 M6 margin within the present topology (open)
    M6 is a diode, so its VDS is its VGS, 64 mV for the whole stack and 31 mV for the drain-end
