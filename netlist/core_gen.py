@@ -64,9 +64,10 @@ def stcell():
              "* IREF100N subthreshold cell: M5 at VB over VP = VGS7 - VGS6",
              ".subckt stcell vdd vss vb pg fb", "",
              "* cascode holds VDS5 against the supply, 12 x (10u x 1u) in parallel",
-             "* Both gates sit on VB, so VDS5 = VGS5 - VGS(cascode). The cascode runs in deep weak",
-             "* inversion (0.8 nA/um) to keep its VGS small: one 10u x 1u left M5 at the edge of",
-             "* saturation at ss and 0 C, and 0.5u lengths lose the width gain to a higher threshold.",
+             "* Both gates sit on VB, so VDS5 = VGS5 - VGS(cascode). At 0.8 nA/um the cascode's VGS",
+             "* is about 60 mV below that at 10 nA/um (gm/ID tables, ss), which one 10u x 1u unit ran",
+             "* at, leaving M5 at the edge of saturation at ss and 0 C. Length does not help: 1u to 5u",
+             "* give the same VGS per um of width, and 0.5u loses the width gain to a higher threshold.",
              "* Not wider: gate-drain tunnelling of the cascode feeds VB from pg, which moves with",
              "* VDD, and 16 units raised the ff line figure by about 1 %/V."]
     lines += [f"xm5c_{k} pg vb d5 vss {n} w=10u l=1u" for k in range(1, 13)]
