@@ -549,16 +549,16 @@ M6 drain level shift (analysed, not built)
    Scratch runs of the full core (schematic, 2026-12-24 near 23:45 UTC) with the one-unit
    cascode:
 
-   =====================================  ========  =========  ==========  ========  =======
+   =====================================  ========  =========  ==========  ========  ========
    Follower, sink                         Point     fb - g     M6 margin   Follower  IOUT
-   =====================================  ========  =========  ==========  ========  =======
+   =====================================  ========  =========  ==========  ========  ========
    none (as built)                        ff 70 C   0          -92.7 mV              98.0 nA
    0.5u x 2u, 2 x 0.5u x 20u              ff 70 C   0.091 V    -19.4 mV              94.0 nA
    0.15u x 10u, 2 x 0.5u x 20u            ff 70 C   0.144 V    31.3 mV     11.9 nA   93.4 nA
    0.15u x 10u, 2 x 0.5u x 20u            ss 0 C    0.278 V    355 mV      1.7 nA    102.3 nA
    1u x 2u, 1 x 1u x 5u                   ff 70 C   0.248 V    130 mV      630 nA    92.4 nA
    0.15u x 2u, 1 x 1u x 5u                ss 0 C    0.604 V    671 mV                100.0 nA
-   =====================================  ========  =========  ==========  ========  =======
+   =====================================  ========  =========  ==========  ========  ========
 
    With M6 saturated, IOUT at ff and 70 C falls by about 5%, while 0 C hardly moves. The
    1u x 2u follower drew far too much current, and the 0.15u x 2u one put fb at 1.02 V at ss and
