@@ -535,8 +535,14 @@ M6 margin within the present topology (open)
 
    The single long element has a lower threshold than the 1u units, so its VGS is smaller
    still. Even a tenfold narrower M6 stays short of 50 mV, and the current nearly doubles, so
-   M5 and M7 would have to be sized again for the temperature coefficient. The fix is a level
-   shift for M6's drain (below).
+   M5 and M7 would have to be sized again for the temperature coefficient. To see whether
+   any sizing of M5, M6 and M7 would do, a scratch copy of tools/stcell_search.py also read
+   PSP's vsat of M6's drain-end element and added a penalty below 50 mV. On the present cell
+   it reproduces the full core's margins within a few mV (41 and -57 mV at tt, -3 and -92 mV at
+   ff, 0 and 70 C). Of 240 random geometries (seed 5, VB(T) of the full core with the 12-unit
+   cascode), none kept M6 50 mV over VDSsat at every corner. The best reached 12 mV, at 4 to 10
+   times the target current and with a worse temperature coefficient. The fix is a level shift
+   for M6's drain (below).
 
 M6 drain level shift (analysed, not built)
    Only M6's drain has to sit above its gate. A cascode between fb and M6's drain cannot do
