@@ -1099,6 +1099,15 @@ Decision time at the az edge
    charge agree with trapezoid means of the saved record (bench/measure.py, time_mean) within
    0.04% of 100 nA in a scratch run of the same deck (6.17 against 6.13% at tt before the fix).
 
+Supply source resistance
+   The benches used to drive VDD straight from a PWL source. Every bench now feeds VDD through
+   10 ohm with 100 pF of decoupling at the block. In the icomp bench at ff_70C_1v32 this stopped
+   the run with "Timestep too small" on node vdd at 580 us, near the last bit of the offset
+   search, and with 1 nF instead of 100 pF already at 182 us (signoff sim, 2026-12-25 near
+   01:00 UTC). That bench runs at trtol 1 and abstol 1e-14 for its power-down edge, and its
+   behavioural trim source switches sign with cmp, which we suspect once VDD is a node of its
+   own. It keeps the ideal source for now, and that stands on signoff/pending.
+
 Layout
 ------
 
