@@ -1,10 +1,7 @@
 bmul: VB after a supply ramp, with a start-up kick on pb and the subthreshold cell's gates as load
 
 * The kick stands in for the start-up block: 50 nA out of pb for 20 us after the ramp.
-vsup vsrc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 pwl(0 0 10u {vdd})
 ikick pb 0 pwl(0 0 10u 0 11u 50n 30u 50n 31u 0)
 xbmul vdd 0 vb pb pb bmul
 

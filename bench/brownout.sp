@@ -3,7 +3,7 @@
 
 * The ramp and both edges are cut into 0.25 us pieces, whose breakpoints keep the step short
 * while the supply moves and let it grow to 2 us elsewhere.
-vsup vsrc 0 pwl(
+vsup vdd 0 pwl(
 + 0u 0 0.25u {0.025*vdd} 0.5u {0.05*vdd} 0.75u {0.075*vdd} 1u {0.1*vdd} 1.25u {0.125*vdd}
 + 1.5u {0.15*vdd} 1.75u {0.175*vdd} 2u {0.2*vdd} 2.25u {0.225*vdd} 2.5u {0.25*vdd} 2.75u {0.275*vdd}
 + 3u {0.3*vdd} 3.25u {0.325*vdd} 3.5u {0.35*vdd} 3.75u {0.375*vdd} 4u {0.4*vdd} 4.25u {0.425*vdd}
@@ -13,9 +13,6 @@ vsup vsrc 0 pwl(
 + 9u {0.9*vdd} 9.25u {0.925*vdd} 9.5u {0.95*vdd} 9.75u {0.975*vdd} 10u {vdd}
 + 200u {vdd} 200.25u {vdd - 0.25*(vdd - 0.4)} 200.5u {vdd - 0.5*(vdd - 0.4)} 200.75u {vdd - 0.75*(vdd - 0.4)} 201u 0.4
 + 221u 0.4 221.25u {0.4 + 0.25*(vdd - 0.4)} 221.5u {0.4 + 0.5*(vdd - 0.4)} 221.75u {0.4 + 0.75*(vdd - 0.4)} 222u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

@@ -23,10 +23,7 @@ DECK = """* core operating point at the end of a supply ramp
 * stopped runs with 'Timestep too small' at ss and 0 C.
 .options method=gear reltol=1e-4 trtol=3 rshunt=1e15
 
-vsup vsrc 0 pwl(0 0 10u {{vdd}})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 pwl(0 0 10u {{vdd}})
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

@@ -3,10 +3,7 @@
 
 * One run climbs a supply staircase. Each 60 mV step moves IOUT by well under 1%, so it settles
 * much faster than a start from zero, and only the first plateau waits for the full start-up.
-vsup vsrc 0 pwl(0 0 10u 1.08 400u 1.08 401u 1.14 550u 1.14 551u 1.2 700u 1.2 701u 1.26 850u 1.26 851u 1.32 1000u 1.32)
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 pwl(0 0 10u 1.08 400u 1.08 401u 1.14 550u 1.14 551u 1.2 700u 1.2 701u 1.26 850u 1.26 851u 1.32 1000u 1.32)
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

@@ -8,10 +8,7 @@ IREF100N whole macro: power-up, SAR trim against the forced test current, delive
 .options method=gear reltol=1e-5 trtol=3
 
 * supply and tester pins
-vdd vsrc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 24.98u 50u)
 vrst rst_src 0 pwl(0 0 15u 0 15.02u {vdd})
 vten ten_src 0 pwl(0 0 20u 0 20.02u {vdd})

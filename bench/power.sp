@@ -5,10 +5,7 @@ IREF100N supply power with the comparator off, delivered output current excluded
 * stopped runs with 'Timestep too small' at ss and 0 C.
 .options method=gear reltol=1e-4 trtol=3
 
-vdd vsrc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 pwl(0 0 10u {vdd})
 
 * static logic levels at the reset code 32; the trim logic itself is not in this bench
 vhigh high 0 pwl(0 0 10u {vdd})

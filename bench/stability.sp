@@ -4,10 +4,7 @@
 * A closed copy of the core starts up on a supply ramp and settles. Its pb and fb voltages then
 * hold the broken copy below at the same operating point, so no DC solve has to find the running
 * state of a self-biased circuit (a bare solve lands in the zero-current state or a high one).
-vramp vsrcc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrcc vsrcc vddc 10
-cdecc vddc 0 100p
+vramp vddc 0 pwl(0 0 10u {vdd})
 vmeasc ioutc loadc 0
 xcore vddc vss vss vss vss vss vss vddc vss vss ioutc itrimc ihalfc iref_core
 xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
@@ -19,10 +16,7 @@ xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
 * returned into the holding source over the current the driving source delivers.
 * Every source of the broken copy carries a zero PWL, so that copy sits unpowered through the
 * transient (it only slows the run down) and takes its DC value in the operating point.
-vsup vsrc 0 dc {vdd} pwl(0 0 1 0)
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 dc {vdd} pwl(0 0 1 0)
 vss vss 0 0
 vcode c5 0 dc {vdd} pwl(0 0 1 0)
 vmeas iout load 0

@@ -4,7 +4,7 @@
 * The ramp is a straight line cut into 0.25 us pieces. Each corner is a breakpoint, which keeps
 * the step short while the core starts and lets it grow to 2 us afterwards (half the CPU time,
 * figures within 0.5 us of a 0.25 us maximum step).
-vsup vsrc 0 pwl(
+vsup vdd 0 pwl(
 + 0u 0 0.25u {0.025*vdd} 0.5u {0.05*vdd} 0.75u {0.075*vdd} 1u {0.1*vdd} 1.25u {0.125*vdd}
 + 1.5u {0.15*vdd} 1.75u {0.175*vdd} 2u {0.2*vdd} 2.25u {0.225*vdd} 2.5u {0.25*vdd} 2.75u {0.275*vdd}
 + 3u {0.3*vdd} 3.25u {0.325*vdd} 3.5u {0.35*vdd} 3.75u {0.375*vdd} 4u {0.4*vdd} 4.25u {0.425*vdd}
@@ -12,9 +12,6 @@ vsup vsrc 0 pwl(
 + 6u {0.6*vdd} 6.25u {0.625*vdd} 6.5u {0.65*vdd} 6.75u {0.675*vdd} 7u {0.7*vdd} 7.25u {0.725*vdd}
 + 7.5u {0.75*vdd} 7.75u {0.775*vdd} 8u {0.8*vdd} 8.25u {0.825*vdd} 8.5u {0.85*vdd} 8.75u {0.875*vdd}
 + 9u {0.9*vdd} 9.25u {0.925*vdd} 9.5u {0.95*vdd} 9.75u {0.975*vdd} 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

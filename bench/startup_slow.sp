@@ -1,10 +1,7 @@
 * IREF100N core: start-up from all nodes at 0 V on a 1 ms supply ramp
 .include $ROOT/netlist/iref_core.spice
 
-vsup vsrc 0 pwl(0 0 1m {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 pwl(0 0 1m {vdd})
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

@@ -3,10 +3,7 @@ stcell: M5 output current with VB forced, on the trim mirror's diode and feedbac
 
 * VB stands in for bmul, which has its own row; pg and fb see the trim mirror's
 * pMOS units (0.5u x 20u), four on the diode and one into fb
-vsup vsrc 0 {vdd}
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 {vdd}
 vbias vb 0 {vbias}
 xcell vdd 0 vb pg fb stcell
 vmeas pgd pg 0

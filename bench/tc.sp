@@ -1,10 +1,7 @@
 * IREF100N core: untrimmed IOUT over 0 to 70 C at the reset code
 .include $ROOT/netlist/iref_core.spice
 
-vsup vsrc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vsup vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core

@@ -9,10 +9,7 @@ trimdac: trim range, step, leakage, line and output resistance of the trim mirro
 .nodeset v(pg)={vdd-0.3} v(xdac.vcas)={vdd-0.42} v(xdac.nb)=0.15
 
 * supply and the core's M5 current (rows are ratios, so one value serves every corner)
-vdd vsrc 0 {vdd}
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 {vdd}
 ii5 pg 0 97.6n
 
 * M6 stand-in on fb, channel load on iout

@@ -2,10 +2,7 @@ trimdac_settle: IOUT, the comparator path and vcas after tsel changes over, trim
 .options method=gear reltol=1e-4 gmin=1e-14
 .nodeset v(pg)={vdd-0.3} v(xdac.vcas)={vdd-0.42}
 
-vdd vsrc 0 {vdd}
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 {vdd}
 
 * M5 stand-in: its current with a drain's impedance beside it
 ii5 pg 0 97.6n

@@ -34,10 +34,7 @@ DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
 .options method=gear reltol=1e-4 trtol=3
 
 * The core starts at the first supply, then the supply steps to the others.
-vdd vsrc 0 pwl({supply})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 pwl({supply})
 {codes}
 vlow low 0 0
 * ITEST is tied to VSS in use

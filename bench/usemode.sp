@@ -6,10 +6,7 @@ IREF100N in use: TRIM_EN low from power-up, no reset pulse, clock stopped, code 
 .options method=gear reltol=1e-5 trtol=3
 
 * supply; RST_N follows the supply and is never pulsed, TRIM_EN and CLK stay low
-vdd vsrc 0 pwl(0 0 10u {vdd})
-* 10 ohm source resistance and 100 pF of decoupling
-rsrc vsrc vdd 10
-cdec vdd 0 100p
+vdd vdd 0 pwl(0 0 10u {vdd})
 rrst vdd rst 50
 vlow low_src 0 0
 rten low_src ten 50

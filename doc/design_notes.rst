@@ -659,6 +659,16 @@ M5 cascode in deeper weak inversion
    search lands near codes 28, 26 and 38 (before 29, 26 and 39), well inside 8 to 55. The
    trimsweep bench itself was not run.
 
+   The 12 units were taken out again. With the new trim mirror and start-up beside them, the
+   signoff run started 2026-12-25 01:01 UTC on commit 211b99d read startup_time 76.4 us at
+   ff_70C_1v32 and 70 C against the locked 50 us (M5 margin 57.1 to 84.9 mV, line 2.29 %/V at ff
+   in the same run). IOUT reached 60 nA at 8 us, sagged to 51 nA when the kicks let go and crept
+   up with a time constant of 32 us. The same deck with the former stcell in place of the new
+   one read t90 5.5 us, and without the bench's supply resistance 76.5 us again (scratch
+   copies, 2026-12-25 near 01:30 UTC), so the 120 um2 of cascode gate on VB is what slows the
+   start. The cascode is one 10u x 1u unit again, and core_m5_margin stays on
+   signoff/pending. A wide cascode needs a start-up that charges VB's larger gate load.
+
    The 12 units add 120 um2 of thin gate on VB. The startup benches were not run, but the same
    scratch runs of the full core from the 10 us ramp (all blocks schematic, 0.5 us maximum
    step, so peaks are coarse) show t90 unchanged within 0.6 us, while the settling to 10%
@@ -1100,13 +1110,15 @@ Decision time at the az edge
    0.04% of 100 nA in a scratch run of the same deck (6.17 against 6.13% at tt before the fix).
 
 Supply source resistance
-   The benches used to drive VDD straight from a PWL source. Every bench now feeds VDD through
-   10 ohm with 100 pF of decoupling at the block. In the icomp bench at ff_70C_1v32 this stopped
-   the run with "Timestep too small" on node vdd at 580 us, near the last bit of the offset
-   search, and with 1 nF instead of 100 pF already at 182 us (signoff sim, 2026-12-25 near
-   01:00 UTC). That bench runs at trtol 1 and abstol 1e-14 for its power-down edge, and its
-   behavioural trim source switches sign with cmp, which we suspect once VDD is a node of its
-   own. It keeps the ideal source for now, and that stands on signoff/pending.
+   The benches drive VDD straight from a PWL source. We tried 10 ohm with 100 pF of decoupling
+   at the block in every bench. In the icomp bench at ff_70C_1v32 the run stopped with
+   "Timestep too small" on node vdd at 580 us, near the last bit of the offset search, and with
+   1 nF instead of 100 pF already at 182 us (signoff sim, 2026-12-25 near 01:00 UTC). That bench
+   runs at trtol 1 and abstol 1e-14 for its power-down edge. In the signoff run started
+   2026-12-25 01:01 UTC on commit 211b99d the brownout bench at ff_70C_1v32 and 0 C stopped the
+   same way on node vdd at 200.4 us, the falling edge of the dip. The other benches ran, and
+   the start-up deck at ff and 70 C read the same t90 with and without the resistance. The
+   change was taken out again, and the ideal source stands on signoff/pending.
 
 Layout
 ------

@@ -219,12 +219,14 @@ case and whether that run exists yet.
    * - V8
      - M5 sat at the edge of saturation at ss, 0 C, 1.08 V.
      - minor
-     - The cascode is now 12 parallel 10u x 1u units in deep weak inversion, so its VGS leaves
-       M5 more VDS. The coreop bench reads at least 57.1 mV of VDS - VDSsat on M5's drain-end
-       element (ss_0C_1v08 and 0 C) and up to 84.9 mV (ff and 70 C), extracted, 2026-12-25.
-       The cascode's gate-drain tunnelling into VB costs about 0.7 %/V of line regulation at
-       ff (doc/design_notes.rst, "M5 cascode in deeper weak inversion").
-     - bench/coreop.py at every corner and both temperature ends (row core_m5_margin). Met.
+     - Not fixed. The coreop bench reads PSP's VDS - VDSsat of M5's drain-end element: -2.9 mV
+       at ss_0C_1v08 and 0 C (row core_m5_margin). A cascode of 12 parallel 10u x 1u units in
+       deep weak inversion raised it to 57.1 to 84.9 mV, but its 120 um2 of gate on VB slowed
+       the start at ff_70C_1v32 and 70 C to 76.4 us against the locked 50 us (signoff run
+       started 2026-12-25 01:01 UTC on commit 211b99d), so it was taken out again
+       (doc/design_notes.rst, "M5 cascode in deeper weak inversion").
+     - bench/coreop.py at every corner and both temperature ends (row core_m5_margin). Listed
+       as pending.
    * - V9
      - The untrimmed current spread 2.45 to 1 over the corners, beyond the trim's 1.89 to 1.
      - serious

@@ -924,16 +924,13 @@ def draw_stcell():
     m6 = series_items(canvas, named, [n for n in named if n.startswith("m6_")])
     m7 = series_items(canvas, named, [n for n in named if n.startswith("m7_")])
     dummies = series_items(canvas, named, [n for n in named if n.startswith("md7_")])
-    cascode = series_items(canvas, named, [n for n in named if n.startswith("m5c_")])
+    cascode = series_items(canvas, named, ["m5c"])
     drawn = len(m5) + len(m6) + len(m7) + len(dummies) + len(cascode)
     if drawn != len(devices):
         raise LayoutError(f"stcell holds {len(devices)} devices, the plan draws {drawn}")
 
     mirror = build_row(canvas, "nmos", mirror_sequence(m6, m7, dummies))
-    # the cascode's parallel units side by side, a tie after each half
-    half = (len(cascode) + 1) // 2
-    output = build_row(canvas, "nmos", ["tap"] + cascode[:half] + ["tap"] + cascode[half:]
-                       + [m5[0], "tap", m5[1], m5[2], "tap"])
+    output = build_row(canvas, "nmos", ["tap", cascode[0], m5[0], "tap", m5[1], m5[2], "tap"])
     device_rows = [mirror, output]
     channels = draw_rows(canvas, device_rows, ports)
     report(canvas, "stcell", device_rows, channels)

@@ -52,7 +52,7 @@ def deck(cell, corner, vb, data):
         f"bvb vb 0 v = {vb_expression(vb)}",
         "vpg pg 0 0.9",
         "vm5 pg pgi 0",
-        "xm5c pgi vb d5 0 sg13_lv_nmos w=120u l=1u ng=12",
+        "xm5c pgi vb d5 0 sg13_lv_nmos w=10u l=1u",
         stack("m5", "d5", "vb", "vp", cell["m5"]),
         "f6 0 fb vm5 0.25",
         stack("m6", "fb", "fb", "vp", cell["m6"]),
