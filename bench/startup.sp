@@ -17,7 +17,9 @@ vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
-.options method=gear reltol=1e-4 rshunt=1e15
+* trtol 3 as in the other core benches: at ss and 0 C the ramp stopped with 'Timestep too small'
+* near 9.4 us with the default of 7
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e15
 .save i(vmeas) vdd
 
 .control

@@ -29,9 +29,9 @@ DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
 .include {root}/netlist/iref_core.spice
 .include {root}/netlist/iref_macro.spice
 * A tighter truncation error than the default 7: the start-up's turn-on and release stopped
-* runs with 'Timestep too small'. reltol 1e-4 takes a third fewer steps than 1e-5 and moved
-* IOUT by 2e-5 of its value at ss_0C_1v08.
-.options method=gear reltol=1e-4 trtol=3
+* runs with 'Timestep too small'. At reltol 1e-4 two of 40 samples at ss and 0 C still stopped
+* there near 9.4 us.
+.options method=gear reltol=1e-5 trtol=3
 
 * The core starts at the first supply, then the supply steps to the others.
 vdd vdd 0 pwl({supply})

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Collected 2026-12-24 20:46 UTC from the runs of ``make crossings`` on commit 3321a8c. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
+Collected 2026-12-25 02:13 UTC from the runs of ``make crossings`` on commit a8c628c. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
 
 The status and the netlist of each figure are those that signoff sim printed. It labels every row 'on the schematic', also where stcell and bmul are simulated from their extraction (signoff/pending, signoff_sim_label), so each bench also names the cells that signoff sim listed as schematics. The bench's other cells are extracted. A stopped run gave no value, and its ngspice message stands in the last column.
 
@@ -49,7 +49,7 @@ The rows comparator_off, power hold only at the corners that signoff/iref.toml n
 tc
 --
 
-Simulated as schematics: startup, trimdac.
+Simulated as schematics: startup.
 
 .. list-table::
    :header-rows: 1
@@ -63,93 +63,93 @@ Simulated as schematics: startup, trimdac.
      - Point
    * - ss_0C_1v08
      - tc_untrimmed
-     - no value
+     - 347.576 ppm/C
      - at most 1000 ppm/C
-     - stopped
-     -
-     - at ss_0C_1v08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.36714e-06, timestep = 6.25e-19: trouble with node "iout", tran simulation(s) aborted
+     - met
+     - schematic
+     - ss_0C_1v08
    * - ss_0C_1v08
      - tc_untrimmed_stretch
-     - no value
+     - 347.576 ppm/C
      - at most 500 ppm/C
-     - stopped
-     -
-     - at ss_0C_1v08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.36714e-06, timestep = 6.25e-19: trouble with node "iout", tran simulation(s) aborted
+     - met
+     - schematic
+     - ss_0C_1v08
    * - ff_70C_1v08
      - tc_untrimmed
-     - 163.371 ppm/C
+     - 163.911 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ff_70C_1v08
    * - ff_70C_1v08
      - tc_untrimmed_stretch
-     - 163.371 ppm/C
+     - 163.911 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - tc_untrimmed
-     - 193.597 ppm/C
+     - 180.531 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - sf_27C_1v20
    * - sf_27C_1v20
      - tc_untrimmed_stretch
-     - 193.597 ppm/C
+     - 180.531 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - tc_untrimmed
-     - 165.516 ppm/C
+     - 144.661 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - fs_27C_1v20
    * - fs_27C_1v20
      - tc_untrimmed_stretch
-     - 165.516 ppm/C
+     - 144.661 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - tc_untrimmed
-     - 170.151 ppm/C
+     - 170.249 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ff_70C_1v32_rcwcs
      - tc_untrimmed_stretch
-     - 170.151 ppm/C
+     - 170.249 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - tc_untrimmed
-     - no value
+     - 347.575 ppm/C
      - at most 1000 ppm/C
-     - stopped
-     -
-     - at ss_0C_1v08_rcbcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.36714e-06, timestep = 6.25e-19: trouble with node "iout", tran simulation(s) aborted
+     - met
+     - schematic
+     - ss_0C_1v08_rcbcs
    * - ss_0C_1v08_rcbcs
      - tc_untrimmed_stretch
-     - no value
+     - 347.575 ppm/C
      - at most 500 ppm/C
-     - stopped
-     -
-     - at ss_0C_1v08_rcbcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.36714e-06, timestep = 6.25e-19: trouble with node "iout", tran simulation(s) aborted
+     - met
+     - schematic
+     - ss_0C_1v08_rcbcs
 
 line
 ----
 
-Simulated as schematics: startup, trimdac.
+Simulated as schematics: startup.
 
 .. list-table::
    :header-rows: 1
@@ -163,42 +163,42 @@ Simulated as schematics: startup, trimdac.
      - Point
    * - ss_0C_1v08
      - line_regulation
-     - 1.77014 %/V
+     - 1.77412 %/V
      - at most 3 %/V
      - met
      - schematic
      - ss_0C_1v08 temp=27
    * - ff_70C_1v08
      - line_regulation
-     - 2.17916 %/V
+     - 1.58735 %/V
      - at most 3 %/V
      - met
      - schematic
      - ff_70C_1v08 temp=27
    * - sf_27C_1v20
      - line_regulation
-     - 1.98023 %/V
+     - 1.58137 %/V
      - at most 3 %/V
      - met
      - schematic
      - sf_27C_1v20 temp=27
    * - fs_27C_1v20
      - line_regulation
-     - 1.65396 %/V
+     - 1.59702 %/V
      - at most 3 %/V
      - met
      - schematic
      - fs_27C_1v20 temp=27
    * - ff_70C_1v32_rcwcs
      - line_regulation
-     - 2.17916 %/V
+     - 1.60336 %/V
      - at most 3 %/V
      - met
      - schematic
      - ff_70C_1v32_rcwcs temp=27
    * - ss_0C_1v08_rcbcs
      - line_regulation
-     - 1.77014 %/V
+     - 1.77729 %/V
      - at most 3 %/V
      - met
      - schematic
@@ -207,7 +207,7 @@ Simulated as schematics: startup, trimdac.
 stability
 ---------
 
-Simulated as schematics: trimdac, startup.
+Simulated as schematics: startup.
 
 .. list-table::
    :header-rows: 1
@@ -221,51 +221,51 @@ Simulated as schematics: trimdac, startup.
      - Point
    * - ss_0C_1v08
      - loop_stability
-     - -1.63362 dB
+     - -1.63319 dB
      - at most 0 dB
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - loop_stability
-     - -1.81516 dB
+     - -1.81021 dB
      - at most 0 dB
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - loop_stability
-     - -1.67676 dB
+     - -1.67578 dB
      - at most 0 dB
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - loop_stability
-     - -1.69922 dB
+     - -1.69631 dB
      - at most 0 dB
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - loop_stability
-     - -1.81666 dB
+     - -1.81186 dB
      - at most 0 dB
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - loop_stability
-     - -1.63362 dB
+     - no value
      - at most 0 dB
-     - met
-     - schematic
-     - ss_0C_1v08_rcbcs
+     - stopped
+     -
+     - at ss_0C_1v08_rcbcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.57297e-06, timestep = 6.25e-19: trouble with node "ioutc", tran simulation(s) aborted
 
 startup
 -------
 
-Simulated as schematics: startup, trimdac.
+Simulated as schematics: startup.
 
 .. list-table::
    :header-rows: 1
@@ -279,177 +279,177 @@ Simulated as schematics: startup, trimdac.
      - Point
    * - ss_0C_1v08
      - startup_time
-     - 8.82217 us
+     - no value
      - at most 50 us
-     - met
-     - schematic
-     - ss_0C_1v08 temp=0; 2 values from 8.6969 to 8.8222
+     - stopped
+     -
+     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
    * - ss_0C_1v08
      - startup_no_zero_state
-     - 104.124 nA
+     - no value
      - at least 50 nA
-     - met
-     - schematic
-     - ss_0C_1v08 temp=0; 2 values from 104.12 to 106.73
+     - stopped
+     -
+     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
    * - ss_0C_1v08
      - startup_settle
-     - 91.7969 us
+     - no value
      - at most 50 us
-     - missed
-     - schematic
-     - ss_0C_1v08 temp=70; 2 values from 79.131 to 91.797, 2 outside
+     - stopped
+     -
+     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
    * - ss_0C_1v08
      - startup_peak
-     - 23.5904
+     - no value
      - at most 1.5
-     - missed
-     - schematic
-     - ss_0C_1v08 temp=0; 2 values from 3.9409 to 23.59, 2 outside
+     - stopped
+     -
+     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
    * - ff_70C_1v08
      - startup_time
-     - 138.129 us
+     - 7.89096 us
      - at most 50 us
-     - missed
+     - met
      - schematic
-     - ff_70C_1v08 temp=70; 2 values from 6.848 to 138.13, 1 outside
+     - ff_70C_1v08 temp=0; 2 values from 6.5865 to 7.891
    * - ff_70C_1v08
      - startup_no_zero_state
-     - 99.2646 nA
+     - 99.2885 nA
      - at least 50 nA
      - met
      - schematic
-     - ff_70C_1v08 temp=0; 2 values from 99.265 to 99.571
+     - ff_70C_1v08 temp=0; 2 values from 99.288 to 99.357
    * - ff_70C_1v08
      - startup_settle
-     - 138.129 us
+     - 72.1602 us
      - at most 50 us
      - missed
      - schematic
-     - ff_70C_1v08 temp=70; 2 values from 84.34 to 138.13, 2 outside
+     - ff_70C_1v08 temp=70; 2 values from 51.247 to 72.16, 2 outside
    * - ff_70C_1v08
      - startup_peak
-     - 10.8033
+     - 10.541
      - at most 1.5
      - missed
      - schematic
-     - ff_70C_1v08 temp=0; 2 values from 1 to 10.803, 1 outside
+     - ff_70C_1v08 temp=0; 2 values from 1.5073 to 10.541, 2 outside
    * - sf_27C_1v20
      - startup_time
-     - 7.32409 us
+     - no value
+     - at most 50 us
+     - stopped
+     -
+     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
+   * - sf_27C_1v20
+     - startup_no_zero_state
+     - no value
+     - at least 50 nA
+     - stopped
+     -
+     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
+   * - sf_27C_1v20
+     - startup_settle
+     - no value
+     - at most 50 us
+     - stopped
+     -
+     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
+   * - sf_27C_1v20
+     - startup_peak
+     - no value
+     - at most 1.5
+     - stopped
+     -
+     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
+   * - fs_27C_1v20
+     - startup_time
+     - 8.12027 us
      - at most 50 us
      - met
      - schematic
-     - sf_27C_1v20 temp=0; 2 values from 6.826 to 7.3241
-   * - sf_27C_1v20
+     - fs_27C_1v20 temp=70; 2 values from 7.8916 to 8.1203
+   * - fs_27C_1v20
      - startup_no_zero_state
-     - 102.492 nA
+     - 103.639 nA
      - at least 50 nA
      - met
      - schematic
-     - sf_27C_1v20 temp=0; 2 values from 102.49 to 103.89
-   * - sf_27C_1v20
+     - fs_27C_1v20 temp=0; 2 values from 103.64 to 104.7
+   * - fs_27C_1v20
      - startup_settle
-     - 79.3366 us
+     - 63.7705 us
      - at most 50 us
      - missed
      - schematic
-     - sf_27C_1v20 temp=70; 2 values from 66.056 to 79.337, 2 outside
-   * - sf_27C_1v20
+     - fs_27C_1v20 temp=70; 2 values from 32.819 to 63.77, 1 outside
+   * - fs_27C_1v20
      - startup_peak
-     - 13.2938
+     - 18.7142
      - at most 1.5
      - missed
      - schematic
-     - sf_27C_1v20 temp=0; 2 values from 3.5912 to 13.294, 2 outside
-   * - fs_27C_1v20
+     - fs_27C_1v20 temp=0; 2 values from 3.9616 to 18.714, 2 outside
+   * - ff_70C_1v32_rcwcs
      - startup_time
-     - 7.97052 us
+     - 6.77081 us
      - at most 50 us
      - met
      - schematic
-     - fs_27C_1v20 temp=70; 2 values from 7.0269 to 7.9705
-   * - fs_27C_1v20
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 5.5361 to 6.7708
+   * - ff_70C_1v32_rcwcs
      - startup_no_zero_state
-     - 103.819 nA
+     - 99.6393 nA
      - at least 50 nA
      - met
      - schematic
-     - fs_27C_1v20 temp=0; 2 values from 103.82 to 105.03
-   * - fs_27C_1v20
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 99.639 to 99.793
+   * - ff_70C_1v32_rcwcs
      - startup_settle
-     - 99.4019 us
+     - 45.237 us
      - at most 50 us
-     - missed
+     - met
      - schematic
-     - fs_27C_1v20 temp=70; 2 values from 76.796 to 99.402, 2 outside
-   * - fs_27C_1v20
+     - ff_70C_1v32_rcwcs temp=70; 2 values from 18.814 to 45.237
+   * - ff_70C_1v32_rcwcs
      - startup_peak
-     - 25.2784
+     - 13.2946
      - at most 1.5
      - missed
      - schematic
-     - fs_27C_1v20 temp=0; 2 values from 1.8758 to 25.278, 2 outside
-   * - ff_70C_1v32_rcwcs
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 2.4183 to 13.295, 2 outside
+   * - ss_0C_1v08_rcbcs
      - startup_time
-     - 106.192 us
+     - 11.1155 us
      - at most 50 us
-     - missed
+     - met
      - schematic
-     - ff_70C_1v32_rcwcs temp=70; 2 values from 5.7943 to 106.19, 1 outside
-   * - ff_70C_1v32_rcwcs
+     - ss_0C_1v08_rcbcs temp=70; 2 values from 10.077 to 11.116
+   * - ss_0C_1v08_rcbcs
      - startup_no_zero_state
-     - 99.7616 nA
+     - 104.114 nA
      - at least 50 nA
      - met
      - schematic
-     - ff_70C_1v32_rcwcs temp=0; 2 values from 99.762 to 100.16
-   * - ff_70C_1v32_rcwcs
+     - ss_0C_1v08_rcbcs temp=0; 2 values from 104.11 to 106.69
+   * - ss_0C_1v08_rcbcs
      - startup_settle
-     - 106.192 us
+     - 57.8263 us
      - at most 50 us
      - missed
      - schematic
-     - ff_70C_1v32_rcwcs temp=70; 2 values from 68.853 to 106.19, 2 outside
-   * - ff_70C_1v32_rcwcs
+     - ss_0C_1v08_rcbcs temp=70; 2 values from 37.944 to 57.826, 1 outside
+   * - ss_0C_1v08_rcbcs
      - startup_peak
-     - 15.4395
+     - 12.1172
      - at most 1.5
      - missed
      - schematic
-     - ff_70C_1v32_rcwcs temp=0; 2 values from 1 to 15.44, 1 outside
-   * - ss_0C_1v08_rcbcs
-     - startup_time
-     - 8.82217 us
-     - at most 50 us
-     - met
-     - schematic
-     - ss_0C_1v08_rcbcs temp=0; 2 values from 8.6969 to 8.8222
-   * - ss_0C_1v08_rcbcs
-     - startup_no_zero_state
-     - 104.124 nA
-     - at least 50 nA
-     - met
-     - schematic
-     - ss_0C_1v08_rcbcs temp=0; 2 values from 104.12 to 106.73
-   * - ss_0C_1v08_rcbcs
-     - startup_settle
-     - 91.7969 us
-     - at most 50 us
-     - missed
-     - schematic
-     - ss_0C_1v08_rcbcs temp=70; 2 values from 79.131 to 91.797, 2 outside
-   * - ss_0C_1v08_rcbcs
-     - startup_peak
-     - 23.5904
-     - at most 1.5
-     - missed
-     - schematic
-     - ss_0C_1v08_rcbcs temp=0; 2 values from 3.9409 to 23.59, 2 outside
+     - ss_0C_1v08_rcbcs temp=0; 2 values from 2.1293 to 12.117, 2 outside
 
 trimdac
 -------
 
-Simulated as schematics: sg13g2_buf_1, trimdac.
+Simulated as schematics: sg13g2_buf_1.
 
 .. list-table::
    :header-rows: 1
@@ -463,168 +463,168 @@ Simulated as schematics: sg13g2_buf_1, trimdac.
      - Point
    * - ss_0C_1v08
      - trim_range_down
-     - 30.7309 %
+     - 30.731 %
      - at least 30 %
      - met
      - schematic
      - ss_0C_1v08
    * - ss_0C_1v08
      - trim_range_up
-     - 30.7309 %
+     - 30.731 %
      - at least 30 %
      - met
      - schematic
      - ss_0C_1v08
    * - ss_0C_1v08
      - trim_step
-     - 0.975591 %
+     - 0.975587 %
      - at most 1 %
      - met
      - schematic
      - ss_0C_1v08
    * - ss_0C_1v08
      - trim_leak
-     - 0.0365181 pA
+     - 0.0302104 pA
      - at most 15 pA
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - trim_range_down
-     - 30.6821 %
+     - 30.693 %
      - at least 30 %
      - met
      - schematic
      - ff_70C_1v08
    * - ff_70C_1v08
      - trim_range_up
-     - 30.6821 %
+     - 30.693 %
      - at least 30 %
      - met
      - schematic
      - ff_70C_1v08
    * - ff_70C_1v08
      - trim_step
-     - 0.976213 %
+     - 0.974441 %
      - at most 1 %
      - met
      - schematic
      - ff_70C_1v08
    * - ff_70C_1v08
      - trim_leak
-     - 1.34242 pA
+     - 1.15207 pA
      - at most 15 pA
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - trim_range_down
-     - 30.7208 %
+     - 30.7231 %
      - at least 30 %
      - met
      - schematic
      - sf_27C_1v20
    * - sf_27C_1v20
      - trim_range_up
-     - 30.7208 %
+     - 30.7231 %
      - at least 30 %
      - met
      - schematic
      - sf_27C_1v20
    * - sf_27C_1v20
      - trim_step
-     - 0.975287 %
+     - 0.975341 %
      - at most 1 %
      - met
      - schematic
      - sf_27C_1v20
    * - sf_27C_1v20
      - trim_leak
-     - 0.409614 pA
+     - 0.331086 pA
      - at most 15 pA
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - trim_range_down
-     - 30.7283 %
+     - 30.7289 %
      - at least 30 %
      - met
      - schematic
      - fs_27C_1v20
    * - fs_27C_1v20
      - trim_range_up
-     - 30.7283 %
+     - 30.7289 %
      - at least 30 %
      - met
      - schematic
      - fs_27C_1v20
    * - fs_27C_1v20
      - trim_step
-     - 0.975514 %
+     - 0.975522 %
      - at most 1 %
      - met
      - schematic
      - fs_27C_1v20
    * - fs_27C_1v20
      - trim_leak
-     - 0.135039 pA
+     - 0.111372 pA
      - at most 15 pA
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - trim_range_down
-     - 30.6624 %
+     - 30.6727 %
      - at least 30 %
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ff_70C_1v32_rcwcs
      - trim_range_up
-     - 30.6624 %
+     - 30.6727 %
      - at least 30 %
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ff_70C_1v32_rcwcs
      - trim_step
-     - 0.974705 %
+     - 0.973824 %
      - at most 1 %
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ff_70C_1v32_rcwcs
      - trim_leak
-     - 2.26245 pA
+     - 1.97068 pA
      - at most 15 pA
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - trim_range_down
-     - 30.7309 %
+     - 30.731 %
      - at least 30 %
      - met
      - schematic
      - ss_0C_1v08_rcbcs
    * - ss_0C_1v08_rcbcs
      - trim_range_up
-     - 30.7309 %
+     - 30.731 %
      - at least 30 %
      - met
      - schematic
      - ss_0C_1v08_rcbcs
    * - ss_0C_1v08_rcbcs
      - trim_step
-     - 0.975591 %
+     - 0.975587 %
      - at most 1 %
      - met
      - schematic
      - ss_0C_1v08_rcbcs
    * - ss_0C_1v08_rcbcs
      - trim_leak
-     - 0.0365181 pA
+     - 0.0302104 pA
      - at most 15 pA
      - met
      - schematic
@@ -943,7 +943,7 @@ Simulated as schematics: sg13g2_buf_1, icomp.
 power
 -----
 
-Simulated as schematics: sg13g2_buf_1, icomp, startup, trimdac.
+Simulated as schematics: sg13g2_buf_1, icomp, startup.
 
 .. list-table::
    :header-rows: 1
@@ -957,42 +957,42 @@ Simulated as schematics: sg13g2_buf_1, icomp, startup, trimdac.
      - Point
    * - ss_0C_1v08
      - power
-     - 0.396383 uW
+     - 0.432896 uW
      - at most 1.5 uW
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - power
-     - 0.507366 uW
+     - 0.53562 uW
      - at most 1.5 uW
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - power
-     - 0.468159 uW
+     - 0.501447 uW
      - at most 1.5 uW
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - power
-     - 0.484544 uW
+     - 0.522596 uW
      - at most 1.5 uW
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - power
-     - 0.741253 uW
+     - 0.775099 uW
      - at most 1.5 uW
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - power
-     - 0.396381 uW
+     - 0.432894 uW
      - at most 1.5 uW
      - met
      - schematic
