@@ -324,6 +324,14 @@ Timestep too small at ss after the drawn blocks came in (open)
    core benches use it; the tc and coreop decks at ss and 0 C still stop there. A start-up
    whose kicks turn on gradually is the fix.
 
+   With the supply-dip memory, the new trim mirror and the old cascode together, the signoff
+   run started 2026-12-25 01:40 UTC on commit a8c628c stopped the startup and brownout benches
+   at ss_0C_1v08 and 0 C at 9.38 us, and two of the 40 trimsweep samples at 9.47 us, each on
+   IOUT near the end of the ramp. A scratch copy of the startup deck ran through at trtol 3 or
+   at reltol 1e-5, and the trimsweep sample at reltol 1e-5. The startup and brownout benches
+   now use trtol 3 like the other core benches, and the trim sweep went back from reltol 1e-4
+   to 1e-5, which costs it about a third more run time. The kicks still turn on within a step.
+
    With the core as it stands since the trim mirror's follower-driven vcas came in, the stop
    no longer appears. The tc bench at ss_0C_1v08 ran through with the committed start-up
    (340 ppm/C, signoff sim started 2026-12-24 23:42 UTC) and with the supply-dip memory
