@@ -18,9 +18,9 @@ vmeas iout load 0
 xcore vdd vss vss vss vss vss vss vdd vss vss iout itrim ihalf iref_core
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 
-* trtol 3 as in the other core benches: at ss and 0 C the ramp stopped with 'Timestep too small'
-* near 9.4 us with the default of 7
-.options method=gear reltol=1e-4 trtol=3 rshunt=1e15
+* 'Timestep too small' stopped the run near 9.4 us in the ramp at ss and 0 C with reltol 1e-4 and
+* the default trtol, and at the dip's falling edge at ff and 70 C with reltol 1e-4 and trtol 3
+.options method=gear reltol=1e-5 trtol=3 rshunt=1e15
 .save i(vmeas) vdd
 
 .control
