@@ -330,7 +330,10 @@ Timestep too small at ss after the drawn blocks came in (open)
    IOUT near the end of the ramp. A scratch copy of the startup deck ran through at trtol 3 or
    at reltol 1e-5, and the trimsweep sample at reltol 1e-5. The startup and brownout benches
    now use trtol 3 like the other core benches, and the trim sweep went back from reltol 1e-4
-   to 1e-5, which costs it about a third more run time. The kicks still turn on within a step.
+   to 1e-5, which costs it about a third more run time. In the clean-clone CI run on commit
+   b9be3c1 the brownout bench at trtol 3 then stopped at ff_70C_1v32 and 70 C at the dip's
+   falling edge (200.3 us). Scratch copies at reltol 1e-5 and trtol 3 ran through at all six
+   points, so the brownout bench uses both. The kicks still turn on within a step.
 
    With the core as it stands since the trim mirror's follower-driven vcas came in, the stop
    no longer appears. The tc bench at ss_0C_1v08 ran through with the committed start-up
