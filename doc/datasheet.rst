@@ -69,8 +69,8 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 101 nA
 Characteristics
 ---------------
 
-The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-24 20:51 UTC
-(finished 21:41 UTC) on commit e0e9e8c, with stcell, bmul and the trim mirror extracted and the
+The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-25 03:07 UTC
+(finished 03:37 UTC) on commit 3b7ad95 in its clean-clone CI run, with stcell, bmul and the trim mirror extracted and the
 start-up and comparator as schematics; tools/results_table.py types the rows out of that run.
 Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff
 1.32 V and 70 C) unless the condition says otherwise; rows with two temperatures show the worse
@@ -89,33 +89,33 @@ out.
      - Limit
    * - function_tt
      - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
-     - 0.363
+     - 0.251
      -
      -
      - ≤ 2 %
    * - function
      - The same whole-macro run at every corner's own supply and temperature
-     - 0.363
-     - 0.16
-     - 0.0913
+     - 0.251
+     - 0.102
+     - 0.197
      - ≤ 2 %
    * - sar_trim
      - SAR trim lands within 2% of the forced current at 27 C and 1.08 V, at every process corner (whole macro, transistors)
-     - 0.347
-     - 0.294
-     - 0.306
+     - 0.048
+     - 0.327
+     - 0.37
      - ≤ 2 %
    * - sar_trim_mismatch
      - The SAR trim row in a short fixed-seed mismatch run at the typical corner: comparator offset and the test-current mirror
-     - 0.897 (worst of 10 samples)
+     - 0.754 (worst of 10 samples)
      -
      -
      - ≤ 2 %
    * - trimmed_window
      - Code chosen at 27 C and 1.08 V by a code search on IOUT, then max \|IOUT/100 nA - 1\| over 0, 27, 70 C (and any points between) and 1.08, 1.2, 1.32 V
-     - 1.28
-     - 1.9
-     - 4.62
+     - 0.876
+     - 1.95
+     - 0.751
      - ≤ 8 %
    * - mismatch_yield
      - Share of 40 fixed-seed mismatch samples at the slow corner that meet the 8% window after their own trim at 27 C (at least 38 of 40); worst point 1.08 V, 0 C
@@ -125,27 +125,27 @@ out.
      - ≥ 0.95
    * - tc_untrimmed
      - Untrimmed IOUT at the reset code over 0 to 70 C by the box method: (Imax - Imin) / (Imean * 70 C)
-     - 197
-     - 340
-     - 587
+     - 178
+     - 348
+     - 170
      - ≤ 1000 ppm/C
    * - line_regulation
      - (max - min of IOUT over 1.08 to 1.32 V) / IOUT(1.2 V) / 0.24 V, at 27 C
-     - 2.28
-     - 1.84
-     - 5.52*
+     - 1.59
+     - 1.77
+     - 1.59
      - ≤ 3 %/V
    * - startup_time
      - From the start of a 10 us supply ramp (0 V to the corner's supply, all nodes at 0 V) until IOUT first reaches 90% of its final value
-     - 8.35
-     - 10.9
-     - 7.26
+     - 8.3
+     - 11.1
+     - 6.77
      - ≤ 50 us
    * - startup_no_zero_state
      - IOUT at the end of the same run: the core leaves the zero-current state
      - 103
      - 104
-     - 94.2
+     - 99.6
      - ≥ 50 nA
    * - loop_stability
      - Largest magnitude over frequency of the return ratio of each self-biasing loop of the core, broken at its operating point: below 0 dB the positive-feedback loop can neither oscillate nor latch
@@ -155,7 +155,7 @@ out.
      - ≤ 0 dB
    * - power
      - Supply power at 1.2 V, 27 C, typical, comparator off, from a settled transient: VDD * (I(VDD) - IOUT), the output current delivered into its load excluded
-     - 0.507
+     - 0.512
      -
      -
      - ≤ 1.5 uW
@@ -163,43 +163,43 @@ out.
      - (Ic - I(code 0)) / Ic, with Ic = (I(0) + I(63)) / 2 the centre of the trim range
      - 30.7
      - 30.7
-     - 30.6
+     - 30.7
      - ≥ 30 %
    * - trim_range_up
      - (I(code 63) - Ic) / Ic
      - 30.7
      - 30.7
-     - 30.6
+     - 30.7
      - ≥ 30 %
    * - trim_step
      - Largest step between neighbouring codes, (I(k+1) - I(k)) / Ic, over all 63 steps
      - 0.975
      - 0.976
-     - 0.972
+     - 0.974
      - ≤ 1 %
    * - trimmed_window_sar
      - The trimmed window at the searched code and one step to either side, the code that a SAR with its own comparator, mirror and settling error can deliver
-     - 2.29
-     - 2.91
-     - 5.58
+     - 1.88
+     - 2.96
+     - 1.72
      - ≤ 8 %
    * - trim_code_margin
      - Code found by the search at 27 C and 1.08 V, at least 8 codes from either end, so that mismatch and the untrimmed spread stay inside the trim range
-     - 29
+     - 28
      - 26
-     - 39
+     - 33
      - ≥ 8, ≤ 55
    * - trim_select_settle
      - Trim mirror alone at code 63 with tsel toggled: time until IOUT (tsel falling) and the comparator path (tsel rising) stay within 0.1% of their final values, and vcas within 0.1%, the worst of the three
-     - 5.85*
-     - 3.22
-     - 9.71*
+     - 4.32
+     - 4.34
+     - 4.53
      - ≤ 5 us
    * - trim_leak
      - Leakage of one off trim path, the worst of the output, comparator and half-unit switches at code 63
-     - 0.198
+     - 0.19
      - 0.0302
-     - 2.97
+     - 1.97
      - ≤ 15 pA
    * - comparator_decision
      - Time from the end of auto-zero until the comparator resolves a quarter step (0.25 nA), right after a bit decided with a 30 nA difference
@@ -245,9 +245,9 @@ out.
      - ≥ -0.4, ≤ 0.4 %
    * - use_current
      - In use (TRIM_EN low from power-up, RST_N never pulsed, CLK stopped, fuse word 010110), IOUT against the same macro with code 54 driven directly and the comparator held off
-     - 0.000716
-     - 0.000791
-     - 0.000421
+     - 0.00205
+     - 0.00111
+     - 0.000578
      - ≤ 0.5 %
    * - use_code
      - In use, \|CODE - (FUSE xor 100000)\| on the code pins, with an unknown logic level bridged as a set bit
@@ -257,27 +257,39 @@ out.
      - ≤ 0
    * - startup_settle
      - From the start of the 10 us supply ramp until IOUT stays within +-10% of its final value
-     - 52.3*
+     - 51.6*
      - 57.5*
-     - 44.6
+     - 45
      - ≤ 50 us
    * - startup_peak
      - Peak of IOUT over its final value in the same run
-     - 12*
-     - 14.9*
-     - 7.07*
+     - 13.6*
+     - 12.1*
+     - 13.4*
      - ≤ 1.5
+   * - startup_slow_settle
+     - From the end of a 1 ms supply ramp (all nodes at 0 V) until IOUT stays within +-10% of its final value
+     - no value
+     -
+     -
+     - ≤ 50 us
+   * - startup_slow_final
+     - IOUT at the end of the 1 ms ramp run: the core leaves the zero-current state
+     - no value
+     -
+     -
+     - ≥ 50 nA
    * - brownout_settle
      - From the return of VDD after 20 us at 0.4 V until IOUT stays within +-10% of its final value
-     - 86.2*
-     - 92.5*
-     - 79.6*
+     - 10.7
+     - 36
+     - 30.2
      - ≤ 50 us
    * - brownout_final
      - IOUT at the end of the brownout run
      - 103
      - 104
-     - 94.2
+     - 99.6
      - ≥ 50 nA
    * - core_m5_margin
      - VDS over VDSsat of M5's drain-end element in the settled core
@@ -287,37 +299,38 @@ out.
      - ≥ 50 mV
    * - core_m6_margin
      - VDS over VDSsat of the M6 diode's drain-end element in the settled core
-     - -57.4*
+     - -57.2*
      - -12.3*
-     - -92.7*
+     - -92.3*
      - ≥ 50 mV
    * - core_vb_leakage
      - Gate current drawn from VB over what the mirror delivers to the M4 branch
      - 1.01
      - 0.373
-     - 2.59*
+     - 2.6*
      - ≤ 2 %
    * - core_fb_leakage
      - Gate current drawn from fb over what the trim mirror feeds the M6 branch
-     - 0.338
+     - 0.337
      - 0.129
-     - 0.887
+     - 0.877
      - ≤ 2 %
 
 .. figure:: iout_untrimmed.png
 
-   Untrimmed IOUT at the reset code over temperature (tc bench, schematic).
+   Untrimmed IOUT at the reset code over temperature (tc bench, stcell, bmul and trim mirror
+   extracted).
 
 .. figure:: trim_transfer.png
 
-   IOUT against the trim code, relative to the centre of the range (trimdac bench, schematic).
+   IOUT against the trim code, relative to the centre of the range (trimdac bench, extracted
+   trim mirror).
 
 .. figure:: macro_trim_tt.png
 
    Whole-macro trim at tt, 27 C, 1.2 V: IOUT and the current into ITEST. The comparator turns
    on at 150 us, the bits are decided from 350 us and IOUT is delivered after DONE at 650 us
-   (macro bench, schematic).
+   (macro bench, stcell, bmul and trim mirror extracted).
 
 Not characterised yet: output noise and the yield projection (the model is not built). The plots
-are redrawn from the same run, and the untrimmed-current plot lacks the ss corner, whose tc run
-stopped (signoff/pending).
+are redrawn from the same run by doc/plots.py.

@@ -52,3 +52,16 @@ def test_missing_run_fails():
 def test_garbled_value_fails():
     with pytest.raises(SystemExit):
         results_table.load_values(CASES / "results_garbled")
+
+
+def test_a_row_without_figures_says_whether_its_bench_exists():
+    benches = {"startup_slow", "tc"}
+    assert results_table.missing_text({"name": "a", "figure": "startup_slow.settle_us"}, benches) == "no value"
+    assert results_table.missing_text({"name": "b", "figure": "model.err_pct"}, benches) == "not built"
+    assert results_table.missing_text({"name": "c"}, benches) == "not built"
+
+
+def test_benches_of_the_project_configuration():
+    benches = results_table.load_benches(ROOT / "signoff" / "iref.toml")
+    assert {"macro", "trimsweep", "startup_slow"} <= benches
+    assert "model" not in benches

@@ -6,8 +6,9 @@
 
 RUN_FOLDER defaults to build/signoff/iref. The figures come from spec/values.csv of that run, the
 limits and units from the configuration it ran (signoff/iref.toml and the files it includes), and
-the run's time from report.json. A row with no figure in the run is printed as 'not built' in the README and left out of the
-datasheet.
+the run's time from report.json. A row with no figure in the run is printed as 'not built' in the
+README and left out of the datasheet when no [[bench]] of the configuration makes its figure, and
+as 'no value' in both when one does (a run of that bench stopped or was voided).
 Nothing is judged here: met or missed is read from the limit only to place the asterisk that the
 datasheet and README use for a miss, and the verdict is signoff's.
 """
@@ -30,6 +31,21 @@ def load_rows(config):
     for name in [includes] if isinstance(includes, str) else includes:
         rows += load_rows(ROOT / name)
     return rows + data.get("spec", [])
+
+
+def load_benches(config):
+    """Names of the [[bench]] entries of a configuration and of the files it includes."""
+    data = tomllib.loads(config.read_text())
+    names = set()
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        names |= load_benches(ROOT / name)
+    return names | {bench["name"] for bench in data.get("bench", [])}
+
+
+def missing_text(row, benches):
+    """What a row with no figure shows: 'no value' where a bench makes it, else 'not built'."""
+    return "no value" if row.get("figure", "").split(".")[0] in benches else "not built"
 
 
 def load_values(folder):
@@ -111,6 +127,7 @@ def main(argv):
     folder = Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "signoff" / "iref"
     rows = [row for row in load_rows(ROOT / "signoff" / "iref.toml")
             if not row["name"].endswith("_stretch")]
+    benches = load_benches(ROOT / "signoff" / "iref.toml")
     values = load_values(folder)
     print(f"<!-- tools/results_table.py, run finished {run_stamp(folder)} -->"
           if argv[1] == "markdown" else f".. tools/results_table.py, run finished {run_stamp(folder)}")
@@ -120,9 +137,10 @@ def main(argv):
     for row in rows:
         figures = cells(row, values)
         if not any(figures):
-            if argv[1] == "rst":
+            missing = missing_text(row, benches)
+            if argv[1] == "rst" and missing == "not built":
                 continue
-            figures = ["not built", "", ""]
+            figures = [missing, "", ""]
         if argv[1] == "markdown":
             kind = ", ".join(sorted(KINDS.get(row["name"], [])))
             print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(figures) + f" | {kind} |")

@@ -7,8 +7,8 @@ VB. A subthreshold output device has its gate at VB and its source lifted by the
 subthreshold gate-source voltages (Ueno, Asai, Amemiya, Hirose, "A Current Reference Circuit
 Consisting of Subthreshold MOSFETs", Sections 3.1 and 3.2). The output device runs in moderate
 inversion from narrow fingers, whose width term repeats the bias's own shift between process
-corners, so the untrimmed current stays within 92 to 105 nA at the three corners and its
-temperature coefficient within 560 ppm/C. A binary
+corners, so the untrimmed current stays within 99 to 107 nA at the three corners and its
+temperature coefficient within 350 ppm/C (tc bench, run below). A binary
 pMOS mirror scales the core current to the output. In production test a current comparator weighs
 the output against a current forced on the ITEST pin, and a SAR sets the code. In use the code
 comes from fuse pins.
@@ -29,38 +29,39 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-24 20:51 UTC (finished 21:41 UTC) on
-commit e0e9e8c, verdict SIGNOFF FAIL (not signed off): line_regulation at ff missed and was not
-yet on signoff/pending, where it now stands with its cause. tools/results_table.py types the
+Figures from `signoff run signoff/iref.toml` started 2026-12-25 03:07 UTC (finished 03:37 UTC) on
+commit 3b7ad95, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
+(not signed off): every row it failed stands on signoff/pending. tools/results_table.py types the
 table out of that run's build/signoff/iref. stcell, bmul and trimdac are simulated as their
 extracted layouts (Magic, capacitance only); startup and icomp are schematics with estimated
 wire loads. signoff labels every row "schematic" in values.csv, also where the [[cell]] entries
 make it simulate extracted netlists (signoff/pending, signoff_sim_label). A row shown as 'not
-built' has no bench yet. Each corner runs at its own supply and
+built' has no bench yet, and 'no value' marks a row whose bench voided a run (the 1 ms ramp at ss,
+see signoff/pending), which leaves signoff no figure at any corner. Each corner runs at its own supply and
 temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C
 and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which show the worse of
 0 and 70 C. The rows and their wording are in signoff/iref.limits.toml, and from trimmed_window_sar on in the
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-24 21:41 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-25 03:37 UTC -->
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 % | 0.363 |  |  | schematic |
-| function | ≤ 2 % | 0.363 | 0.16 | 0.0913 | schematic |
-| sar_trim | ≤ 2 % | 0.347 | 0.294 | 0.306 | schematic |
-| sar_trim_mismatch | ≤ 2 % | 0.897 (worst of 10 samples) |  |  | schematic |
-| trimmed_window | ≤ 8 % | 1.28 | 1.9 | 4.62 | schematic |
+| function_tt | ≤ 2 % | 0.251 |  |  | schematic |
+| function | ≤ 2 % | 0.251 | 0.102 | 0.197 | schematic |
+| sar_trim | ≤ 2 % | 0.048 | 0.327 | 0.37 | schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.754 (worst of 10 samples) |  |  | schematic |
+| trimmed_window | ≤ 8 % | 0.876 | 1.95 | 0.751 | schematic |
 | mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
-| tc_untrimmed | ≤ 1000 ppm/C | 197 | 340 | 587 | schematic |
-| line_regulation | ≤ 3 %/V | 2.28 | 1.84 | 5.52* | schematic |
-| startup_time | ≤ 50 us | 8.35 | 10.9 | 7.26 | schematic |
-| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 94.2 | schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | 178 | 348 | 170 | schematic |
+| line_regulation | ≤ 3 %/V | 1.59 | 1.77 | 1.59 | schematic |
+| startup_time | ≤ 50 us | 8.3 | 11.1 | 6.77 | schematic |
+| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 99.6 | schematic |
 | loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.81 | schematic |
-| power | ≤ 1.5 uW | 0.507 |  |  | schematic |
-| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.6 | schematic |
-| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.6 | schematic |
-| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.972 | schematic |
+| power | ≤ 1.5 uW | 0.512 |  |  | schematic |
+| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
+| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
+| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.974 | schematic |
 | model_agreement | ≤ 1.5 % | not built |  |  |  |
 | model_yield | printed | not built |  |  |  |
 | output_noise | printed | not built |  |  |  |
@@ -71,10 +72,10 @@ signoff/pending.
 | logic_hold_slack | ≥ 0 ns | not built |  |  |  |
 | logic_derate | ≥ 5 % | not built |  |  |  |
 | logic_route | ≤ 0 | not built |  |  |  |
-| trimmed_window_sar | ≤ 8 % | 2.29 | 2.91 | 5.58 | schematic |
-| trim_code_margin | ≥ 8, ≤ 55 | 29 | 26 | 39 | schematic |
-| trim_select_settle | ≤ 5 us | 5.85* | 3.22 | 9.71* | schematic |
-| trim_leak | ≤ 15 pA | 0.198 | 0.0302 | 2.97 | schematic |
+| trimmed_window_sar | ≤ 8 % | 1.88 | 2.96 | 1.72 | schematic |
+| trim_code_margin | ≥ 8, ≤ 55 | 28 | 26 | 33 | schematic |
+| trim_select_settle | ≤ 5 us | 4.32 | 4.34 | 4.53 | schematic |
+| trim_leak | ≤ 15 pA | 0.19 | 0.0302 | 1.97 | schematic |
 | comparator_decision | ≤ 25 us | 1.06 | 7.44 | 0.572 | schematic |
 | comparator_bits | ≤ 0 | 0 | 0 | 0 | schematic |
 | comparator_on | ≤ 5 uA | 3.46 | 2.91 | 3.31 | schematic |
@@ -82,18 +83,18 @@ signoff/pending.
 | comparator_off_corners | ≤ 5 nA | 0.145 | 0.0204 | 2.15 | schematic |
 | comparator_pin_settle | ≤ 0.2 % | 0.09 | 0.05 | 0.03 | schematic |
 | comparator_offset | ≥ -0.4, ≤ 0.4 % | -0.101 | -0.103 | 0.102 | schematic |
-| use_current | ≤ 0.5 % | 0.000716 | 0.000791 | 0.000421 | schematic |
+| use_current | ≤ 0.5 % | 0.00205 | 0.00111 | 0.000578 | schematic |
 | use_code | ≤ 0 | 0 | 0 | 0 | schematic |
-| startup_settle | ≤ 50 us | 52.3* | 57.5* | 44.6 | schematic |
-| startup_peak | ≤ 1.5 | 12* | 14.9* | 7.07* | schematic |
-| startup_slow_settle | ≤ 50 us | not built |  |  |  |
-| startup_slow_final | ≥ 50 nA | not built |  |  |  |
-| brownout_settle | ≤ 50 us | 86.2* | 92.5* | 79.6* | schematic |
-| brownout_final | ≥ 50 nA | 103 | 104 | 94.2 | schematic |
+| startup_settle | ≤ 50 us | 51.6* | 57.5* | 45 | schematic |
+| startup_peak | ≤ 1.5 | 13.6* | 12.1* | 13.4* | schematic |
+| startup_slow_settle | ≤ 50 us | no value |  |  |  |
+| startup_slow_final | ≥ 50 nA | no value |  |  |  |
+| brownout_settle | ≤ 50 us | 10.7 | 36 | 30.2 | schematic |
+| brownout_final | ≥ 50 nA | 103 | 104 | 99.6 | schematic |
 | core_m5_margin | ≥ 50 mV | 2.49* | -2.9* | 4.67* | schematic |
-| core_m6_margin | ≥ 50 mV | -57.4* | -12.3* | -92.7* | schematic |
-| core_vb_leakage | ≤ 2 % | 1.01 | 0.373 | 2.59* | schematic |
-| core_fb_leakage | ≤ 2 % | 0.338 | 0.129 | 0.887 | schematic |
+| core_m6_margin | ≥ 50 mV | -57.2* | -12.3* | -92.3* | schematic |
+| core_vb_leakage | ≤ 2 % | 1.01 | 0.373 | 2.6* | schematic |
+| core_fb_leakage | ≤ 2 % | 0.337 | 0.129 | 0.877 | schematic |
 
 ## Use
 
@@ -157,23 +158,28 @@ blocks are those of the results table above.
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- The start-up overshoots (peak 1.7 to 14.9 times the final current), settles in up to 57 us at
-  70 C and does not settle on the 1 ms ramp at ss (rows of the project's own). The locked
-  startup_time (5.5 to 10.9 us) and startup_no_zero_state are met. Since the run in the table,
-  a supply-dip memory in the start-up brings the core back from a brownout within 36 us at
-  every corner (signoff sim of 2026-12-25 near 00:15 UTC, against 75 to 92 us).
+- The start-up overshoots (peak up to 13.6 times the final current at 0 C), settles in up
+  to 57.5 us at 70 C and does not settle on the 1 ms ramp at ss (rows of the project's own).
+  The locked startup_time and startup_no_zero_state are met, and a supply-dip memory brings the
+  core back from a 0.4 V brownout within 36 us. Repeated and shallower dips are not covered.
+- Core targets of the project's own (coreop bench): M5's and M6's margin over VDSsat misses
+  50 mV, gate leakage on VB is 2.6% at ff and 70 C against 2%, and sigma_eff is 2.1 mV as built
+  against 1.5 mV, although the mismatch samples at ss all trim into the window. A wide M5
+  cascode met the M5 margin but slowed the start at ff past the locked 50 us, and a level shift
+  for M6 waits for the changes its review asked for (doc/design_review.rst, L1 to L10).
 - The drawn core takes 0.0277 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about
   0.008 mm2.
-- Core targets of the project's own (coreop bench): M5's and M6's margin over VDSsat misses
-  50 mV at every corner, gate leakage on VB is 2.59% at ff and 70 C against 2%, and sigma_eff
-  is 2.1 mV as built against 1.5 mV, although 40 of 40 mismatch samples at ss trim into the
-  window.
+- Every bench drives VDD from an ideal source: 10 ohm of source resistance stopped the icomp
+  and brownout benches.
+- CI took 32.4 minutes on 8 cores against 30; the trim sweep's 40 mismatch samples on the
+  extracted trim mirror and the whole-macro runs take most of it.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
   test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
 
 `make crossings` runs the short benches at the corner crossings outside CI; runs/crossings.rst
-holds its last run (on commit 3321a8c, before the last start-up change: the tc bench stopped
-at ss and 0 C there, and the start-up missed the same rows as at the three corners).
+holds its last run (on commit a8c628c, before the start-up and brownout benches moved to a
+tighter time step: the startup bench stopped at ss and 0 C there, and the stability bench at
+ss with bcs passives).
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
 cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
