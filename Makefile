@@ -61,13 +61,18 @@ pytest: | tools
 # what CI runs: own tests, then every configuration through signoff
 test: all lint pytest signoff
 
+# The configurations run side by side (the drawn blocks' DRC and LVS beside the macro's
+# benches); each leaves its exit code beside its log, and a missing code fails.
 signoff: all
+	@for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; rm -f $$log $$log.rc; \
+	  ( $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.rc ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
-	  [ $$code -eq 0 ] || status=1; \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
+	  [ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

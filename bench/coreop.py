@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Operating point of the settled core: M5 and M6 saturation margins, gate leakage on VB and fb."""
+"""Operating point of the settled core: saturation margins of M5, M6 and the fb leg, gate leakage on VB and fb."""
 import re
 import sys
 from pathlib import Path
@@ -115,8 +115,13 @@ def main():
         cell = blocks["xcell"]
         wanted = {
             "m5": [("xcell", *d) for d in drain_end(cell, "vb", "d5", "m5_")],
-            "m6": [("xcell", *d) for d in drain_end(cell, "fb", "fb", "m6_")],
-            "m4": [("xbmul", *d) for d in drain_end(blocks["xbmul"], "vb", "vb", "m4_")],
+            "m6": [("xcell", *d) for d in drain_end(cell, "g", "fb", "m6_")],
+            # M4's two strings are alike, so LVS leaves their inner nets unnamed in an extraction
+            "m4": [("xbmul", *d) for d in drain_end(blocks["xbmul"], "vb", "vb", "")],
+            # trim mirror's fb leg: its cascodes onto fb, and the mirror units under them, whose
+            # headroom vcas sets as in every other leg
+            "fb_leg": [("xdac", *d) for d in drain_end(blocks["xdac"], "vcas", "fb", "dfb")],
+            "fb_units": [("xdac", *d) for d in drain_end(blocks["xdac"], "pg", "dfb", "vdd")],
             "vb_gates": [(inst, *d) for inst, devs in blocks.items() for d in gated(devs, "vb")],
             "fb_gates": [(inst, *d) for inst, devs in blocks.items() for d in gated(devs, "fb")],
         }
@@ -127,7 +132,7 @@ def main():
         return f"@n.xcore.{inst}.{name}.nsg13_lv_{kind}[{field}]"
 
     saves, prints, keys = [], [], []
-    for group, fields in (("m5", ("vsat", "ids")), ("m6", ("vsat", "ids")), ("m4", ("ids",)),
+    for group, fields in (("m5", ("vsat", "ids")), ("m6", ("vsat", "ids")), ("m4", ("ids",)), ("fb_leg", ("vsat",)), ("fb_units", ("vsat",)),
                           ("vb_gates", ("ige",)), ("fb_gates", ("ige",))):
         for index, (inst, name, kind) in enumerate(wanted[group]):
             for field in fields:
@@ -152,6 +157,8 @@ def main():
 
         m5_margin = min(group("m5", "vsat"))
         m6_margin = min(group("m6", "vsat"))
+        fb_leg_margin = min(group("fb_leg", "vsat"))
+        fb_unit_margin = min(group("fb_units", "vsat"))
         vb_leak = leak_pct(group("vb_gates", "ige"), sum(abs(i) for i in group("m4", "ids")))
         fb_leak = leak_pct(group("fb_gates", "ige"), sum(abs(i) for i in group("m6", "ids")))
     except MeasureError as error:
@@ -160,6 +167,8 @@ def main():
     print(f"iout_na = {abs(late) * 1e9:.3f}")
     print(f"m5_margin_mv = {m5_margin * 1e3:.2f}")
     print(f"m6_margin_mv = {m6_margin * 1e3:.2f}")
+    print(f"fb_leg_margin_mv = {fb_leg_margin * 1e3:.2f}")
+    print(f"fb_unit_margin_mv = {fb_unit_margin * 1e3:.2f}")
     print(f"vb_leak_pct = {vb_leak:.3f}")
     print(f"fb_leak_pct = {fb_leak:.3f}")
 

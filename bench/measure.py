@@ -19,6 +19,17 @@ def _clean(name, values, count=2):
     return values
 
 
+def _series(name, times, values, count=10):
+    """A record of samples in time order: both columns clean and of one length."""
+    times = _clean(name, times, count)
+    values = _clean(name, values, count)
+    if len(times) != len(values):
+        raise MeasureError(f"{name}: times and values differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{name}: time is not increasing")
+    return times, values
+
+
 def box_ppm(temps, currents, low=0.0, high=70.0):
     """Box-method temperature coefficient, (Imax - Imin) / (Imean * (high - low)), in ppm/C."""
     temps = _clean("box", temps, 3)
@@ -50,12 +61,7 @@ def t90_us(times, currents, start=0.0, settle=0.05):
 
     The final value is the last sample. It must lie within `settle` of the value at nine tenths
     of the record, so that a current still rising is not taken as final."""
-    times = _clean("t90", times, 10)
-    currents = _clean("t90", currents, 10)
-    if len(times) != len(currents):
-        raise MeasureError("t90: times and currents differ in length")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("t90: time is not increasing")
+    times, currents = _series("t90", times, currents)
     final = currents[-1]
     if final <= 0:
         raise MeasureError("t90: the final current is not positive")
@@ -74,12 +80,7 @@ def t90_us(times, currents, start=0.0, settle=0.05):
 
 
 def _record(name, times, currents, start):
-    times = _clean(name, times, 10)
-    currents = _clean(name, currents, 10)
-    if len(times) != len(currents):
-        raise MeasureError(f"{name}: times and currents differ in length")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError(f"{name}: time is not increasing")
+    times, currents = _series(name, times, currents)
     # ngspice drops the sample at 0 s in a uic run, so the record may begin just after start
     if not 0 <= start < times[-1]:
         raise MeasureError(f"{name}: start {start:g} s lies outside the record")
@@ -129,6 +130,39 @@ def tau_us(times, currents, start=0.0, high=0.2, low=0.01):
     if slope >= 0:
         raise MeasureError("tau: the error does not decay")
     return -1e6 / slope
+
+
+def step_ringing_pct(times, values, step_at, turn=0.005):
+    """Rebound after the first extreme of a step response over the excursion to it, in %.
+
+    For a second-order loop the ratio equals the overshoot, whatever slower settling follows,
+    so a slow outer loop that keeps moving the final value does not hide the ringing of a fast
+    inner one. The first extreme is where the response first turns back by more than `turn`
+    of its excursion; a response that never turns back reads 0."""
+    times, values = _series("step", times, values)
+    before = [k for k, time in enumerate(times) if time < step_at]
+    after = [k for k, time in enumerate(times) if time >= step_at]
+    if not before or len(after) < 10:
+        raise MeasureError(f"step: the record does not hold the step at {step_at:g} s")
+    initial = values[before[-1]]
+    scale = max(abs(value) for value in values)
+    moved = max(abs(values[k] - initial) for k in after)
+    if moved <= 1e-6 * scale:
+        raise MeasureError("step: the response does not move")
+    direction = 1.0 if values[max(after, key=lambda k: abs(values[k] - initial))] > initial else -1.0
+
+    extreme = None
+    for k in after:
+        excursion = direction * (values[k] - initial)
+        if extreme is None or excursion > extreme[1]:
+            extreme = (k, excursion)
+        elif extreme[1] > 0 and extreme[1] - excursion > turn * extreme[1]:
+            break
+    else:
+        return 0.0
+    k_extreme, excursion = extreme
+    rebound = max(direction * (values[k_extreme] - values[k]) for k in after if k > k_extreme)
+    return max(rebound, 0.0) / excursion * 100
 
 
 def supply_up_at(times, vdds, vdd, share=0.999):

@@ -48,6 +48,23 @@ def supply_event(name):
     return figures
 
 
+def startstate(folder, vdd):
+    times, first, second = measure.read_columns(folder / "startstate.dat", 2)
+    figures = {}
+    for name, currents in (("a", first), ("b", second)):
+        figures[f"settle_{name}_us"] = measure.settle_us(times, currents)
+        figures[f"final_{name}_na"] = currents[-1] * 1e9
+    figures["settle_us"] = max(figures["settle_a_us"], figures["settle_b_us"])
+    figures["final_na"] = min(figures["final_a_na"], figures["final_b_na"])
+    return figures
+
+
+def cellstep(folder, vdd, step_at=150e-6):
+    times, gate, iout = measure.read_columns(folder / "cellstep.dat", 2)
+    return {"ringing_pct": measure.step_ringing_pct(times, gate, step_at),
+            "iout_shift_pct": (iout[-1] / measure.time_mean(times, iout, step_at - 10e-6, step_at) - 1) * 100}
+
+
 def trimdac(folder, vdd):
     codes, currents = measure.read_columns(folder / "trimdac.dat", 1)
     if [int(round(code)) for code in codes] != list(range(measure.CODES)):
@@ -72,7 +89,7 @@ def trimdac_settle(folder, vdd, low_at=20e-6, high_at=60e-6, band=0.001):
 
 BENCHES = {"macro": macro, "tc": tc, "line": line, "startup": startup,
            "startup_slow": supply_event("startup_slow"), "brownout": supply_event("brownout"),
-           "trimdac": trimdac, "trimdac_settle": trimdac_settle}
+           "startstate": startstate, "cellstep": cellstep, "trimdac": trimdac, "trimdac_settle": trimdac_settle}
 
 
 def main():

@@ -11,7 +11,9 @@ xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
 
 * broken copy, start-up left out (its kick gates rest at VSS once the core runs)
 * The bias loop opens between the mirror diode (pb) and the M2 cascode drain (pd), the cell loop
-* between the M6 diode (fb) and the trim mirror's fb output (fbdrive). A source drives each diode
+* between fb (M6's drain and the follower's gate) and the trim mirror's fb output (fbdrive). The
+* loop of M6, the follower and g stays inside the cell, so held fb folds it into the load; the
+* cellstep bench shows its damping. A source drives each diode
 * node and another holds the far side at the same voltage; the return ratio is the current
 * returned into the holding source over the current the driving source delivers.
 * Every source of the broken copy carries a zero PWL, so that copy sits unpowered through the
@@ -22,7 +24,7 @@ vcode c5 0 dc {vdd} pwl(0 0 1 0)
 vmeas iout load 0
 xload load load vss vss sg13_lv_nmos w=2u l=4u
 xbmul vdd vss vb pb pd bmul
-xcell vdd vss vb pg fb stcell
+xcell vdd vss vb pg fb g stcell
 xdac vdd vss pg fbdrive vss vss vss vss vss c5 vss vss iout itrim ihalf trimdac
 
 .param hold_pb=0.6 hold_fb=0.35 guess_vb=0.5 guess_pg=0.9

@@ -689,7 +689,7 @@ M5 cascode in deeper weak inversion
    The start-up rows (startup_settle, startup_peak) are already on signoff/pending and need
    their own benches after this change.
 
-M6 margin within the present topology (open)
+M6 margin within the former topology
    M6 is a diode, so its VDS is its VGS, 64 mV for the whole stack and 31 mV for the drain-end
    element at ff_70C_1v32 and 70 C, against a VDSsat of 123 mV. Within the topology only VGS6
    can grow, and the loop then moves the current. Scratch runs at ff and 70 C (full core,
@@ -715,77 +715,92 @@ M6 margin within the present topology (open)
    times the target current and with a worse temperature coefficient. The fix is a level shift
    for M6's drain (below).
 
-M6 drain level shift (analysed, not built)
+M6 drain level shift
    Only M6's drain has to sit above its gate. A cascode between fb and M6's drain cannot do
-   that, since its source sits below its drain. The change we analysed moves the gates of M6
-   and M7 to a new internal node g and leaves fb, where the trim mirror's quarter current
-   enters, as M6's drain only. An nMOS follower (drain vdd, gate fb, source g) closes the diode
-   loop with fb = g + VGS(follower), and a pair of long nMOS diodes from g to vss is its sink.
-   The loop equation keeps its form (VP = VGS7(g) - VGS6(g)), so the cell's sizes stay.
+   that, since its source sits below its drain. The gates of M6 and M7 now sit on an internal
+   node g, and fb, where the trim mirror's quarter current enters, is M6's drain only. An nMOS
+   follower (drain vdd, gate fb, source g) closes the loop with fb = g + VGS(follower), and a
+   diode stack from g to vss is its sink. The loop equation keeps its form
+   (VP = VGS7(g) - VGS6(g)), so the cell's sizes stay. The start-up senses g, which sits where
+   fb sat before.
 
-   Scratch runs of the full core (schematic, 2026-12-24 near 23:45 UTC) with the one-unit
-   cascode:
+   The first scratch runs (full core, schematic, 2026-12-24 near 23:45 UTC) tried a minimum
+   width follower on two 0.5u x 20u diodes. It reached 31 to 67 mV at ff and 70 C, but its
+   current ran from 2 nA at ss and 0 C to 21 nA at ff and 70 C, and a 0.15u x 2u follower put
+   fb at 1.02 V at ss and 0 C, where the trim mirror's fb leg ran out of VSD. A sink of M7's
+   own unit makes the follower current track I7 instead. Scratch runs of coreop with the
+   extracted trim mirror (2026-12-25 near 04:40 UTC):
 
-   =====================================  ========  =========  ==========  ========  ========
-   Follower, sink                         Point     fb - g     M6 margin   Follower  IOUT
-   =====================================  ========  =========  ==========  ========  ========
-   none (as built)                        ff 70 C   0          -92.7 mV              98.0 nA
-   0.5u x 2u, 2 x 0.5u x 20u              ff 70 C   0.091 V    -19.4 mV              94.0 nA
-   0.15u x 10u, 2 x 0.5u x 20u            ff 70 C   0.144 V    31.3 mV     11.9 nA   93.4 nA
-   0.15u x 10u, 2 x 0.5u x 20u            ss 0 C    0.278 V    355 mV      1.7 nA    102.3 nA
-   1u x 2u, 1 x 1u x 5u                   ff 70 C   0.248 V    130 mV      630 nA    92.4 nA
-   0.15u x 2u, 1 x 1u x 5u                ss 0 C    0.604 V    671 mV                100.0 nA
-   =====================================  ========  =========  ==========  ========  ========
+   ============================  ==========  ==========  ==========  ========  ========
+   Follower, sink                M6 margin   fb at ss    Follower    IOUT tt   IOUT ff
+                                 ff 70 C     0 C                     0/70 C    0/70 C
+   ============================  ==========  ==========  ==========  ========  ========
+   0.15u x 10u, 44 x (2u x 2u)   145 mV      0.872 V     58-63 nA    101/101   98/95
+   0.5u x 10u, 44 x (2u x 2u)    104 mV      0.782 V     59-64 nA    101/102   98/96
+   ============================  ==========  ==========  ==========  ========  ========
 
-   With M6 saturated, IOUT at ff and 70 C falls by about 5%, while 0 C hardly moves. The
-   1u x 2u follower drew far too much current, and the 0.15u x 2u one put fb at 1.02 V at ss and
-   0 C, where the trim mirror's fb leg ran out of VSD and I6 fell by 10%. fb must stay below
-   about 0.83 V there (pg sits at 0.71 V).
+   The 0.15u follower again puts fb too high at ss, so the follower is 0.5u x 10u. fb must stay
+   below about 0.83 V at ss, 0 C and 1.08 V.
 
-   The last step combined the 12-unit cascode, a 0.15u x 10u follower on two 0.5u x 10u
-   diodes and, in bmul, twice the M3 current in the VB branch (see "Gate leakage on VB against
-   the ff temperature coefficient"). The VB leakage in this table leaves out the start-up's VB
-   sense, about 0.1% more in coreop (scratch, schematic, 2026-12-24 near 23:50 UTC):
+   The loop of M6, the follower and g rings. fb is a high-impedance node (M6's saturated drain
+   against the trim mirror's cascoded leg) and g holds several pF of gate, so the loop has two
+   slow poles. A 1 nA step out of fb in the settled core (scratch, 2026-12-25 near 04:50 UTC)
+   rang at about 1 MHz and overshot by 60% at ff and 70 C with no capacitor between fb and g.
+   A MIM capacitor from fb to g makes M6 a diode again above the follower's pole. The rebound
+   after the first extreme, which the cellstep bench now reads, was 16% at ff and 70 C with
+   0.38 pF, 7% with 0.59 pF and 1% with 0.85 pF, so the cell has 0.59 pF (20u x 20u).
 
-   ==========  =========  ==========  ==========  ==========  ========  ========
-   Point       IOUT       M5 margin   M6 margin   VB leak     fb - g    Follower
-   ==========  =========  ==========  ==========  ==========  ========  ========
-   tt 0 C      100.9 nA   70.7 mV     261 mV      0.20%       0.230 V   4.0 nA
-   tt 70 C     102.8 nA   89.5 mV     162 mV      0.34%       0.232 V   14.0 nA
-   ss 0 C      101.4 nA   64.0 mV     360 mV      0.08%       0.283 V   2.1 nA
-   ss 70 C     104.4 nA   81.1 mV     259 mV      0.13%       0.285 V   8.9 nA
-   ff 0 C      94.9 nA                166 mV      0.48%       0.177 V   7.5 nA
-   ff 70 C     98.3 nA                67 mV       0.83%       0.180 V   21.0 nA
-   ==========  =========  ==========  ==========  ==========  ========  ========
+   With the sink of 44 double-fingered M7 units the brownout bench at ss_0C_1v08 and 0 C read
+   51.5 us against 36 us before (scratch copy of the signoff deck, schematic, 2026-12-25 near
+   05:20 UTC). During the dip fb falls below g, which keeps its charge on about 310 um2 of
+   gate while the sink, near its threshold, hardly discharges it. The start-up's g sense then
+   sees a running cell and holds the cell kick back, and fb has to climb one follower VGS over
+   g on the trim mirror's few nA before the loop closes again. A second sense on fb in series
+   with the one on g made it worse (60.7 us). The sink is now 22 single 1u x 2u fingers, M7's
+   own finger, which keeps the follower at I7 / 2 with a quarter of the gate. The same deck
+   then reads 32.0 us, and 4.0 to 31.4 us at the other corners and ends. The peak of the 10 us
+   ramp is unchanged by either (23.1 at ss and 0 C), so startup_peak stays on signoff/pending.
 
-   From the two ends the box figure would be about 270, 410 and 500 ppm/C at tt, ss and ff.
-   fb sits at 0.70 V at ss and 0 C. The change costs about 25 um2 of gate and one more net in
-   stcell, 2 to 21 nA in the follower, and about 70 nA in bmul. M4 at half its area would
-   raise sigma_eff to about 2.45 mV. fb, which the start-up senses, would sit 0.18 to 0.28 V
-   higher, so the start-up would have to be checked again (startup, brownout and 1 ms ramp
-   benches), and g is a new slow node inside the cell loop (loop_stability at every corner).
-   coreop would look for M6 by its gate on g. The change waits for a fresh review of the
-   topology before it is built, so core_m6_margin stays on signoff/pending.
+   The change costs one net in stcell, 60 nA in the follower and more current in bmul, whose
+   VB branch now carries twice the M3 current (next note). The macro's power at tt went from
+   0.512 to 0.667 uW. On the extracted blocks (signoff run signoff/iref.toml started
+   2026-12-25 05:11 UTC, and signoff sim of coreop near 05:45 UTC) M6 keeps 103.6 to 443.1 mV
+   over VDSsat, the cellstep rebound is at most 3.3%, and every locked row is met. fb sits
+   at 0.78 V at ss, 0 C and 1.08 V, where the trim mirror's cascodes onto fb keep 67.8 mV
+   over VSDsat. The mirror units under them keep 38.7 mV, the same as in the output legs,
+   since vcas sets their VSD and not fb.
 
-Gate leakage on VB against the ff temperature coefficient (open)
-   At ff and 70 C the thin gates on VB take 2.53% of the M4 branch (coreop, extracted): M3
-   about 0.70 nA, M4 0.92 nA, M5 0.07 nA and the start-up's VB sense 0.14 nA, while the
-   cascode's overlap returns about 0.08 nA. Two changes of sizes and counts were tried in
-   scratch runs of the full core (schematic, 2026-12-25 near 00:00 to 00:25 UTC):
+Starts from odd internal states
+   The startstate bench brings the supply up at once with g at VDD/2 and fb at 0 in one copy
+   of the core and fb at VDD with g at 0 in another, every other node at 0 V. Both reach the
+   running current at every corner and end, within 0.01% of each other, but take 67 to 87 us
+   to settle within 10% (signoff sim of startstate, extracted, 2026-12-25 near 05:45 UTC).
+   The two copies settle within 0.2 us of each other, so the odd states of g and fb do not set
+   the time. We have not looked further into the start from a supply that steps up at once.
+   The settling time is printed only, since the start-up is sized for the 10 us and 1 ms
+   ramps.
 
-   - The VB branch at twice the M3 branch (xmp4 and xmp4c with m=2) with M4 as 12 units, which
-     keeps G at 4 and VB in place, reads 0.83% at ff and 70 C. But VB then rises by 5.5 mV
-     there, and with the 16-unit cascode IOUT at ff went from 95.2 and 99.5 nA to 96.5 and
-     103.2 nA at 0 and 70 C,
-     about 960 ppm/C against the 700 of the plan. sigma_eff would rise to about 2.45 mV.
+Gate leakage on VB at ff and 70 C
+   At ff and 70 C the thin gates on VB took 2.53% of the M4 branch (coreop, extracted, before
+   the level shift): M3 about 0.70 nA, M4 0.92 nA, M5 0.07 nA and the start-up's VB sense
+   0.14 nA, while the cascode's overlap returns about 0.08 nA. Two changes of sizes and counts
+   were tried first in scratch runs of the full core (schematic, 2026-12-25 near 00:00 to
+   00:25 UTC):
+
+   - The VB branch at twice the M3 branch with M4 as 12 units, which keeps G at 4 and VB in
+     place, read 0.83% at ff and 70 C. But IOUT at ff went to 96.5 and 103.2 nA at 0 and
+     70 C, about 960 ppm/C against the 700 of the plan.
    - M3 and M4 from 0.35u x 3.5u units (the same W/L, half the area) read 1.37% at ff and
-     70 C, but IOUT at ff became 92.6 and 100.1 nA at 0 and 70 C, about 1100 ppm/C, beyond
-     the 1000 ppm/C limit. sigma_eff would rise to about 2.66 mV.
+     70 C, but IOUT at ff became 92.6 and 100.1 nA at 0 and 70 C, about 1100 ppm/C.
 
-   The leakage has been lowering VB at the hot ff end, which hides the lift that M6 out of
-   saturation gives there. Any cut that reaches 2% raises IOUT at ff and 70 C by more than
-   the coefficient can take, unless M6 is saturated at the same time, as in the combined
-   scratch run above. core_vb_leakage stays on signoff/pending with the level shift.
+   The leakage had been lowering VB at the hot ff end, which hid the lift that M6 out of
+   saturation gave there. With M6 saturated by the level shift, the VB branch carries twice
+   the M3 current (mp4 and mp4c at m=2), and M4 is two parallel strings of the 24 units, so
+   VB stays in place and M4's gate area grows with its current. coreop then reads 1.97% at ff
+   and 70 C and at most 1.13% elsewhere (scratch, schematic), and the tc bench 148, 336 and
+   329 ppm/C at tt, ss and ff (signoff run of the schematic core, 2026-12-25 05:02 UTC). M3
+   and M4 from 0.35u x 3.5u units on top of that read 1.23% but move ss to 111 nA and raise
+   sigma_eff from 1.94 to 2.36 mV, so the 0.5u x 5u unit stays.
 
 Trim mirror (trimdac)
 ---------------------

@@ -152,11 +152,12 @@ case and whether that run exists yet.
      - The start-up's 0.15u x 10u sense gates on VB leak 1.1 nA at ff and 70 C, part of the
        7.7% lost on VB.
      - serious
-     - One 0.45u x 9u sense device on VB and one 0.3u x 20u on fb, both long for the start-up's
-       timing. The start-up's share is 139.7 pA on VB and 42.1 pA on fb at ff_70C_1v32, 182 pA
-       against the 0.2 nA budget. The rest of V4 belongs to bmul. The gate current drawn from
-       VB and fb in all is read by the coreop bench (rows core_vb_leakage and
-       core_fb_leakage); VB missed 2% at ff_70C_1v32 and 70 C before the longer sense.
+     - One 0.45u x 9u sense device on VB and one 0.3u x 20u on fb (on g since the level
+       shift), both long for the start-up's timing. The start-up's share is 139.7 pA on VB and
+       42.1 pA on fb at ff_70C_1v32, 182 pA against the 0.2 nA budget. The rest of V4 belongs
+       to bmul. The gate current drawn from VB and fb in all is read by the coreop bench (rows
+       core_vb_leakage and core_fb_leakage). VB read 2.60% at ff_70C_1v32 and 70 C until the
+       VB branch carried twice the M3 current, and 1.97% since (W3).
      - bench/coreop.py at every corner and both temperature ends. A copy of bench/startup.sp
        with 0 V meters in the start-up, at ff_70C_1v32 and
        ss_0C_1v08, averaged over 390 to 400 us (scratch runs of 2026-12-24 near 20:35 UTC,
@@ -208,13 +209,11 @@ case and whether that run exists yet.
    * - V7
      - M6 left saturation at ff and 70 C (fb - vp of 40 mV).
      - serious
-     - Not fixed. M6 is four 12u x 1u units in deep weak inversion, and as a diode its VDS is
-       its VGS, 64 mV at ff_70C_1v32 and 70 C against PSP's VDSsat of 123 mV. The coreop
-       bench reads -92.4 mV at ff and 70 C, -57.2 mV at tt and 70 C and -12.0 mV at ss and
-       70 C (row core_m6_margin, extracted, 2026-12-25). Narrower M6 units stay short of
-       50 mV and move the current by up to 80%. A follower-driven level shift for M6's drain
-       read 67 mV at ff and 70 C in a scratch run and waits for a review of the topology
-       (doc/design_notes.rst). Listed as pending.
+     - Fixed by a level shift (L1 to L10 below). M6's gate moved to g, one follower VGS below
+       its drain on fb. As a diode its VDS had been its VGS, 64 mV at ff_70C_1v32 and 70 C
+       against PSP's VDSsat of 123 mV, and the coreop bench read -92.4 mV there. It now reads
+       103.6 to 443.1 mV at the three corners and both ends (row core_m6_margin, signoff sim
+       of coreop, extracted, 2026-12-25 near 05:45 UTC).
      - bench/coreop.py at every corner and both temperature ends; bench/tc.sp.
    * - V8
      - M5 sat at the edge of saturation at ss, 0 C, 1.08 V.
@@ -272,25 +271,26 @@ case and whether that run exists yet.
        hold with equal branch currents.
      - serious
      - Partly. M3 and M4 have a quarter of their former gate area, which halves the VB slope
-       difference between ss and ff, but with it sigma_eff as built is 2.1 mV (M1 1.05,
-       M2 0.30, M3 1.00, M4 1.21, M5 0.58, M6 0.56, M7 0.42 mV). The VB branch still carries
-       the M3 branch's current, and the leakage share on VB is 2.53% at ff and 70 C (coreop,
-       extracted, 2026-12-25). Twice the M3 current in the VB branch gave 0.83% but 2.45 mV
-       and about 960 ppm/C at ff, because M6 out of saturation then lifts the hot end; it
-       waits for the M6 level shift (doc/design_notes.rst).
+       difference between ss and ff. With M6 saturated by the level shift, the VB branch
+       carries twice the M3 branch and M4 is two parallel strings, so the leakage share on VB
+       is 1.97% at ff and 70 C and at most 1.13% elsewhere (coreop, extracted, 2026-12-25 near
+       05:45 UTC), and the tc bench reads 150, 335 and 327 ppm/C. sigma_eff as built is
+       1.94 mV (M1 1.05, M2 0.30, M3 1.00, M4 0.86, M5 0.58, M6 0.56, M7 0.42 mV), over the
+       1.5 mV budget. The macro's power at tt rose from 0.512 to 0.667 uW with the follower and
+       the larger VB branch.
      - bench/coreop.py (row core_vb_leakage) and trimsweep mismatch_yield (40 samples at ss).
-       Listed as pending.
+       sigma_eff is listed as pending.
 
-Review of the proposed level shift for M6
------------------------------------------
+Review of the level shift for M6
+--------------------------------
 
-The proposal puts a follower between fb and a new node g that carries the gates of M6 and M7, so
-that M6's drain sits 0.18 to 0.28 V above its gate, and lets the VB branch carry twice the M3
-branch (scratch figures in doc/design_notes.rst, "M6 drain level shift (analysed, not built)").
-A reviewer who read only the specification, the plan and the proposal judged it by hand, without
-simulation, on 2026-12-25. The verdict was to build it with changes: a capacitor between fb and
-g, the start-up sense on g, and M4's gate area kept. It is not built yet, so every finding below
-is open.
+The change puts a follower between fb and a new node g that carries the gates of M6 and M7, so
+that M6's drain sits 0.22 to 0.37 V above its gate, and lets the VB branch carry twice the M3
+branch (doc/design_notes.rst, "M6 drain level shift"). A reviewer who read only the
+specification, the plan and the proposal judged it by hand, without simulation, on 2026-12-25.
+The verdict was to build it with changes: a capacitor between fb and g, the start-up sense on g,
+and M4's gate area kept. It is built with all three. The figures below come from the signoff run signoff/iref.toml started 2026-12-25 05:11 UTC, extracted
+stcell, bmul and trim mirror, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -307,60 +307,79 @@ is open.
        slow poles and a gain of 50 to 100, about 15 to 20 degrees of margin by hand. The
        stability bench breaks the loop at the fb port and cannot open this one.
      - blocking
-     - 0.2 to 0.5 pF (MIM) between fb and g, so that M6 is a diode again at high frequency.
-     - A return-ratio probe in M6's drain lead beside the fb-port probe, every corner at 0 and
-       70 C, and a 1 nA step into fb, on the extracted stcell. Not built.
+     - Confirmed by a scratch run: a 1 nA step out of fb rang at 1 MHz and overshot by 60% at
+       ff and 70 C without a capacitor. 0.59 pF of MIM (20u x 20u) between fb and g. The
+       cellstep bench reads a rebound of at most 3.3% (row cell_step_ringing, at most 20%).
+     - bench/cellstep.sp at every corner and both temperature ends, extracted stcell. The
+       return-ratio probe in M6's drain lead is not built, since the lead lies inside the
+       extracted cell (signoff/pending, cell_loop_probe).
    * - L2
      - The start-up senses fb, which sits higher by the shift, so kb lets go at a cell current
        about a hundred times lower, and fb can rise ahead of g during the ramp.
      - serious
-     - Sense g in xsb and kb; at DC g equals today's fb.
-     - startup, startup_slow and brownout benches at every corner and both temperature ends,
-       plus starts from g at VDD/2 with fb at 0 and fb at VDD with g at 0. Not built.
+     - xsb senses g. The locked startup_time reads 5.5 to 11.1 us. Starts with the supply up at
+       once and g at VDD/2 with fb at 0, or fb at VDD with g at 0, reach the running current
+       at every corner and end (row start_state_final), in 67 to 87 us (printed).
+     - bench/startup.sp, startup_slow.sp, brownout.sp and startstate.sp at every corner and
+       both temperature ends. startup_settle, startup_peak and the 1 ms ramp at ss still miss
+       as before the change (signoff/pending).
    * - L3
      - Only the sink discharges g (2 to 4 mV/us at ss and 0 C), so after a kick, a dip or a trim
        edge the core overshoots and settles slowly.
      - serious
-     - The capacitor of L1, and a sink that carries a fixed share of I7 (L7).
-     - Start-up and brownout benches at ss and 0 C, sar_trim and sar_trim_mismatch, settling
-       after each code change. Not built.
+     - Confirmed in the brownout bench: with a sink of 44 double-fingered units g held its
+       charge through the dip and the return took 51.5 us at ss and 0 C (scratch). The sink is
+       22 single 1u x 2u fingers of M7's own finger, a quarter of the gate, with the MIM of L1.
+       brownout_settle reads 1.1 to 36.6 us.
+     - brownout, startup and cellstep benches; sar_trim and sar_trim_mismatch (0.695% worst of
+       10 samples) in the macro bench.
    * - L4
      - Halving M4 raises sigma_eff from 2.12 to about 2.45 mV.
      - serious
-     - Two parallel strings of today's 24 units for twice K4 (about 1.9 mV), then the VB
-       leakage measured again.
-     - coreop (core_vb_leakage) and trimsweep mismatch_yield. Not built.
+     - M4 is two parallel strings of the 24 units, so its gate area doubles with its current.
+       sigma_eff as built is 1.94 mV, still over the 1.5 mV budget (signoff/pending). The VB
+       leakage reads 1.97% at ff and 70 C.
+     - coreop (core_vb_leakage) and trimsweep mismatch_yield (40 of 40 samples at ss).
    * - L5
      - The proposal's tc figures are two-point slopes, and every corner now rises with
        temperature, which suggests dVTH about 3 mV off.
      - minor
-     - Re-centre dVTH if the tc bench shows it, then recheck the code margin.
-     - tc and trimsweep at every corner. Not built.
+     - Not needed as built: tt and ss rise and ff falls with temperature, and the box figures
+       are 150, 335 and 327 ppm/C at tt, ss and ff. The searched codes are 30, 29 and 35.
+     - tc and trimsweep at every corner.
    * - L6
      - The trim mirror's fb leg keeps 0.38 V of VSD at ss, 0 C and 1.08 V, and no figure
        shows that it is enough.
      - minor
-     - The plan's headroom paragraph for the fb branch.
-     - A coreop figure for the fb leg's margin over VDSsat in mismatch. Not built.
+     - fb sits at 0.78 V at ss, 0 C and 1.08 V. The fb leg's cascodes keep 67.8 mV over VSDsat
+       there (row core_fb_leg_margin, at least 50 mV). The mirror units under them keep
+       38.7 mV, as in every other leg, since vcas sets their VSD (printed as
+       fb_unit_margin_mv; signoff sim of coreop, 2026-12-25 near 05:50 UTC).
+     - coreop at every corner and both temperature ends. Not run in mismatch.
    * - L7
      - A minimum-width follower gives the smallest shift at ff and 70 C, where M6 needs the
        most, and its two-diode sink runs at 2 to 21 nA.
      - minor
-     - A sink of M7's unit geometry, so that the follower current tracks I7.
-     - coreop at every corner and at ff, 70 C, 1.08 V. Not built.
+     - A 0.5u x 10u follower on a sink of M7's finger geometry, which carries I7 / 2: 58 to 64
+       nA at every corner and end (scratch coreop runs, schematic). M6 keeps 103.6 mV over
+       VDSsat at ff and 70 C.
+     - coreop (core_m6_margin) at every corner. The point at ff, 70 C and 1.08 V is not run.
    * - L8
      - Twice the VB branch moves bmul's poles, and VB moves about 4.5 mV for 1% of kG; G stays
        4 only with M4's units in series, and m= only on kit devices.
      - minor
-     - Check the netlist.
-     - VB at tt and 27 C within 1 mV of today's, bmul's return ratio. Not built.
+     - mp4 and mp4c carry m=2 (kit devices), M4's strings are series units. VB at tt reads
+       523.7 and 541.5 mV at 0 and 70 C against 523.7 and 541.1 mV before (scratch coreop,
+       schematic).
+     - bmul row bmul_vb (signoff/bmul.toml) and loop_stability (-1.81 to -1.63 dB).
    * - L9
      - The gate current of M6 and M7 comes from the follower, not from I6.
      - minor
-     - None needed.
+     - None needed. The leakage on fb is now the follower's gate alone, at most 0.013%.
      - coreop leakage rows.
    * - L10
      - coreop finds M6 by its gate on fb; the model's fit and noise change.
      - minor
-     - coreop with M6 on gate g and drain fb, and its tests.
-     - coreop tests, the model bench. Not built.
+     - coreop finds M6 by its gate on g and drain on fb, and M4 by its gate and drain on VB,
+       since LVS leaves the inner nets of M4's two alike strings unnamed.
+     - tests/test_coreop.py. The model bench is not built yet.

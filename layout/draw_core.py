@@ -24,9 +24,14 @@ M3 = (30, 0)
 M3_PIN = (30, 2)
 M3_TEXT = (30, 25)
 M4 = (50, 0)
+M5 = (67, 0)
+TOP_METAL1 = (126, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOP_VIA1 = (125, 0)
+MIM = (36, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
 
@@ -75,6 +80,16 @@ def read_subckt(path, name):
             raise LayoutError(f"{path.name}: {words[0]} is no kit device and cannot be drawn")
         params = dict(re.findall(r"(\w+)=(\S+)", line))
         nodes = [w for w in words[1:] if "=" not in w]
+        if len(nodes) == 3:
+            # two terminals and a model: a cap_cmim, top plate first
+            devices.append({
+                "name": words[0],
+                "plus": nodes[0], "minus": nodes[1],
+                "model": nodes[2],
+                "w": params["w"], "l": params["l"],
+                "m": int(params.get("m", "1")),
+            })
+            continue
         devices.append({
             "name": words[0],
             "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
@@ -916,23 +931,131 @@ def mirror_sequence(m6, m7, dummies):
     return sequence
 
 
+def reversed_stack(item):
+    """The same stack with its drain on the left, for a row run against series order."""
+    source, gate, drain = item.nets
+    return Stack(item.device, item.count, drain, gate, source)
+
+
+class Mim:
+    """A kit cmim whose plates land on the Metal4 drops of a flipped row.
+
+    The bottom plate (Metal5) takes a Via4 on every drop of its net under it. The
+    top plate leaves on a TopMetal1 tab to a TopVia1 and a Metal5 island, which sit
+    on the drop of the top plate's net beside the bottom plate.
+    """
+
+    # TopVia1 and its Metal5 enclosure (TV1.c), the island's space to the bottom plate
+    # (wide Metal5, Mn.f), TopMetal1's minimum width (TM1.a)
+    ISLAND = 0.62
+    SPACE = 0.6
+    TAB = 1.64
+    MARGIN = 0.3
+
+    def __init__(self, canvas, w, l):
+        width, length = microns(w), microns(l)
+        # MIM.a, MIM.g
+        if min(width, length) < 1.14 or not 1.3 <= width * length <= 5625.0:
+            raise LayoutError(f"cap_cmim w={w} l={l} is no drawable MIM (sides of 1.14 um or more, 1.3 to 5625 um2)")
+        self.cell = canvas.pcell("cmim", {"w": w, "l": l})
+        dbu = canvas.layout.dbu
+        boxes = {}
+        for spec in (MIM, M5, TOP_METAL1):
+            shapes = canvas.shapes_of(self.cell, spec)
+            if not shapes:
+                raise LayoutError(f"PCell cmim w={w} l={l} came out without layer {spec[0]}/{spec[1]}")
+            box = pya.Box()
+            for shape in shapes:
+                box += shape
+            boxes[spec] = (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+        self.plate = boxes[M5]
+        self.top_plate = boxes[TOP_METAL1]
+        if min(self.top_plate[2] - self.top_plate[0], self.top_plate[3] - self.top_plate[1]) < self.TAB:
+            raise LayoutError(f"cap_cmim w={w} l={l}: the top plate is narrower than TopMetal1 may be")
+
+    def draw(self, canvas, channel, plus, minus, bottom):
+        """Places the MIM right of the one drop of plus, its bottom plate's lower edge at bottom."""
+        tops = [(x, edge) for x, net, edge in channel.above_from if net == plus]
+        if len(tops) != 1:
+            raise LayoutError(f"the MIM lands on one drop of {plus}, and the channel has {len(tops)}")
+        fx, edge = tops[0]
+        fy = (edge + channel.track_y(plus)) / 2
+        x = fx + self.ISLAND / 2 + self.SPACE - self.plate[0]
+        y = bottom - self.plate[1]
+        canvas.place(self.cell, x, y)
+        left, low, right, high = (x + self.plate[0], y + self.plate[1], x + self.plate[2], y + self.plate[3])
+
+        # bottom plate, halfway down each drop under it
+        landed = 0
+        for dx, net, drop_edge in channel.above_from:
+            dy = (drop_edge + channel.track_y(net)) / 2
+            if net == minus and left + self.MARGIN <= dx <= right - self.MARGIN and low + self.MARGIN <= dy <= high - self.MARGIN:
+                canvas.centred(VIA4, dx, dy, VIA, VIA)
+                landed += 1
+        if not landed:
+            raise LayoutError(f"no drop of {minus} lies under the MIM's bottom plate")
+
+        # top plate, out on a tab to the island
+        tab_low, tab_high = fy - self.TAB / 2, fy + self.TAB / 2
+        if tab_low < y + self.top_plate[1] or tab_high > y + self.top_plate[3]:
+            raise LayoutError(f"the drop of {plus} is not level with the MIM's top plate")
+        canvas.box(TOP_METAL1, fx - self.TAB / 2, tab_low, x + self.top_plate[0] + self.TAB, tab_high)
+        canvas.centred(TOP_VIA1, fx, fy, 0.42, 0.42)
+        canvas.centred(M5, fx, fy, self.ISLAND, self.ISLAND)
+        canvas.centred(VIA4, fx, fy, VIA, VIA)
+
+
 def draw_stcell():
     canvas = Canvas("stcell")
     ports, devices = read_subckt(ROOT / "netlist" / "stcell.spice", "stcell")
-    named = by_name(devices)
+    mims = [d for d in devices if d["model"] == "cap_cmim"]
+    named = by_name([d for d in devices if d not in mims])
     m5 = series_items(canvas, named, [n for n in named if n.startswith("m5_")])
     m6 = series_items(canvas, named, [n for n in named if n.startswith("m6_")])
     m7 = series_items(canvas, named, [n for n in named if n.startswith("m7_")])
     dummies = series_items(canvas, named, [n for n in named if n.startswith("md7_")])
     cascode = series_items(canvas, named, ["m5c"])
-    drawn = len(m5) + len(m6) + len(m7) + len(dummies) + len(cascode)
+    follower = series_items(canvas, named, ["mf"])
+    sink = series_items(canvas, named, [n for n in named if n.startswith("ms_")])
+    if len(mims) != 1 or mims[0]["m"] != 1:
+        raise LayoutError(f"stcell plan draws one MIM, and the netlist has {sum(d['m'] for d in mims)}")
+    capacitor = Mim(canvas, mims[0]["w"], mims[0]["l"])
+    drawn = len(m5) + len(m6) + len(m7) + len(dummies) + len(cascode) + len(follower) + len(sink) + 1
     if drawn != len(devices):
         raise LayoutError(f"stcell holds {len(devices)} devices, the plan draws {drawn}")
 
     mirror = build_row(canvas, "nmos", mirror_sequence(m6, m7, dummies))
     output = build_row(canvas, "nmos", ["tap", cascode[0], m5[0], "tap", m5[1], m5[2], "tap"])
-    device_rows = [mirror, output]
+
+    # Level shift in series order from the follower down to vss: left to right along
+    # the upper row with drains on the left, then back along the lower row, so that
+    # both rows end on the same inner net at the right.
+    chain = follower + sink
+    half = sum(item.width + DEVICE_GAP for item in chain) / 2
+    split, run = 0, 0.0
+    while run + chain[split].width / 2 < half:
+        run += chain[split].width + DEVICE_GAP
+        split += 1
+    upper = split_rows(canvas, "nmos", [reversed_stack(item) for item in chain[:split]], mirror.width)
+    lower = split_rows(canvas, "nmos", chain[split:][::-1], mirror.width)
+    if len(upper) != 1 or len(lower) != 1:
+        raise LayoutError("the level shift does not fit in two rows of the mirror's width")
+    ends = []
+    for row in upper + lower:
+        stacks = [item for _, item in row.items if isinstance(item, Stack)]
+        for left, right in zip(stacks, stacks[1:]):
+            if left.nets[2] != right.nets[0]:
+                raise LayoutError(f"level shift: {left.nets[2]} and {right.nets[0]} meet between neighbours")
+        ends.append(stacks[-1].nets[2])
+    if ends[0] != ends[1]:
+        raise LayoutError(f"level shift rows end on {ends[0]} and {ends[1]}")
+
+    device_rows = [mirror, output] + upper + lower
     channels = draw_rows(canvas, device_rows, ports)
+
+    # MIM over the level shift, beside the follower's gate drop
+    bottom = canvas.top.bbox().bottom * canvas.layout.dbu
+    capacitor.draw(canvas, channels[1], mims[0]["plus"], mims[0]["minus"], bottom)
     report(canvas, "stcell", device_rows, channels)
     canvas.write(GDS_DIR / "stcell.gds")
 
@@ -984,10 +1107,11 @@ def draw_bmul():
         pair_rows.append([a[0], a[1], m1[half * 2], a[2], a[3], m1[half * 2 + 1], a[4], a[5]])
     pair_rows[-1] += take(["m2c"])
 
-    # M3 and M4 in one unit geometry, 434 pattern in series order
+    # M3 and M4 in one unit geometry, each M3 unit between two units of each M4 string (aa3bb),
+    # in series order so that neighbours share their inner nets
     m3 = iter(take(series("m3")))
-    m4 = iter(take(series("m4")))
-    resistor = [next(m3) if mark == "3" else next(m4) for mark in "434" * 12]
+    m4 = {"a": iter(take(series("m4a"))), "b": iter(take(series("m4b")))}
+    resistor = [next(m3) if mark == "3" else next(m4[mark]) for mark in "aa3bb" * 12]
     cascode_bias = take(["mcf", "mcd_1", "mcd_2"])
 
     if used != set(named):

@@ -1,5 +1,5 @@
-* IREF100N start-up: pulls pb and pg low while VB or fb sits below its trip point or VDD returns from a dip
-.subckt startup vdd vss pb vb pg fb
+* IREF100N start-up: pulls pb and pg low while VB or g sits below its trip point or VDD returns from a dip
+.subckt startup vdd vss pb vb pg g
 
 * pull-up head, 60 x (0.15u x 10u) pMOS diode in series
 * The head alone limits the pull-up current of ka and kb, 9 nA in all at ff, 70 C, 1.32 V.
@@ -69,15 +69,15 @@ xhead_60 u1 u1 head_59 vdd sg13_lv_pmos w=0.15u l=10u
 xupa ka vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 xupb kb vss u1 vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* senses on VB and fb
+* senses on VB and g, the cell's gate node
 * xsa is long so that ka holds the bias kick until the M1 diode (n1, about 2000 um2 of M1 and
 * M2 gates) is charged near its working point. A 1u x 1u sense let go at VB = 0.39 V with n1 at
 * 0.06 V against 0.24 V, and the bias then crept back with a 30 us time constant (settling 72 us
 * at tt and 0 C). xsb is long and narrow so that kb holds the cell kick on a 1 ms ramp until the
-* cell loop carries itself (a 0.5u x 10u sense let go at fb = 0.15 V at ss and 0 C).
-* Gate leakage at ff and 70 C: 140 pA on VB and 42 pA on fb, within 0.2 nA together.
+* cell loop carries itself (a 0.5u x 10u sense let go at 0.15 V at ss and 0 C).
+* Gate leakage at ff and 70 C: 140 pA on VB and 42 pA on g, within 0.2 nA together.
 xsa ka vb vss vss sg13_lv_nmos w=0.45u l=9u
-xsb kb fb vss vss sg13_lv_nmos w=0.3u l=20u
+xsb kb g vss vss sg13_lv_nmos w=0.3u l=20u
 
 * kick paths of short narrow devices
 * Short 0.15u channels have the highest threshold of the kit (0.54 V), so the off paths leak

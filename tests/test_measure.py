@@ -365,3 +365,57 @@ def test_supply_low_at_the_end_or_flat_fails():
         measure.supply_up_at(times, [1.2, 1.2, 1.2, 1.2, 0.4], 1.2)
     with pytest.raises(MeasureError, match="never ramps"):
         measure.supply_up_at(times, [1.2] * 5, 1.2)
+
+
+def second_order(zeta, start, stop, step_at, initial, final, points=4000):
+    """Step response of a second-order loop with natural frequency 1 MHz, sampled uniformly."""
+    omega = 2 * math.pi * 1e6
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    times, values = [], []
+    for k in range(points):
+        t = start + (stop - start) * k / (points - 1)
+        if t < step_at:
+            share = 0.0
+        else:
+            x = t - step_at
+            share = 1 - math.exp(-zeta * omega * x) * (math.cos(damped * x) + zeta / math.sqrt(1 - zeta ** 2) * math.sin(damped * x))
+        values.append(initial + (final - initial) * share)
+        times.append(t)
+    return times, values
+
+
+def test_step_ringing_of_a_known_loop_in_both_directions():
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))  # 16.3%
+    times, rising = second_order(0.5, 140e-6, 200e-6, 150e-6, 0.30, 0.31)
+    assert measure.step_ringing_pct(times, rising, 150e-6) == pytest.approx(expected, rel=0.01)
+    times, falling = second_order(0.5, 140e-6, 200e-6, 150e-6, 0.41, 0.40)
+    assert measure.step_ringing_pct(times, falling, 150e-6) == pytest.approx(expected, rel=0.01)
+    # lighter damping overshoots more, and the figure tells the two apart
+    times, light = second_order(0.2, 140e-6, 200e-6, 150e-6, 0.41, 0.40)
+    assert measure.step_ringing_pct(times, light, 150e-6) == pytest.approx(52.7, rel=0.01)
+
+
+def test_step_ringing_under_a_slow_drift():
+    # the inner loop rings by 16.3%, and a slow outer loop then moves the value on by twice the step
+    times, fast = second_order(0.5, 140e-6, 300e-6, 150e-6, 0.41, 0.40)
+    drifting = [v - (0.02 * (1 - math.exp(-(t - 150e-6) / 40e-6)) if t >= 150e-6 else 0.0) for t, v in zip(times, fast)]
+    figure = measure.step_ringing_pct(times, drifting, 150e-6)
+    assert 13 < figure < 17
+
+
+def test_step_that_only_creeps_reads_zero():
+    times = [k * 1e-6 for k in range(100)]
+    values = [0.3 if t < 50e-6 else 0.31 - 0.01 * math.exp(-(t - 50e-6) / 5e-6) for t in times]
+    assert measure.step_ringing_pct(times, values, 50e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_missing_flat_or_garbled_fails():
+    times = [k * 1e-6 for k in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.step_ringing_pct(times, [0.3] * 100, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_ringing_pct(times, [0.3 + 0.01 * (t > 50e-6) for t in times], 200e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_ringing_pct(times, [float("nan")] * 100, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_ringing_pct(times, [0.3] * 99, 50e-6)
