@@ -165,6 +165,31 @@ def step_ringing_pct(times, values, step_at, turn=0.005):
     return max(rebound, 0.0) / excursion * 100
 
 
+def phase_margin_deg(freqs, ratios):
+    """Phase margin and unity-gain frequency of a return ratio T(f), with 1 + T = 0 the critical point.
+
+    The margin is the angle between T and -1 where |T| last falls through 1 (interpolated on
+    log f), so that a loop crossing more than once is judged at its highest crossing. It holds
+    for a loop whose T starts negative as well, as one does whose open part alone is unstable."""
+    freqs = _clean("phase margin", freqs, 10)
+    if len(ratios) != len(freqs) or not all(math.isfinite(abs(r)) for r in ratios):
+        raise MeasureError("phase margin: the return ratio is missing or not a number")
+    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])) or freqs[0] <= 0:
+        raise MeasureError("phase margin: the frequencies are not positive and increasing")
+    falls = [k for k in range(len(freqs) - 1) if abs(ratios[k]) >= 1 > abs(ratios[k + 1])]
+    if not falls:
+        raise MeasureError("phase margin: |T| never falls through 1 in the sweep")
+    k = falls[-1]
+    share = math.log(abs(ratios[k])) / (math.log(abs(ratios[k])) - math.log(abs(ratios[k + 1])))
+    crossing = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
+    low, high = (math.atan2(r.imag, r.real) for r in (ratios[k], ratios[k + 1]))
+    step = high - low
+    step -= 2 * math.pi * round(step / (2 * math.pi))
+    phase = low + share * step
+    phase -= 2 * math.pi * round(phase / (2 * math.pi))
+    return 180.0 - abs(math.degrees(phase)), crossing
+
+
 def supply_up_at(times, vdds, vdd, share=0.999):
     """Time at which the supply last comes up to `share` of vdd and stays there."""
     times = _clean("supply", times, 2)

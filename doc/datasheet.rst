@@ -69,8 +69,8 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 101 nA
 Characteristics
 ---------------
 
-The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-25 03:07 UTC
-(finished 03:37 UTC) on commit 3b7ad95 in its clean-clone CI run, with stcell, bmul and the trim mirror extracted and the
+The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-25 05:49 UTC
+(finished 06:21 UTC) on commit e552f40 in its clean-clone CI run, with stcell, bmul and the trim mirror extracted and the
 start-up and comparator as schematics; tools/results_table.py types the rows out of that run.
 Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff
 1.32 V and 70 C) unless the condition says otherwise; rows with two temperatures show the worse
@@ -89,33 +89,33 @@ out.
      - Limit
    * - function_tt
      - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
-     - 0.251
+     - 0.0778
      -
      -
      - ≤ 2 %
    * - function
      - The same whole-macro run at every corner's own supply and temperature
-     - 0.251
-     - 0.102
-     - 0.197
+     - 0.0778
+     - 0.204
+     - 0.539
      - ≤ 2 %
    * - sar_trim
      - SAR trim lands within 2% of the forced current at 27 C and 1.08 V, at every process corner (whole macro, transistors)
-     - 0.048
-     - 0.327
-     - 0.37
+     - 0.135
+     - 0.379
+     - 0.126
      - ≤ 2 %
    * - sar_trim_mismatch
      - The SAR trim row in a short fixed-seed mismatch run at the typical corner: comparator offset and the test-current mirror
-     - 0.754 (worst of 10 samples)
+     - 0.695 (worst of 10 samples)
      -
      -
      - ≤ 2 %
    * - trimmed_window
      - Code chosen at 27 C and 1.08 V by a code search on IOUT, then max \|IOUT/100 nA - 1\| over 0, 27, 70 C (and any points between) and 1.08, 1.2, 1.32 V
-     - 0.876
-     - 1.95
-     - 0.751
+     - 1.09
+     - 1.65
+     - 1.81
      - ≤ 8 %
    * - mismatch_yield
      - Share of 40 fixed-seed mismatch samples at the slow corner that meet the 8% window after their own trim at 27 C (at least 38 of 40); worst point 1.08 V, 0 C
@@ -125,27 +125,27 @@ out.
      - ≥ 0.95
    * - tc_untrimmed
      - Untrimmed IOUT at the reset code over 0 to 70 C by the box method: (Imax - Imin) / (Imean * 70 C)
-     - 178
-     - 348
-     - 170
+     - 150
+     - 335
+     - 327
      - ≤ 1000 ppm/C
    * - line_regulation
      - (max - min of IOUT over 1.08 to 1.32 V) / IOUT(1.2 V) / 0.24 V, at 27 C
-     - 1.59
-     - 1.77
-     - 1.59
+     - 1.66
+     - 1.83
+     - 1.71
      - ≤ 3 %/V
    * - startup_time
      - From the start of a 10 us supply ramp (0 V to the corner's supply, all nodes at 0 V) until IOUT first reaches 90% of its final value
-     - 8.3
+     - 8.25
      - 11.1
-     - 6.77
+     - 6.75
      - ≤ 50 us
    * - startup_no_zero_state
      - IOUT at the end of the same run: the core leaves the zero-current state
-     - 103
-     - 104
-     - 99.6
+     - 101
+     - 102
+     - 95.9
      - ≥ 50 nA
    * - loop_stability
      - Largest magnitude over frequency of the return ratio of each self-biasing loop of the core, broken at its operating point: below 0 dB the positive-feedback loop can neither oscillate nor latch
@@ -155,7 +155,7 @@ out.
      - ≤ 0 dB
    * - power
      - Supply power at 1.2 V, 27 C, typical, comparator off, from a settled transient: VDD * (I(VDD) - IOUT), the output current delivered into its load excluded
-     - 0.512
+     - 0.667
      -
      -
      - ≤ 1.5 uW
@@ -179,15 +179,15 @@ out.
      - ≤ 1 %
    * - trimmed_window_sar
      - The trimmed window at the searched code and one step to either side, the code that a SAR with its own comparator, mirror and settling error can deliver
-     - 1.88
-     - 2.96
-     - 1.72
+     - 2.07
+     - 2.67
+     - 2.74
      - ≤ 8 %
    * - trim_code_margin
      - Code found by the search at 27 C and 1.08 V, at least 8 codes from either end, so that mismatch and the untrimmed spread stay inside the trim range
-     - 28
-     - 26
-     - 33
+     - 30
+     - 29
+     - 35
      - ≥ 8, ≤ 55
    * - trim_select_settle
      - Trim mirror alone at code 63 with tsel toggled: time until IOUT (tsel falling) and the comparator path (tsel rising) stay within 0.1% of their final values, and vcas within 0.1%, the worst of the three
@@ -245,9 +245,9 @@ out.
      - ≥ -0.4, ≤ 0.4 %
    * - use_current
      - In use (TRIM_EN low from power-up, RST_N never pulsed, CLK stopped, fuse word 010110), IOUT against the same macro with code 54 driven directly and the comparator held off
-     - 0.00205
-     - 0.00111
-     - 0.000578
+     - 0.000565
+     - 0.000243
+     - 0.0031
      - ≤ 0.5 %
    * - use_code
      - In use, \|CODE - (FUSE xor 100000)\| on the code pins, with an unknown logic level bridged as a set bit
@@ -257,15 +257,15 @@ out.
      - ≤ 0
    * - startup_settle
      - From the start of the 10 us supply ramp until IOUT stays within +-10% of its final value
-     - 51.6*
-     - 57.5*
-     - 45
+     - 56.1*
+     - 61.3*
+     - 51.9*
      - ≤ 50 us
    * - startup_peak
      - Peak of IOUT over its final value in the same run
-     - 13.6*
-     - 12.1*
-     - 13.4*
+     - 15.6*
+     - 16.6*
+     - 13.8*
      - ≤ 1.5
    * - startup_slow_settle
      - From the end of a 1 ms supply ramp (all nodes at 0 V) until IOUT stays within +-10% of its final value
@@ -281,39 +281,63 @@ out.
      - ≥ 50 nA
    * - brownout_settle
      - From the return of VDD after 20 us at 0.4 V until IOUT stays within +-10% of its final value
-     - 10.7
-     - 36
-     - 30.2
+     - 14.6
+     - 36.6
+     - 24.2
      - ≤ 50 us
    * - brownout_final
      - IOUT at the end of the brownout run
-     - 103
-     - 104
-     - 99.6
+     - 101
+     - 102
+     - 95.8
      - ≥ 50 nA
    * - core_m5_margin
      - VDS over VDSsat of M5's drain-end element in the settled core
-     - 2.49*
-     - -2.9*
-     - 4.67*
+     - 2.5*
+     - -2.88*
+     - 4.68*
      - ≥ 50 mV
    * - core_m6_margin
-     - VDS over VDSsat of the M6 diode's drain-end element in the settled core
-     - -57.2*
-     - -12.3*
-     - -92.3*
+     - VDS over VDSsat of M6's drain-end element (drain fb, gate g) in the settled core
+     - 202
+     - 302
+     - 104
      - ≥ 50 mV
+   * - core_fb_leg_margin
+     - VSD over VSDsat of the trim mirror's cascodes onto fb in the settled core, fb sitting one follower VGS above g
+     - 278
+     - 67.8
+     - 483
+     - ≥ 50 mV
+   * - start_state_final
+     - IOUT 300 us after the supply comes up at once with the cell's g and fb in odd states (g at VDD/2 and fb at 0, or fb at VDD and g at 0), the lower of the two: the start-up leaves both
+     - 101
+     - 102
+     - 95.9
+     - ≥ 50 nA
+   * - start_state_settle
+     - Time after which IOUT stays within 10% of its final value in the same run, the longer of the two (printed: a supply that steps up in no time is outside the ramps that the start-up is sized for)
+     - 84.6
+     - 74.5
+     - 86.9
+     - printed
+   * - cell_step_ringing
+     - Rebound of g after its first extreme over the excursion to it, after a 1 nA step out of fb in the settled core: the overshoot of the loop of M6, the follower and g, at most 20% for about 50 degrees of phase margin
+     - 1.28
+     - 0
+     - 3.32
+     - ≤ 20 %
    * - core_vb_leakage
      - Gate current drawn from VB over what the mirror delivers to the M4 branch
-     - 1.01
-     - 0.373
-     - 2.6*
+     - 0.763
+     - 0.281
+     - 1.97
      - ≤ 2 %
    * - core_fb_leakage
      - Gate current drawn from fb over what the trim mirror feeds the M6 branch
-     - 0.337
-     - 0.129
-     - 0.877
+     - 0.006
+     - 0.003
+     - 0.013
      - ≤ 2 %
 
 .. figure:: iout_untrimmed.png

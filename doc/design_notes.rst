@@ -689,6 +689,13 @@ M5 cascode in deeper weak inversion
    The start-up rows (startup_settle, startup_peak) are already on signoff/pending and need
    their own benches after this change.
 
+   With the level shift and the VB branch at twice the M3 current, the 12 units were tried once
+   more in scratch copies of the startup deck (stcell and bmul schematic, trim mirror
+   extracted, 2026-12-25 near 06:35 UTC). The larger VB branch does not charge the extra gate
+   fast enough: t90 read 51.4 us at ff_70C_1v32 and 70 C against 6.1 us with the one-unit
+   cascode, and the settling at 0 C rose by 8 to 9 us at every corner. The one-unit cascode
+   stays.
+
 M6 margin within the former topology
    M6 is a diode, so its VDS is its VGS, 64 mV for the whole stack and 31 mV for the drain-end
    element at ff_70C_1v32 and 70 C, against a VDSsat of 123 mV. Within the topology only VGS6
@@ -749,6 +756,13 @@ M6 drain level shift
    A MIM capacitor from fb to g makes M6 a diode again above the follower's pole. The rebound
    after the first extreme, which the cellstep bench now reads, was 16% at ff and 70 C with
    0.38 pF, 7% with 0.59 pF and 1% with 0.85 pF, so the cell has 0.59 pF (20u x 20u).
+
+   The cellloop bench breaks the same loop in M6's drain lead. With the lead open the rest of
+   the cell loop is positive and high, since fb integrates the trim mirror's current, so the
+   return ratio starts near -8 and the margin is read against -1 where its magnitude falls
+   through 1. Without the capacitor it reads 6.9 degrees at 722 kHz at ff and 70 C, with it
+   66.3 degrees at 190 kHz (schematic, signoff sim 2026-12-25 near 07:00 UTC), which matches
+   the ringing of the step.
 
    With the sink of 44 double-fingered M7 units the brownout bench at ss_0C_1v08 and 0 C read
    51.5 us against 36 us before (scratch copy of the signoff deck, schematic, 2026-12-25 near

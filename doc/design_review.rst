@@ -307,12 +307,15 @@ stcell, bmul and trim mirror, unless a row names another run.
        slow poles and a gain of 50 to 100, about 15 to 20 degrees of margin by hand. The
        stability bench breaks the loop at the fb port and cannot open this one.
      - blocking
-     - Confirmed by a scratch run: a 1 nA step out of fb rang at 1 MHz and overshot by 60% at
-       ff and 70 C without a capacitor. 0.59 pF of MIM (20u x 20u) between fb and g. The
-       cellstep bench reads a rebound of at most 3.3% (row cell_step_ringing, at most 20%).
-     - bench/cellstep.sp at every corner and both temperature ends, extracted stcell. The
-       return-ratio probe in M6's drain lead is not built, since the lead lies inside the
-       extracted cell (signoff/pending, cell_loop_probe).
+     - Confirmed: a 1 nA step out of fb rang at 1 MHz and overshot by 60% at ff and 70 C
+       without a capacitor (scratch), and the probe in M6's drain lead reads 6.9 degrees at
+       722 kHz there (schematic, signoff sim 2026-12-25 near 07:00 UTC). 0.59 pF of MIM
+       (20u x 20u) between fb and g. The probe then reads 63.9 degrees at 173 kHz at ff and
+       70 C and 69.8 degrees at ss and 0 C on the extracted cell (row cell_loop_margin, at
+       least 45), and the cellstep bench a rebound of at most 3.3% (row cell_step_ringing, at
+       most 20%).
+     - bench/cellloop.py, which copies the extracted stcell with M6's drain-end elements on a
+       port of their own, and bench/cellstep.sp, at every corner and both temperature ends.
    * - L2
      - The start-up senses fb, which sits higher by the shift, so kb lets go at a cell current
        about a hundred times lower, and fb can rise ahead of g during the ramp.
@@ -363,7 +366,8 @@ stcell, bmul and trim mirror, unless a row names another run.
      - A 0.5u x 10u follower on a sink of M7's finger geometry, which carries I7 / 2: 58 to 64
        nA at every corner and end (scratch coreop runs, schematic). M6 keeps 103.6 mV over
        VDSsat at ff and 70 C.
-     - coreop (core_m6_margin) at every corner. The point at ff, 70 C and 1.08 V is not run.
+     - coreop (core_m6_margin) at every corner. At ff, 70 C and 1.08 V M6 keeps 105.6 mV
+       (signoff sim of coreop on signoff/crossings/iref.toml, 2026-12-25 near 06:30 UTC).
    * - L8
      - Twice the VB branch moves bmul's poles, and VB moves about 4.5 mV for 1% of kG; G stays
        4 only with M4's units in series, and m= only on kit devices.

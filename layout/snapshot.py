@@ -26,7 +26,8 @@ view.set_config("text-visible", "true")
 view.zoom_fit()
 
 # drawing layers only, markers and pins hidden
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (14, 0), (30, 25)}
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (14, 0), (30, 25),
+         (36, 0), (67, 0), (126, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

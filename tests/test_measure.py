@@ -419,3 +419,45 @@ def test_step_missing_flat_or_garbled_fails():
         measure.step_ringing_pct(times, [float("nan")] * 100, 50e-6)
     with pytest.raises(measure.MeasureError):
         measure.step_ringing_pct(times, [0.3] * 99, 50e-6)
+
+
+def two_pole(gain, first, second, freqs):
+    return [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in freqs]
+
+
+def test_phase_margin_of_known_loops():
+    freqs = [10 ** (k / 40) for k in range(0, 361)]  # 1 Hz to 1 GHz
+    # 100 with poles at 1 kHz and 100 kHz: |T| = 1 near 79 kHz, PM about 52 degrees
+    ratios = two_pole(100, 1e3, 1e5, freqs)
+    margin, crossing = measure.phase_margin_deg(freqs, ratios)
+    low, high = 1e4, 1e6
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(100, 1e3, 1e5, [middle])[0]) > 1 else (low, middle)
+    assert crossing == pytest.approx(low, rel=0.01)
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e5))
+    assert margin == pytest.approx(expected, abs=0.3)
+    # a second pole ten times further out leaves far more margin, and the figure tells them apart
+    wide, _ = measure.phase_margin_deg(freqs, two_pole(100, 1e3, 1e6, freqs))
+    assert wide > margin + 20
+
+
+def test_phase_margin_of_a_loop_that_starts_negative():
+    # T = -8 / (1 + s / p): crossing at p * sqrt(63), where T sits 82.8 degrees from -1
+    freqs = [10 ** (k / 40) for k in range(0, 321)]
+    ratios = [-8 / (1 + 1j * f / 1e4) for f in freqs]
+    margin, crossing = measure.phase_margin_deg(freqs, ratios)
+    assert crossing == pytest.approx(1e4 * math.sqrt(63), rel=0.01)
+    assert margin == pytest.approx(math.degrees(math.atan(math.sqrt(63))), abs=0.3)
+
+
+def test_phase_margin_without_crossing_or_garbled_fails():
+    freqs = [10 ** (k / 40) for k in range(0, 161)]
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.phase_margin_deg(freqs, [0.5 / (1 + 1j * f / 1e3) for f in freqs])
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.phase_margin_deg(freqs, [complex(float("nan"), 0)] * len(freqs))
+    with pytest.raises(measure.MeasureError, match="increasing"):
+        measure.phase_margin_deg(freqs[::-1], two_pole(100, 1e3, 1e5, freqs[::-1]))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.phase_margin_deg(freqs, two_pole(100, 1e3, 1e5, freqs)[:-1])

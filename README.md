@@ -7,8 +7,8 @@ VB. A subthreshold output device has its gate at VB and its source lifted by the
 subthreshold gate-source voltages (Ueno, Asai, Amemiya, Hirose, "A Current Reference Circuit
 Consisting of Subthreshold MOSFETs", Sections 3.1 and 3.2). The output device runs in moderate
 inversion from narrow fingers, whose width term repeats the bias's own shift between process
-corners, so the untrimmed current stays within 99 to 107 nA at the three corners and its
-temperature coefficient within 350 ppm/C (tc bench, run below). A binary
+corners, so the untrimmed current stays between 95 and 105 nA at the three corners and its
+temperature coefficient within 340 ppm/C (tc bench, run below). A binary
 pMOS mirror scales the core current to the output. In production test a current comparator weighs
 the output against a current forced on the ITEST pin, and a SAR sets the code. In use the code
 comes from fuse pins.
@@ -21,7 +21,8 @@ comes from fuse pins.
   | (kick,    | M1..M4,   | M5 gate at VB,     |   25 units into M6 (fb), 71 + code units
   |  then off)| pMOS      | source at VP,      |---> to IOUT, or to ITRIM while the
   +-----------+ mirror    | M6/M7: VP = VGS7 - |     comparator is on; others to a dump
-              +-- VB ---->+ VGS6               |
+              +-- VB ---->+ VGS6, gates on g,  |
+                          | a follower below fb|
                           +--------------------+
   ITEST pin --> icomp (test mirror, common-gate input at ITRIM, auto-zeroed inverter) --> cmp
   CLK, RST_N, TRIM_EN, FUSE[5:0] --> trim_ctrl (SAR, fuse mux) --> code[5:0], cmp_en, az, DONE
@@ -29,8 +30,8 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-25 03:07 UTC (finished 03:37 UTC) on
-commit 3b7ad95, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
+Figures from `signoff run signoff/iref.toml` started 2026-12-25 05:49 UTC (finished 06:21 UTC) on
+commit e552f40, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
 (not signed off): every row it failed stands on signoff/pending. tools/results_table.py types the
 table out of that run's build/signoff/iref. stcell, bmul and trimdac are simulated as their
 extracted layouts (Magic, capacitance only); startup and icomp are schematics with estimated
@@ -44,21 +45,21 @@ and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which s
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-25 03:37 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-25 06:21 UTC -->
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 % | 0.251 |  |  | schematic |
-| function | ≤ 2 % | 0.251 | 0.102 | 0.197 | schematic |
-| sar_trim | ≤ 2 % | 0.048 | 0.327 | 0.37 | schematic |
-| sar_trim_mismatch | ≤ 2 % | 0.754 (worst of 10 samples) |  |  | schematic |
-| trimmed_window | ≤ 8 % | 0.876 | 1.95 | 0.751 | schematic |
+| function_tt | ≤ 2 % | 0.0778 |  |  | schematic |
+| function | ≤ 2 % | 0.0778 | 0.204 | 0.539 | schematic |
+| sar_trim | ≤ 2 % | 0.135 | 0.379 | 0.126 | schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.695 (worst of 10 samples) |  |  | schematic |
+| trimmed_window | ≤ 8 % | 1.09 | 1.65 | 1.81 | schematic |
 | mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
-| tc_untrimmed | ≤ 1000 ppm/C | 178 | 348 | 170 | schematic |
-| line_regulation | ≤ 3 %/V | 1.59 | 1.77 | 1.59 | schematic |
-| startup_time | ≤ 50 us | 8.3 | 11.1 | 6.77 | schematic |
-| startup_no_zero_state | ≥ 50 nA | 103 | 104 | 99.6 | schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | 150 | 335 | 327 | schematic |
+| line_regulation | ≤ 3 %/V | 1.66 | 1.83 | 1.71 | schematic |
+| startup_time | ≤ 50 us | 8.25 | 11.1 | 6.75 | schematic |
+| startup_no_zero_state | ≥ 50 nA | 101 | 102 | 95.9 | schematic |
 | loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.81 | schematic |
-| power | ≤ 1.5 uW | 0.512 |  |  | schematic |
+| power | ≤ 1.5 uW | 0.667 |  |  | schematic |
 | trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
 | trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
 | trim_step | ≤ 1 % | 0.975 | 0.976 | 0.974 | schematic |
@@ -72,8 +73,8 @@ signoff/pending.
 | logic_hold_slack | ≥ 0 ns | not built |  |  |  |
 | logic_derate | ≥ 5 % | not built |  |  |  |
 | logic_route | ≤ 0 | not built |  |  |  |
-| trimmed_window_sar | ≤ 8 % | 1.88 | 2.96 | 1.72 | schematic |
-| trim_code_margin | ≥ 8, ≤ 55 | 28 | 26 | 33 | schematic |
+| trimmed_window_sar | ≤ 8 % | 2.07 | 2.67 | 2.74 | schematic |
+| trim_code_margin | ≥ 8, ≤ 55 | 30 | 29 | 35 | schematic |
 | trim_select_settle | ≤ 5 us | 4.32 | 4.34 | 4.53 | schematic |
 | trim_leak | ≤ 15 pA | 0.19 | 0.0302 | 1.97 | schematic |
 | comparator_decision | ≤ 25 us | 1.06 | 7.44 | 0.572 | schematic |
@@ -83,18 +84,22 @@ signoff/pending.
 | comparator_off_corners | ≤ 5 nA | 0.145 | 0.0204 | 2.15 | schematic |
 | comparator_pin_settle | ≤ 0.2 % | 0.09 | 0.05 | 0.03 | schematic |
 | comparator_offset | ≥ -0.4, ≤ 0.4 % | -0.101 | -0.103 | 0.102 | schematic |
-| use_current | ≤ 0.5 % | 0.00205 | 0.00111 | 0.000578 | schematic |
+| use_current | ≤ 0.5 % | 0.000565 | 0.000243 | 0.0031 | schematic |
 | use_code | ≤ 0 | 0 | 0 | 0 | schematic |
-| startup_settle | ≤ 50 us | 51.6* | 57.5* | 45 | schematic |
-| startup_peak | ≤ 1.5 | 13.6* | 12.1* | 13.4* | schematic |
+| startup_settle | ≤ 50 us | 56.1* | 61.3* | 51.9* | schematic |
+| startup_peak | ≤ 1.5 | 15.6* | 16.6* | 13.8* | schematic |
 | startup_slow_settle | ≤ 50 us | no value |  |  |  |
 | startup_slow_final | ≥ 50 nA | no value |  |  |  |
-| brownout_settle | ≤ 50 us | 10.7 | 36 | 30.2 | schematic |
-| brownout_final | ≥ 50 nA | 103 | 104 | 99.6 | schematic |
-| core_m5_margin | ≥ 50 mV | 2.49* | -2.9* | 4.67* | schematic |
-| core_m6_margin | ≥ 50 mV | -57.2* | -12.3* | -92.3* | schematic |
-| core_vb_leakage | ≤ 2 % | 1.01 | 0.373 | 2.6* | schematic |
-| core_fb_leakage | ≤ 2 % | 0.337 | 0.129 | 0.877 | schematic |
+| brownout_settle | ≤ 50 us | 14.6 | 36.6 | 24.2 | schematic |
+| brownout_final | ≥ 50 nA | 101 | 102 | 95.8 | schematic |
+| core_m5_margin | ≥ 50 mV | 2.5* | -2.88* | 4.68* | schematic |
+| core_m6_margin | ≥ 50 mV | 202 | 302 | 104 | schematic |
+| core_fb_leg_margin | ≥ 50 mV | 278 | 67.8 | 483 | schematic |
+| start_state_final | ≥ 50 nA | 101 | 102 | 95.9 | schematic |
+| start_state_settle | printed | 84.6 | 74.5 | 86.9 | schematic |
+| cell_step_ringing | ≤ 20 % | 1.28 | 0 | 3.32 | schematic |
+| core_vb_leakage | ≤ 2 % | 0.763 | 0.281 | 1.97 | schematic |
+| core_fb_leakage | ≤ 2 % | 0.006 | 0.003 | 0.013 | schematic |
 
 ## Use
 
@@ -128,9 +133,11 @@ signoff/pending.
 The three leaf blocks of the core are drawn (doc/trimdac_layout.png, doc/stcell_layout.png and
 doc/bmul_layout.png). trimdac's 259 output-mirror units and 16 dummies sit on a common-centroid
 grid of 5 columns, and the switches, drivers, inverters and cascode bias sit in rows of stacks
-below it. stcell and bmul are rows of stacks only, one item for each series element. stcell
-holds M6 and M7 in one mirror-symmetric row with a dummy at each end, and bmul interleaves its
-pMOS mirror branches, M1 among M2's stacks, and M3 with M4. Rows are wired through Metal3
+below it. stcell and bmul are rows of stacks, one item for each series element. stcell
+holds M6 and M7 in one mirror-symmetric row with a dummy at each end, and the level shift's
+follower and 22-unit sink in two rows that run out and back in series order, with the 0.59 pF
+MIM capacitor from fb to g drawn over them. bmul interleaves its pMOS mirror branches, M1 among
+M2's stacks, and M3 with M4's two strings. Rows are wired through Metal3
 channels. signoff/trimdac.toml, signoff/stcell.toml and signoff/bmul.toml run DRC, LVS and
 extraction on their block and one row on its extracted netlist. The benches of
 signoff/iref.toml simulate extracted stcell and bmul (the [[cell]] entries with
@@ -145,10 +152,10 @@ DRC runs the kit's deck, which holds them.
 | Block | Size | Wiring | From |
 |---|---|---|---|
 | trimdac | 142.8 x 111.8 um, 0.0160 mm2 | 2519 fF | `make layout`, `signoff run signoff/trimdac.toml` |
-| stcell | 101.9 x 28.9 um, 0.0029 mm2 | 161 fF | `make layout`, `signoff run signoff/stcell.toml` |
-| bmul | 119.0 x 73.8 um, 0.0088 mm2 | not read | `make layout`, `signoff run signoff/bmul.toml` |
+| stcell | 99.9 x 36.9 um, 0.0037 mm2 | 231 fF | `make layout`, `signoff run signoff/stcell.toml` |
+| bmul | 119.0 x 88.9 um, 0.0106 mm2 | not read | `make layout`, `signoff run signoff/bmul.toml` |
 
-The drawn core takes 0.0277 mm2 against 0.02 mm2 in the budget.
+The drawn core takes 0.0302 mm2 against 0.02 mm2 in the budget.
 
 The figures of the trim mirror, the trim select settling and the whole macro on the extracted
 blocks are those of the results table above.
@@ -158,21 +165,22 @@ blocks are those of the results table above.
 Everything that is not built or not met stands in signoff/pending, which CI prints after each
 run. In short:
 
-- The start-up overshoots (peak up to 13.6 times the final current at 0 C), settles in up
-  to 57.5 us at 70 C and does not settle on the 1 ms ramp at ss (rows of the project's own).
+- The start-up overshoots (peak up to 16.6 times the final current at 0 C), settles in up
+  to 61.3 us at 0 C and does not settle on the 1 ms ramp at ss (rows of the project's own).
   The locked startup_time and startup_no_zero_state are met, and a supply-dip memory brings the
-  core back from a 0.4 V brownout within 36 us. Repeated and shallower dips are not covered.
-- Core targets of the project's own (coreop bench): M5's and M6's margin over VDSsat misses
-  50 mV, gate leakage on VB is 2.6% at ff and 70 C against 2%, and sigma_eff is 2.1 mV as built
-  against 1.5 mV, although the mismatch samples at ss all trim into the window. A wide M5
-  cascode met the M5 margin but slowed the start at ff past the locked 50 us, and a level shift
-  for M6 waits for the changes its review asked for (doc/design_review.rst, L1 to L10).
-- The drawn core takes 0.0277 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about
+  core back from a 0.4 V brownout within 36.6 us. Repeated and shallower dips are not covered.
+- Core targets of the project's own (coreop bench): M5's margin over VDSsat misses 50 mV
+  (-2.9 mV at ss and 0 C), and sigma_eff is 1.94 mV as built against 1.5 mV, although the
+  mismatch samples at ss all trim into the window. A wide M5 cascode met the M5 margin but
+  slowed the start at ff past the locked 50 us. The level shift for M6 (doc/design_review.rst,
+  L1 to L10) saturates M6 at every corner, and gate leakage on VB now stays within 1.97%.
+- The drawn core takes 0.0302 mm2 against 0.02 mm2, the trim mirror 0.0160 mm2 against about
   0.008 mm2.
 - Every bench drives VDD from an ideal source: 10 ohm of source resistance stopped the icomp
   and brownout benches.
-- CI took 32.4 minutes on 8 cores against 30; the trim sweep's 40 mismatch samples on the
-  extracted trim mirror and the whole-macro runs take most of it.
+- CI took 32.4 minutes on 8 cores against 30, with the four configurations side by side; the
+  trim sweep's 40 mismatch samples on the extracted trim mirror and the whole-macro runs take
+  most of it.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
   test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
 
