@@ -18,16 +18,18 @@ DECK = """* cell loop broken in M6's drain lead
 .include {root}/netlist/iref_core.spice
 {probe}
 
-* A closed copy settles on a supply ramp; its voltages seed the operating point of the probe
-* copy, which carries no start-up (its kick gates rest at VSS once the core runs).
+* A closed copy settles on a supply ramp; its voltages hold and seed the operating point of
+* the probe copy, which carries no start-up (its kick gates rest at VSS once the core runs).
+* As in the stability bench, sources hold pb, fb and M6's drain at their settled voltages in
+* the operating point, so that no DC solve has to find the running state.
 vramp vddc 0 pwl(0 0 10u {{vdd}})
 vss vss 0 0
 vmeasc ioutc loadc 0
 xcore vddc vss vss vss vss vss vss vddc vss vss ioutc itrimc ihalfc iref_core
 xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
 
-* probe copy: M6's drain leaves the cell on d6, and vlead measures its current. The inductor
-* closes the lead at DC, the capacitor holds it at AC ground, so the test current into fb
+* probe copy: M6's drain leaves the cell on d6, held by a source, and vlead measures its
+* current. fb is held at DC through an inductor and free at AC, so the test current into fb
 * returns through vlead alone, and T = i(vlead) / itest. With the lead open the cell loop is
 * positive and high (fb integrates the trim mirror's current), so T starts near -8 and the
 * margin is taken against -1 at the unity crossing. Every source carries a zero PWL, so that
@@ -36,17 +38,22 @@ vsup vdd 0 dc {{vdd}} pwl(0 0 1 0)
 vcode c5 0 dc {{vdd}} pwl(0 0 1 0)
 vmeas iout load 0
 xload load load vss vss sg13_lv_nmos w=2u l=4u
-xbmul vdd vss vb pb pb bmul
+xbmul vdd vss vb pb pd bmul
+vpb pb 0 dc {{hold_pb}} pwl(0 0 1 0)
+vpd pd 0 dc {{hold_pb}} pwl(0 0 1 0)
 xcell vdd vss vb pg fb g d6 stcell_probe
 xdac vdd vss pg fb vss vss vss vss vss c5 vss vss iout itrim ihalf trimdac
 vlead lead d6 0
-lclose lead fb 1e9
-chold lead 0 1
+vdrain lead 0 dc {{hold_fb}} pwl(0 0 1 0)
+lhold fb fbhold 1e9
+vfb fbhold 0 dc {{hold_fb}} pwl(0 0 1 0)
 itest 0 fb dc 0 ac 1
 
-.param guess_pb=0.45 guess_vb=0.5 guess_pg=0.7 guess_fb=0.7 guess_g=0.35
-.nodeset v(pb)={{guess_pb}} v(vb)={{guess_vb}} v(pg)={{guess_pg}} v(fb)={{guess_fb}} v(g)={{guess_g}}
-.options method=gear reltol=1e-4 trtol=3 rshunt=1e15
+.param hold_pb=0.45 hold_fb=0.7 guess_vb=0.5 guess_pg=0.7 guess_g=0.35
+.nodeset v(vb)={{guess_vb}} v(pg)={{guess_pg}} v(g)={{guess_g}}
+* rshunt 1e12 as in the stability bench: with 1e15 the held operating point at ff and 0 C
+* did not converge (IOUT 0.35% lower in the closed copy's run with 1e15)
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e12
 .save i(vmeasc) v(xcore.pb) v(xcore.vb) v(xcore.pg) v(xcore.fb) v(xcore.g) i(vmeas) i(vlead)
 
 .control
@@ -58,10 +65,10 @@ meas tran settled_fb avg v(xcore.fb) from=290u to=300u
 meas tran settled_g avg v(xcore.g) from=290u to=300u
 meas tran settled_iout avg i(vmeasc) from=290u to=300u
 echo "tran_iout = $&settled_iout"
-alterparam guess_pb = $&settled_pb
+alterparam hold_pb = $&settled_pb
 alterparam guess_vb = $&settled_vb
 alterparam guess_pg = $&settled_pg
-alterparam guess_fb = $&settled_fb
+alterparam hold_fb = $&settled_fb
 alterparam guess_g = $&settled_g
 destroy all
 reset

@@ -586,7 +586,7 @@ Brownout attempts
    conduct, so even a sense that lets go needs a stage that drives ka to VDD once it trips. A
    trigger for the slow ramp needs a state that the 10 us ramp never shows, and none was found.
 
-Corner crossings (open)
+Corner crossings
    make crossings runs the core's benches at ss and 0 C, ff and 70 C at 1.08 V, sf and fs at
    27 C, and the passive corners crossed against ff and ss (runs/crossings.rst, 2026-12-24 near
    20:30 UTC). The tc bench at ss and 0 C stops with "Timestep too small" at 4.367 us whatever
@@ -604,6 +604,13 @@ Corner crossings (open)
    been regenerated. The startup bench at ff_70C_1v32 itself now reads t90 of 7.26 and 5.55 us
    at 0 and 70 C (signoff sim of 00:15 UTC), so the 106 us above no longer holds there.
 
+   With the level shift every bench of the target runs at every crossing (make crossings on
+   commit 93f241f, runs/crossings.rst of 2026-12-25 07:08 UTC), the stability bench at ss with
+   bcs passives and the startup bench at ss and 0 C included. Only startup_settle and
+   startup_peak miss there, by about as much as at the corners (64.4 us at sf and 27 C, peaks
+   up to 18.7 at fs), and comparator_off, which holds at tt only, is printed at the ff
+   crossings.
+
 sigma_eff as built against the mismatch samples (open)
    With the sizes as built (M1 160 um2, M2 1920, M3 30, M4 60, M5 45, M6 48 and M7 88 um2 of
    gate) and the weights of the plan at G = 4, sM = 3.9 mV um / sqrt(W L) gives
@@ -612,7 +619,9 @@ sigma_eff as built against the mismatch samples (open)
    The 40 mismatch samples of the trimsweep bench at ss_0C_1v08 (signoff run started 20:51 UTC
    on commit e0e9e8c, extracted core) spread by 0.50% at 70 C and 0.38% at 0 C, which is what
    about 1.4 mV would give; the worst sample's window is 2.77% and all 40 pass. The weights of
-   the plan overstate the spread here. The figure as built stays on signoff/pending.
+   the plan overstate the spread here. With M4 in two strings (the level shift's change to
+   bmul) sigma_eff as built is 1.94 mV, and all 40 samples again trim into the window (clean-
+   clone CI of commit e552f40). The figure as built stays on signoff/pending.
 
 M5 cascode in deeper weak inversion
    Both gates of M5 and its cascode sit on VB, so VDS5 = VGS5 - VGS(cascode). The former
@@ -760,9 +769,13 @@ M6 drain level shift
    The cellloop bench breaks the same loop in M6's drain lead. With the lead open the rest of
    the cell loop is positive and high, since fb integrates the trim mirror's current, so the
    return ratio starts near -8 and the margin is read against -1 where its magnitude falls
-   through 1. Without the capacitor it reads 6.9 degrees at 722 kHz at ff and 70 C, with it
-   66.3 degrees at 190 kHz (schematic, signoff sim 2026-12-25 near 07:00 UTC), which matches
-   the ringing of the step.
+   through 1. Without the capacitor it reads 7.0 degrees at 725 kHz at ff and 70 C, with it
+   66.2 degrees at 191 kHz (schematic, signoff sim 2026-12-25 near 07:40 UTC), which matches
+   the ringing of the step. On the extracted cell it reads 62.7 to 70.3 degrees. Its first
+   version closed the lead at DC through an inductor and held pb, fb and g only by nodesets,
+   and at ff and 0 C that operating point did not converge, nor did its transient fallback
+   end. Sources now hold pb, fb and the lead at DC, as in the stability bench, with rshunt at
+   1e12.
 
    With the sink of 44 double-fingered M7 units the brownout bench at ss_0C_1v08 and 0 C read
    51.5 us against 36 us before (scratch copy of the signoff deck, schematic, 2026-12-25 near

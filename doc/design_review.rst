@@ -308,12 +308,12 @@ stcell, bmul and trim mirror, unless a row names another run.
        stability bench breaks the loop at the fb port and cannot open this one.
      - blocking
      - Confirmed: a 1 nA step out of fb rang at 1 MHz and overshot by 60% at ff and 70 C
-       without a capacitor (scratch), and the probe in M6's drain lead reads 6.9 degrees at
-       722 kHz there (schematic, signoff sim 2026-12-25 near 07:00 UTC). 0.59 pF of MIM
-       (20u x 20u) between fb and g. The probe then reads 63.9 degrees at 173 kHz at ff and
-       70 C and 69.8 degrees at ss and 0 C on the extracted cell (row cell_loop_margin, at
-       least 45), and the cellstep bench a rebound of at most 3.3% (row cell_step_ringing, at
-       most 20%).
+       without a capacitor (scratch), and the probe in M6's drain lead reads 7.0 degrees at
+       725 kHz there (schematic, signoff sim 2026-12-25 near 07:40 UTC). 0.59 pF of MIM
+       (20u x 20u) between fb and g. The probe then reads 62.7 to 70.3 degrees at 172 to
+       219 kHz at the three corners and both ends on the extracted cell (row
+       cell_loop_margin, at least 45; signoff sim near 07:40 UTC), and the cellstep bench a
+       rebound of at most 3.3% (row cell_step_ringing, at most 20%).
      - bench/cellloop.py, which copies the extracted stcell with M6's drain-end elements on a
        port of their own, and bench/cellstep.sp, at every corner and both temperature ends.
    * - L2

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-Collected 2026-12-25 02:13 UTC from the runs of ``make crossings`` on commit a8c628c. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
+Collected 2026-12-25 07:08 UTC from the runs of ``make crossings`` on commit 93f241f. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
 
 The status and the netlist of each figure are those that signoff sim printed. It labels every row 'on the schematic', also where stcell and bmul are simulated from their extraction (signoff/pending, signoff_sim_label), so each bench also names the cells that signoff sim listed as schematics. The bench's other cells are extracted. A stopped run gave no value, and its ngspice message stands in the last column.
 
@@ -63,84 +63,84 @@ Simulated as schematics: startup.
      - Point
    * - ss_0C_1v08
      - tc_untrimmed
-     - 347.576 ppm/C
+     - 334.997 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ss_0C_1v08
    * - ss_0C_1v08
      - tc_untrimmed_stretch
-     - 347.576 ppm/C
+     - 334.997 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - tc_untrimmed
-     - 163.911 ppm/C
+     - 344.409 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ff_70C_1v08
    * - ff_70C_1v08
      - tc_untrimmed_stretch
-     - 163.911 ppm/C
+     - 344.409 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - tc_untrimmed
-     - 180.531 ppm/C
+     - 151.04 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - sf_27C_1v20
    * - sf_27C_1v20
      - tc_untrimmed_stretch
-     - 180.531 ppm/C
+     - 151.04 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - tc_untrimmed
-     - 144.661 ppm/C
+     - 97.4739 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - fs_27C_1v20
    * - fs_27C_1v20
      - tc_untrimmed_stretch
-     - 144.661 ppm/C
+     - 97.4739 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - tc_untrimmed
-     - 170.249 ppm/C
+     - 327.542 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ff_70C_1v32_rcwcs
      - tc_untrimmed_stretch
-     - 170.249 ppm/C
+     - 327.542 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - tc_untrimmed
-     - 347.575 ppm/C
+     - 335.011 ppm/C
      - at most 1000 ppm/C
      - met
      - schematic
      - ss_0C_1v08_rcbcs
    * - ss_0C_1v08_rcbcs
      - tc_untrimmed_stretch
-     - 347.575 ppm/C
+     - 335.011 ppm/C
      - at most 500 ppm/C
      - met
      - schematic
@@ -163,42 +163,42 @@ Simulated as schematics: startup.
      - Point
    * - ss_0C_1v08
      - line_regulation
-     - 1.77412 %/V
+     - 1.83491 %/V
      - at most 3 %/V
      - met
      - schematic
      - ss_0C_1v08 temp=27
    * - ff_70C_1v08
      - line_regulation
-     - 1.58735 %/V
+     - 1.70503 %/V
      - at most 3 %/V
      - met
      - schematic
      - ff_70C_1v08 temp=27
    * - sf_27C_1v20
      - line_regulation
-     - 1.58137 %/V
+     - 1.68746 %/V
      - at most 3 %/V
      - met
      - schematic
      - sf_27C_1v20 temp=27
    * - fs_27C_1v20
      - line_regulation
-     - 1.59702 %/V
+     - 1.71319 %/V
      - at most 3 %/V
      - met
      - schematic
      - fs_27C_1v20 temp=27
    * - ff_70C_1v32_rcwcs
      - line_regulation
-     - 1.60336 %/V
+     - 1.70434 %/V
      - at most 3 %/V
      - met
      - schematic
      - ff_70C_1v32_rcwcs temp=27
    * - ss_0C_1v08_rcbcs
      - line_regulation
-     - 1.77729 %/V
+     - 1.83531 %/V
      - at most 3 %/V
      - met
      - schematic
@@ -221,46 +221,46 @@ Simulated as schematics: startup.
      - Point
    * - ss_0C_1v08
      - loop_stability
-     - -1.63319 dB
+     - -1.63375 dB
      - at most 0 dB
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - loop_stability
-     - -1.81021 dB
+     - -1.80692 dB
      - at most 0 dB
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - loop_stability
-     - -1.67578 dB
+     - -1.67618 dB
      - at most 0 dB
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - loop_stability
-     - -1.69631 dB
+     - -1.69632 dB
      - at most 0 dB
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - loop_stability
-     - -1.81186 dB
+     - -1.80842 dB
      - at most 0 dB
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - loop_stability
-     - no value
+     - -1.63375 dB
      - at most 0 dB
-     - stopped
-     -
-     - at ss_0C_1v08_rcbcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.57297e-06, timestep = 6.25e-19: trouble with node "ioutc", tran simulation(s) aborted
+     - met
+     - schematic
+     - ss_0C_1v08_rcbcs
 
 startup
 -------
@@ -279,172 +279,172 @@ Simulated as schematics: startup.
      - Point
    * - ss_0C_1v08
      - startup_time
-     - no value
+     - 11.0942 us
      - at most 50 us
-     - stopped
-     -
-     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
+     - met
+     - schematic
+     - ss_0C_1v08 temp=70; 2 values from 9.9568 to 11.094
    * - ss_0C_1v08
      - startup_no_zero_state
-     - no value
+     - 101.743 nA
      - at least 50 nA
-     - stopped
-     -
-     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
+     - met
+     - schematic
+     - ss_0C_1v08 temp=0; 2 values from 101.74 to 104.16
    * - ss_0C_1v08
      - startup_settle
-     - no value
+     - 61.2935 us
      - at most 50 us
-     - stopped
-     -
-     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
+     - missed
+     - schematic
+     - ss_0C_1v08 temp=0; 2 values from 26.904 to 61.294, 1 outside
    * - ss_0C_1v08
      - startup_peak
-     - no value
+     - 16.6254
      - at most 1.5
-     - stopped
-     -
-     - at ss_0C_1v08 temp=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.38464e-06, timestep = 2.5e-18: trouble with node "iout", tran simulation(s) aborted and 1 more
+     - missed
+     - schematic
+     - ss_0C_1v08 temp=0; 2 values from 2.1627 to 16.625, 2 outside
    * - ff_70C_1v08
      - startup_time
-     - 7.89096 us
+     - 7.8634 us
      - at most 50 us
      - met
      - schematic
-     - ff_70C_1v08 temp=0; 2 values from 6.5865 to 7.891
+     - ff_70C_1v08 temp=0; 2 values from 6.4703 to 7.8634
    * - ff_70C_1v08
      - startup_no_zero_state
-     - 99.2885 nA
+     - 95.4307 nA
      - at least 50 nA
      - met
      - schematic
-     - ff_70C_1v08 temp=0; 2 values from 99.288 to 99.357
+     - ff_70C_1v08 temp=70; 2 values from 95.431 to 97.741
    * - ff_70C_1v08
      - startup_settle
-     - 72.1602 us
+     - 46.4998 us
      - at most 50 us
-     - missed
+     - met
      - schematic
-     - ff_70C_1v08 temp=70; 2 values from 51.247 to 72.16, 2 outside
+     - ff_70C_1v08 temp=70; 2 values from 25.052 to 46.5
    * - ff_70C_1v08
      - startup_peak
-     - 10.541
+     - 11.0765
      - at most 1.5
      - missed
      - schematic
-     - ff_70C_1v08 temp=0; 2 values from 1.5073 to 10.541, 2 outside
+     - ff_70C_1v08 temp=0; 2 values from 1.8714 to 11.076, 2 outside
    * - sf_27C_1v20
      - startup_time
-     - no value
-     - at most 50 us
-     - stopped
-     -
-     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
-   * - sf_27C_1v20
-     - startup_no_zero_state
-     - no value
-     - at least 50 nA
-     - stopped
-     -
-     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
-   * - sf_27C_1v20
-     - startup_settle
-     - no value
-     - at most 50 us
-     - stopped
-     -
-     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
-   * - sf_27C_1v20
-     - startup_peak
-     - no value
-     - at most 1.5
-     - stopped
-     -
-     - at sf_27C_1v20 temp=0, the post of bench startup exited with 1: post startup: tau: fewer than 5 samples on the approach to the final value
-   * - fs_27C_1v20
-     - startup_time
-     - 8.12027 us
+     - 8.73362 us
      - at most 50 us
      - met
      - schematic
-     - fs_27C_1v20 temp=70; 2 values from 7.8916 to 8.1203
-   * - fs_27C_1v20
+     - sf_27C_1v20 temp=0; 2 values from 6.9288 to 8.7336
+   * - sf_27C_1v20
      - startup_no_zero_state
-     - 103.639 nA
+     - 99.8126 nA
      - at least 50 nA
      - met
      - schematic
-     - fs_27C_1v20 temp=0; 2 values from 103.64 to 104.7
-   * - fs_27C_1v20
+     - sf_27C_1v20 temp=0; 2 values from 99.813 to 100.71
+   * - sf_27C_1v20
      - startup_settle
-     - 63.7705 us
+     - 64.4368 us
      - at most 50 us
      - missed
      - schematic
-     - fs_27C_1v20 temp=70; 2 values from 32.819 to 63.77, 1 outside
-   * - fs_27C_1v20
+     - sf_27C_1v20 temp=0; 2 values from 48.285 to 64.437, 1 outside
+   * - sf_27C_1v20
      - startup_peak
-     - 18.7142
+     - 8.94049
      - at most 1.5
      - missed
      - schematic
-     - fs_27C_1v20 temp=0; 2 values from 3.9616 to 18.714, 2 outside
-   * - ff_70C_1v32_rcwcs
+     - sf_27C_1v20 temp=0; 2 values from 2.228 to 8.9405, 2 outside
+   * - fs_27C_1v20
      - startup_time
-     - 6.77081 us
+     - 8.0814 us
      - at most 50 us
      - met
      - schematic
-     - ff_70C_1v32_rcwcs temp=0; 2 values from 5.5361 to 6.7708
-   * - ff_70C_1v32_rcwcs
+     - fs_27C_1v20 temp=70; 2 values from 7.882 to 8.0814
+   * - fs_27C_1v20
      - startup_no_zero_state
-     - 99.6393 nA
+     - 102.2 nA
      - at least 50 nA
      - met
      - schematic
-     - ff_70C_1v32_rcwcs temp=0; 2 values from 99.639 to 99.793
-   * - ff_70C_1v32_rcwcs
+     - fs_27C_1v20 temp=0; 2 values from 102.2 to 102.54
+   * - fs_27C_1v20
      - startup_settle
-     - 45.237 us
+     - 43.9384 us
      - at most 50 us
      - met
      - schematic
-     - ff_70C_1v32_rcwcs temp=70; 2 values from 18.814 to 45.237
-   * - ff_70C_1v32_rcwcs
+     - fs_27C_1v20 temp=0; 2 values from 17.21 to 43.938
+   * - fs_27C_1v20
      - startup_peak
-     - 13.2946
+     - 18.7444
      - at most 1.5
      - missed
      - schematic
-     - ff_70C_1v32_rcwcs temp=0; 2 values from 2.4183 to 13.295, 2 outside
-   * - ss_0C_1v08_rcbcs
+     - fs_27C_1v20 temp=0; 2 values from 4.0547 to 18.744, 2 outside
+   * - ff_70C_1v32_rcwcs
      - startup_time
-     - 11.1155 us
+     - 6.75285 us
      - at most 50 us
      - met
      - schematic
-     - ss_0C_1v08_rcbcs temp=70; 2 values from 10.077 to 11.116
-   * - ss_0C_1v08_rcbcs
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 5.4734 to 6.7528
+   * - ff_70C_1v32_rcwcs
      - startup_no_zero_state
-     - 104.114 nA
+     - 95.8767 nA
      - at least 50 nA
      - met
      - schematic
-     - ss_0C_1v08_rcbcs temp=0; 2 values from 104.11 to 106.69
-   * - ss_0C_1v08_rcbcs
+     - ff_70C_1v32_rcwcs temp=70; 2 values from 95.877 to 98.101
+   * - ff_70C_1v32_rcwcs
      - startup_settle
-     - 57.8263 us
+     - 51.9005 us
      - at most 50 us
      - missed
      - schematic
-     - ss_0C_1v08_rcbcs temp=70; 2 values from 37.944 to 57.826, 1 outside
-   * - ss_0C_1v08_rcbcs
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 19.905 to 51.901, 1 outside
+   * - ff_70C_1v32_rcwcs
      - startup_peak
-     - 12.1172
+     - 13.8432
      - at most 1.5
      - missed
      - schematic
-     - ss_0C_1v08_rcbcs temp=0; 2 values from 2.1293 to 12.117, 2 outside
+     - ff_70C_1v32_rcwcs temp=0; 2 values from 2.6438 to 13.843, 2 outside
+   * - ss_0C_1v08_rcbcs
+     - startup_time
+     - 11.0945 us
+     - at most 50 us
+     - met
+     - schematic
+     - ss_0C_1v08_rcbcs temp=70; 2 values from 9.9568 to 11.095
+   * - ss_0C_1v08_rcbcs
+     - startup_no_zero_state
+     - 101.739 nA
+     - at least 50 nA
+     - met
+     - schematic
+     - ss_0C_1v08_rcbcs temp=0; 2 values from 101.74 to 104.16
+   * - ss_0C_1v08_rcbcs
+     - startup_settle
+     - 61.2766 us
+     - at most 50 us
+     - missed
+     - schematic
+     - ss_0C_1v08_rcbcs temp=0; 2 values from 23.1 to 61.277, 1 outside
+   * - ss_0C_1v08_rcbcs
+     - startup_peak
+     - 16.6239
+     - at most 1.5
+     - missed
+     - schematic
+     - ss_0C_1v08_rcbcs temp=0; 2 values from 2.162 to 16.624, 2 outside
 
 trimdac
 -------
@@ -957,42 +957,42 @@ Simulated as schematics: sg13g2_buf_1, icomp, startup.
      - Point
    * - ss_0C_1v08
      - power
-     - 0.432896 uW
+     - 0.568322 uW
      - at most 1.5 uW
      - met
      - schematic
      - ss_0C_1v08
    * - ff_70C_1v08
      - power
-     - 0.53562 uW
+     - 0.667389 uW
      - at most 1.5 uW
      - met
      - schematic
      - ff_70C_1v08
    * - sf_27C_1v20
      - power
-     - 0.501447 uW
+     - 0.650445 uW
      - at most 1.5 uW
      - met
      - schematic
      - sf_27C_1v20
    * - fs_27C_1v20
      - power
-     - 0.522596 uW
+     - 0.683147 uW
      - at most 1.5 uW
      - met
      - schematic
      - fs_27C_1v20
    * - ff_70C_1v32_rcwcs
      - power
-     - 0.775099 uW
+     - 0.936613 uW
      - at most 1.5 uW
      - met
      - schematic
      - ff_70C_1v32_rcwcs
    * - ss_0C_1v08_rcbcs
      - power
-     - 0.432894 uW
+     - 0.568318 uW
      - at most 1.5 uW
      - met
      - schematic

@@ -185,9 +185,9 @@ run. In short:
   test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
 
 `make crossings` runs the short benches at the corner crossings outside CI; runs/crossings.rst
-holds its last run (on commit a8c628c, before the start-up and brownout benches moved to a
-tighter time step: the startup bench stopped at ss and 0 C there, and the stability bench at
-ss with bcs passives).
+holds its last run (on commit 93f241f, with the level shift). Every bench ran at every crossing,
+and only the start-up rows of the project's own miss there, as at the corners (comparator_off
+holds at tt only and is printed at the crossings).
 
 doc/design_review.rst holds the review table, doc/design_notes.rst each design failure with its
 cause and fix, and doc/datasheet.rst the pins, trim procedure and characteristics.
