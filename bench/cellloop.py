@@ -30,7 +30,7 @@ xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
 
 * probe copy: M6's drain leaves the cell on d6, held by a source, and vlead measures its
 * current. fb is held at DC through an inductor and free at AC, so the test current into fb
-* returns through vlead alone, and T = i(vlead) / itest. With the lead open the cell loop is
+* returns through vlead alone, and T = i(vlead) / itest. With the drain lead open the cell loop is
 * positive and high (fb integrates the trim mirror's current), so T starts near -8 and the
 * margin is taken against -1 at the unity crossing. Every source carries a zero PWL, so that
 * this copy sits unpowered through the transient.

@@ -69,8 +69,8 @@ The output is I5 (71 + code) / 100, where I5 is the core current of about 101 nA
 Characteristics
 ---------------
 
-The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-25 05:49 UTC
-(finished 06:21 UTC) on commit e552f40 in its clean-clone CI run, with stcell, bmul and the trim mirror extracted and the
+The figures below come from ``signoff run signoff/iref.toml`` started 2026-12-25 07:42 UTC
+(finished 08:10 UTC) on commit 5c33ada in its clean-clone CI run, with stcell, bmul and the trim mirror extracted and the
 start-up and comparator as schematics; tools/results_table.py types the rows out of that run.
 Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff
 1.32 V and 70 C) unless the condition says otherwise; rows with two temperatures show the worse
@@ -321,6 +321,12 @@ out.
      - 74.5
      - 86.9
      - printed
+   * - cell_loop_margin
+     - Phase margin of the loop of M6, the follower and g, broken in M6's drain lead in the settled core: the angle between the return ratio and -1 where its magnitude falls through 1
+     - 66.3
+     - 69.7
+     - 62.7
+     - ≥ 45 deg
    * - cell_step_ringing
      - Rebound of g after its first extreme over the excursion to it, after a 1 nA step out of fb in the settled core: the overshoot of the loop of M6, the follower and g, at most 20% for about 50 degrees of phase margin
      - 1.28

@@ -766,15 +766,15 @@ M6 drain level shift
    after the first extreme, which the cellstep bench now reads, was 16% at ff and 70 C with
    0.38 pF, 7% with 0.59 pF and 1% with 0.85 pF, so the cell has 0.59 pF (20u x 20u).
 
-   The cellloop bench breaks the same loop in M6's drain lead. With the lead open the rest of
+   The cellloop bench breaks the same loop in M6's drain lead. With that lead open the rest of
    the cell loop is positive and high, since fb integrates the trim mirror's current, so the
    return ratio starts near -8 and the margin is read against -1 where its magnitude falls
    through 1. Without the capacitor it reads 7.0 degrees at 725 kHz at ff and 70 C, with it
    66.2 degrees at 191 kHz (schematic, signoff sim 2026-12-25 near 07:40 UTC), which matches
    the ringing of the step. On the extracted cell it reads 62.7 to 70.3 degrees. Its first
-   version closed the lead at DC through an inductor and held pb, fb and g only by nodesets,
+   version closed M6's drain lead at DC through an inductor and held pb, fb and g only by nodesets,
    and at ff and 0 C that operating point did not converge, nor did its transient fallback
-   end. Sources now hold pb, fb and the lead at DC, as in the stability bench, with rshunt at
+   end. Sources now hold pb, fb and M6's drain at DC, as in the stability bench, with rshunt at
    1e12.
 
    With the sink of 44 double-fingered M7 units the brownout bench at ss_0C_1v08 and 0 C read

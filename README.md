@@ -30,8 +30,8 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-25 05:49 UTC (finished 06:21 UTC) on
-commit e552f40, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
+Figures from `signoff run signoff/iref.toml` started 2026-12-25 07:42 UTC (finished 08:10 UTC) on
+commit 5c33ada, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
 (not signed off): every row it failed stands on signoff/pending. tools/results_table.py types the
 table out of that run's build/signoff/iref. stcell, bmul and trimdac are simulated as their
 extracted layouts (Magic, capacitance only); startup and icomp are schematics with estimated
@@ -45,7 +45,7 @@ and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which s
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-25 06:21 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-25 08:10 UTC -->
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | function_tt | ≤ 2 % | 0.0778 |  |  | schematic |
@@ -97,6 +97,7 @@ signoff/pending.
 | core_fb_leg_margin | ≥ 50 mV | 278 | 67.8 | 483 | schematic |
 | start_state_final | ≥ 50 nA | 101 | 102 | 95.9 | schematic |
 | start_state_settle | printed | 84.6 | 74.5 | 86.9 | schematic |
+| cell_loop_margin | ≥ 45 deg | 66.3 | 69.7 | 62.7 | schematic |
 | cell_step_ringing | ≤ 20 % | 1.28 | 0 | 3.32 | schematic |
 | core_vb_leakage | ≤ 2 % | 0.763 | 0.281 | 1.97 | schematic |
 | core_fb_leakage | ≤ 2 % | 0.006 | 0.003 | 0.013 | schematic |
@@ -178,9 +179,9 @@ run. In short:
   0.008 mm2.
 - Every bench drives VDD from an ideal source: 10 ohm of source resistance stopped the icomp
   and brownout benches.
-- CI took 32.4 minutes on 8 cores against 30, with the four configurations side by side; the
-  trim sweep's 40 mismatch samples on the extracted trim mirror and the whole-macro runs take
-  most of it.
+- CI took 28.7 minutes on 8 cores for commit 5c33ada but 32.4 minutes for commit e552f40 with
+  fewer benches, against 30; the trim sweep's 40 mismatch samples on the extracted trim mirror
+  and the whole-macro runs take most of it.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
   test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
 
