@@ -51,9 +51,9 @@ netlist/stcell.spice netlist/bmul.spice &: netlist/core_gen.py
 layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do $(KLAYOUT) -r layout/snapshot.py -rd block=$$(basename $$gds .gds) || exit 1; done
 
-# whole-macro trim at tt: prints the code and IOUT
-sim: rtl
-	$(SIGNOFF) sim signoff/iref.toml macro --corner tt_27C_1v20
+# whole-macro trim at tt, 27 C and 1.2 V, once and without the mismatch samples: prints the code and IOUT
+sim: all
+	$(SIGNOFF) sim signoff/iref.toml macro --corner tt_27C_1v20 --at vdd=1.2 --samples 0
 
 pytest: | tools
 	$(PYTHON) -m pytest -q tests

@@ -65,3 +65,17 @@ def test_benches_of_the_project_configuration():
     benches = results_table.load_benches(ROOT / "signoff" / "iref.toml")
     assert {"macro", "trimsweep", "startup_slow"} <= benches
     assert "model" not in benches
+
+
+def test_sources_name_extracted_and_schematic_blocks_of_our_own():
+    cells = ["bmul", "stcell", "startup", "trimdac", "icomp"]
+    # the kit's buffer is listed in the run but is not a block of ours
+    assert results_table.bench_sources(CASES / "results_run", "macro", cells) == \
+        "bmul, trimdac extracted; startup schematic"
+    assert results_table.bench_sources(CASES / "results_run", "macro", ["startup"]) == "startup schematic"
+    assert results_table.bench_sources(CASES / "results_run", "model", cells) == ""
+
+
+def test_sources_that_differ_between_runs_fail():
+    with pytest.raises(SystemExit):
+        results_table.bench_sources(CASES / "results_mixed", "macro", ["bmul", "startup", "trimdac"])

@@ -6,7 +6,9 @@
 
 RUN_FOLDER defaults to build/signoff/iref. The figures come from spec/values.csv of that run, the
 limits and units from the configuration it ran (signoff/iref.toml and the files it includes), and
-the run's time from report.json. A row with no figure in the run is printed as 'not built' in the
+the run's time from report.json. The From column names the blocks of our own library that the
+row's bench simulated, extracted or as schematics, as the cells.spice of its run folders lists
+them. A row with no figure in the run is printed as 'not built' in the
 README and left out of the datasheet when no [[bench]] of the configuration makes its figure, and
 as 'no value' in both when one does (a run of that bench stopped or was voided).
 Nothing is judged here: met or missed is read from the limit only to place the asterisk that the
@@ -20,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_27C_1v20", "ss_0C_1v08", "ff_70C_1v32"]
-KINDS = {}  # row: the netlists its figures came from (schematic or extracted)
+EXTRACTED = ", extracted by Magic"
 
 
 def load_rows(config):
@@ -65,8 +67,41 @@ def load_values(folder):
             except ValueError:
                 sys.exit(f"results_table: {path}: unparsed value {line['value']!r}")
             values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["where"]))
-            KINDS.setdefault(line["row"], set()).add(line.get("netlist") or "unstated")
     return values
+
+
+def library_cells(config):
+    """The cells of our own library, from [library] cells of a configuration."""
+    return tomllib.loads(config.read_text()).get("library", {}).get("cells", [])
+
+
+def bench_sources(folder, bench, cells):
+    """'bmul, stcell extracted; startup schematic' for the library cells in a bench's runs.
+
+    Every run folder of the bench must list the same cells the same way, since one row's figures
+    come from all of them."""
+    runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        return ""
+    seen = set()
+    for path in runs:
+        listed = []
+        for line in path.read_text(errors="replace").splitlines():
+            if not line.startswith("* "):
+                continue
+            name, extracted = line[2:].removesuffix(EXTRACTED), line.endswith(EXTRACTED)
+            if name in cells:
+                listed.append((name, extracted))
+        seen.add(tuple(sorted(listed)))
+    if len(seen) != 1:
+        sys.exit(f"results_table: the runs of {bench} simulate different netlists")
+    listed = seen.pop()
+    parts = []
+    for kind, flag in (("extracted", True), ("schematic", False)):
+        names = [name for name, extracted in listed if extracted == flag]
+        if names:
+            parts.append(", ".join(names) + " " + kind)
+    return "; ".join(parts)
 
 
 def worst(row, entries):
@@ -128,26 +163,27 @@ def main(argv):
     rows = [row for row in load_rows(ROOT / "signoff" / "iref.toml")
             if not row["name"].endswith("_stretch")]
     benches = load_benches(ROOT / "signoff" / "iref.toml")
+    cells_of_ours = library_cells(ROOT / "signoff" / "iref.toml")
     values = load_values(folder)
     print(f"<!-- tools/results_table.py, run finished {run_stamp(folder)} -->"
           if argv[1] == "markdown" else f".. tools/results_table.py, run finished {run_stamp(folder)}")
     if argv[1] == "markdown":
-        print("| Row | Limit | tt | ss | ff | From |")
+        print("| Row | Limit | tt | ss | ff | Simulated as |")
         print("|---|---|---|---|---|---|")
     for row in rows:
         figures = cells(row, values)
+        sources = bench_sources(folder, row.get("figure", "").split(".")[0], cells_of_ours)
         if not any(figures):
             missing = missing_text(row, benches)
             if argv[1] == "rst" and missing == "not built":
                 continue
             figures = [missing, "", ""]
         if argv[1] == "markdown":
-            kind = ", ".join(sorted(KINDS.get(row["name"], [])))
-            print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(figures) + f" | {kind} |")
+            print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(figures) + f" | {sources} |")
         else:
             print(f"   * - {row['name']}")
             about = row.get("about", "").replace("|", "\\|")
-            for text in [about] + figures + [limit_text(row)]:
+            for text in [about] + figures + [limit_text(row), sources]:
                 print(f"     - {text}".rstrip())
 
 
