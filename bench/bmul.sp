@@ -24,5 +24,6 @@ end
 let idd_na = -idd * 1e9
 echo "vb_v = $&vb_v"
 echo "idd_na = $&idd_na"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -23,5 +23,6 @@ if iout_na < 1
   let invalid = no_current
 end
 echo "iout_na = $&iout_na"
+rusage time tranpoints rejected traniter
 .endc
 .end

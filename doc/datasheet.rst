@@ -87,6 +87,7 @@ out.
      - ss
      - ff
      - Limit
+     - Simulated as
    * - function_tt
      - Whole macro at the corner's supply and temperature: power-up, start-up, SAR trim against 100 nA forced on the test pin, comparator powered down, then \|IOUT - Iforce\| / Iforce with IOUT delivered into its load
      - 0.0778
