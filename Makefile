@@ -53,7 +53,7 @@ layout-png: $(LAYOUTS)
 
 # whole-macro trim at tt, 27 C and 1.2 V, once and without the mismatch samples: prints the code and IOUT
 sim: all
-	$(SIGNOFF) sim signoff/iref.toml macro --corner tt_27C_1v20 --at vdd=1.2 --samples 0
+	$(SIGNOFF) sim signoff/iref.toml macro --corner tt_27C_1v20 --at vdd=1.2 --at temp=27 --samples 0
 
 pytest: | tools
 	$(PYTHON) -m pytest -q tests
