@@ -221,38 +221,59 @@ def trim_range(currents):
     return down, up, step
 
 
-def search_code(measure, target=TARGET_A, start=32, base=71, codes=CODES):
-    """Code whose measure(code) lies nearest the target, for a mirror that gives (base + code) units.
+def _nearest_int(value):
+    return math.floor(value + 0.5)
 
-    One run at the start code gives the unit, which points at the first guess. A guess within
-    0.45 unit of the target is taken; otherwise the search steps to a nearer neighbour while there
-    is one. Returns (code, current, codes tried)."""
+
+def _positive(code, current):
+    try:
+        value = float(current)
+    except (TypeError, ValueError):
+        raise MeasureError(f"search: code {code} gave {current!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"search: code {code} gave {value}")
+    return value
+
+
+def computed_code(centre_current, target=TARGET_A, centre=32, base=71, codes=CODES):
+    """Code that the linear mirror, (base + code) units, puts nearest the target.
+
+    The current at the centre code gives the unit. A code outside the range fails."""
+    unit = _positive(centre, centre_current) / (base + centre)
+    code = _nearest_int(target / unit - base)
+    if not 0 <= code < codes:
+        raise MeasureError(f"search: computed code {code} lies outside 0 to {codes - 1}")
+    return code
+
+
+def confirmed_code(code, measure, target=TARGET_A, codes=CODES):
+    """The computed code or its neighbour towards the target, whichever lies nearer.
+
+    measure(code) gives the current at a code; it is asked for the code and one neighbour, the
+    one towards the target where there is one. The step between the two must put the target within
+    one code of the computed one and inside the range, or the search fails. Returns (code, current)."""
     seen = {}
 
-    def current(code):
-        if code not in seen:
-            value = float(measure(code))
-            if not math.isfinite(value) or value <= 0:
-                raise MeasureError(f"search: code {code} gave {value}")
-            seen[code] = value
-        return seen[code]
+    def current(at):
+        if at not in seen:
+            seen[at] = _positive(at, measure(at))
+        return seen[at]
 
-    unit = current(start) / (base + start)
-    guess = round(target / unit - base)
-    code = min(max(guess, 0), codes - 1)
-    # Within 0.45 unit of the target no neighbour can be nearer, since every step is close to a unit.
-    if 0 < code < codes - 1 and abs(current(code) - target) <= 0.45 * unit:
-        return code, current(code), sorted(seen)
-    for _ in range(codes):
-        nearer = [n for n in (code - 1, code + 1)
-                  if 0 <= n < codes and abs(current(n) - target) < abs(current(code) - target)]
-        if not nearer:
-            break
-        code = min(nearer, key=lambda n: abs(current(n) - target))
-    low, high = max(code - 1, 0), min(code + 1, codes - 1)
-    if current(high) <= current(low):
+    own = current(code)
+    toward = code + 1 if own < target else code - 1
+    neighbour = toward if 0 <= toward < codes else 2 * code - toward
+    step = (current(neighbour) - own) * (neighbour - code)
+    if step <= 0:
         raise MeasureError("search: the current falls with the code")
-    return code, current(code), sorted(seen)
+    local = code + _nearest_int((target - own) / step)
+    if not 0 <= local < codes:
+        raise MeasureError(f"search: the target lies beyond code {code}, the end of the range")
+    if abs(local - code) > 1:
+        raise MeasureError(f"search: code {code} computed, but the step to code {neighbour} points at code {local}")
+    if neighbour != toward:
+        return code, own
+    best = min((code, neighbour), key=lambda at: abs(current(at) - target))
+    return best, current(best)
 
 
 def window_pct(currents, target=TARGET_A):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, TARGET_A, search_code, window_pct  # noqa: E402
+from measure import CODES, MeasureError, TARGET_A, computed_code, confirmed_code, window_pct  # noqa: E402
 from spice_run import run_deck, signoff_paths  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,11 +16,15 @@ TRIM_VDD = 1.08
 TEMPS = (0, 27, 70)
 VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
-START_US = 400
+CENTRE = 32
+START_US = 300
+RELEASE_US = 300
 STEP_US = 200
 EDGE_US = 2
+MAX_STEP_US = 5
 SETTLED = 3e-3
 RAMP_US = 10
+DRIVEN = {"vdd", "low", "itest"} | {f"code{bit}" for bit in range(6)}
 
 DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
 {header}
@@ -30,10 +34,10 @@ DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
 .include {root}/netlist/iref_macro.spice
 * A tighter truncation error than the default 7: the start-up's turn-on and release stopped
 * runs with 'Timestep too small'. At reltol 1e-4 two of 40 samples at ss and 0 C still stopped
-* there near 9.4 us.
+* there near 9.4 us, and a code step at tt stopped the same way.
 .options method=gear reltol=1e-5 trtol=3
 
-* The core starts at the first supply, then the supply steps to the others.
+{start}
 vdd vdd 0 pwl({supply})
 {codes}
 vlow low 0 0
@@ -45,11 +49,20 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 
 .control
 save i(vout)
-tran 2u {stop}u
+{tran}
+wrdata {name}.dat i(vout)
 {measures}
+rusage time tranpoints rejected traniter
 .endc
 .end
 """
+
+START_UP = "* The core starts on the supply ramp."
+START_TRAN = """tran 2u {stop}u 0 {max_step}u
+wrnodev {state}"""
+FROM_STATE = """* Every node starts where the start-up run at 27 C left it, then the supply steps.
+{state}"""
+STATE_TRAN = "tran 2u {stop}u 0 {max_step}u"
 
 
 def header_text():
@@ -57,32 +70,66 @@ def header_text():
     return "\n".join(line for line in text.split("\n") if not re.match(r"\.(temp|param vdd)\b", line))
 
 
-def segment_ends(count):
-    return [START_US + index * STEP_US for index in range(count)]
+def segment_ends(count, first):
+    return [first + index * STEP_US for index in range(count)]
 
 
-def supply_pwl(levels):
-    """PWL points: a ramp to the first level, then an edge to each further level at a segment end."""
-    points = [(0, 0), (RAMP_US, levels[0])]
-    for end, level in zip(segment_ends(len(levels)), levels[1:]):
+def stepped_pwl(levels, ends, ramp):
+    """PWL points: the first level (on a ramp from 0 or from the start), then an edge to each further level."""
+    points = [(0, 0), (RAMP_US, levels[0])] if ramp else [(0, levels[0])]
+    for end, level in zip(ends, levels[1:]):
         points += [(end, points[-1][1]), (end + EDGE_US, level)]
     return " ".join(f"{time}u {level:g}" for time, level in points)
 
 
-def run_point(folder, header, code, temp, vdds=VDDS):
-    """IOUT at each supply of vdds, in one run at one code and temperature."""
-    name = f"point_c{code}_t{temp}"
-    codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({supply_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds])})"
+def state_lines(path):
+    """The .ic lines that ngspice's wrnodev wrote, less the nodes that the deck's sources drive."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise MeasureError(f"trimsweep: no saved state in {path}") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        try:
+            value = float(found[2]) if found else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"trimsweep: {path}:{number}: unreadable state line")
+        if found[1].lower() not in DRIVEN:
+            lines.append(f".ic v({found[1]})={found[2]}")
+    if not lines:
+        raise MeasureError(f"trimsweep: no node voltages in {path}")
+    return "\n".join(lines)
+
+
+def run_point(folder, header, name, code, temp, vdds, state=None):
+    """IOUT at each supply of vdds, in one run at one code and temperature.
+
+    Without a state the core starts on a supply ramp and the run writes its end state to name.ic.
+    With one, every node starts from it and the supply is up at once."""
+    ramp = state is None
+    ends = segment_ends(len(vdds), START_US if ramp else RELEASE_US)
+    codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({stepped_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds], ends, ramp)})"
                       for bit in range(6))
-    ends = segment_ends(len(vdds))
     measures = "\n".join(f"meas tran early{index} avg i(vout) from={end - 120}u to={end - 110}u\n"
                          f"meas tran iout{index} avg i(vout) from={end - 10}u to={end}u\n"
                          f"echo \"point_early{index} = $&early{index}\"\n"
                          f"echo \"point_iout{index} = $&iout{index}\""
                          for index, end in enumerate(ends))
+    if ramp:
+        start = START_UP
+        tran = START_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US, state=f"{name}.ic")
+    else:
+        start = FROM_STATE.format(state=state)
+        tran = STATE_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US)
     deck = DECK.format(code=code, temp=temp, vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, supply=supply_pwl(list(vdds)),
-                       codes=codes, stop=ends[-1], measures=measures)
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, start=start,
+                       supply=stepped_pwl(list(vdds), ends, ramp), codes=codes, tran=tran, measures=measures,
+                       name=name)
     log = run_deck(folder, name, deck, "trimsweep")
     return {vdd: point_current(log, name, index) for index, vdd in enumerate(vdds)}
 
@@ -103,36 +150,61 @@ def point_current(log, name, index):
     return current
 
 
+def in_range(codes):
+    return sorted({code for code in codes if 0 <= code < CODES})
+
+
 def main():
     folder, _, _ = signoff_paths("trimsweep")
     header = header_text()
     # The mismatch samples skip the neighbouring codes, whose figure only the nominal run reports.
     shifts = (0,) if os.environ.get("SIGNOFF_SEED") else (-1, 0, 1)
+    grid = {}
+    runs = []
+    state = None
+
+    def run(name, code, temp, vdds):
+        runs.append(name)
+        for vdd, current in run_point(folder, header, name, code, temp, vdds, state).items():
+            grid[(code, temp, vdd)] = current
+
+    def grid_run(code, temp):
+        vdds = [vdd for vdd in VDDS if (code, temp, vdd) not in grid]
+        if vdds:
+            run(f"point_c{code}_t{temp}", code, temp, vdds)
+
+    def trim_current(code):
+        if (code, TRIM_TEMP, TRIM_VDD) not in grid:
+            run(f"trim_c{code}", code, TRIM_TEMP, [TRIM_VDD])
+        return grid[(code, TRIM_TEMP, TRIM_VDD)]
+
     try:
-        runs = {}
+        # start-up at the centre code, then every other run from its state
+        start = f"start_c{CENTRE}_t{TRIM_TEMP}"
+        run(start, CENTRE, TRIM_TEMP, [TRIM_VDD])
+        state = state_lines(folder / f"{start}.ic")
+        computed = computed_code(grid[(CENTRE, TRIM_TEMP, TRIM_VDD)], centre=CENTRE)
 
-        def currents(code, temp):
-            if (code, temp) not in runs:
-                runs[(code, temp)] = run_point(folder, header, code, temp)
-            return runs[(code, temp)]
+        # grid of the computed code at 27 C, then its neighbour at 1.08 V to confirm it
+        for code in in_range(computed + shift for shift in shifts):
+            grid_run(code, TRIM_TEMP)
+        code, trimmed = confirmed_code(computed, trim_current)
 
-        code, trimmed, tried = search_code(lambda c: currents(c, TRIM_TEMP)[TRIM_VDD])
-        grid = {}
-        for neighbour in sorted({min(max(code + shift, 0), 63) for shift in shifts}):
-            for temp in TEMPS:
-                for vdd, current in currents(neighbour, temp).items():
-                    grid[(neighbour, temp, vdd)] = current
+        wanted = in_range(code + shift for shift in shifts)
+        for temp in TEMPS:
+            for neighbour in wanted:
+                grid_run(neighbour, temp)
     except MeasureError as error:
         sys.exit(str(error))
 
+    grid = {point: current for point, current in grid.items() if point[0] in wanted}
     own = [current for (c, _, _), current in grid.items() if c == code]
     window = window_pct(own)
-    sar_window = max(window_pct([i for (c, _, _), i in grid.items() if c == neighbour])
-                     for neighbour in {c for (c, _, _) in grid})
+    sar_window = max(window_pct([i for (c, _, _), i in grid.items() if c == neighbour]) for neighbour in wanted)
     worst = max(((temp, vdd) for (c, temp, vdd) in grid if c == code),
                 key=lambda point: abs(grid[(code, *point)] / TARGET_A - 1))
     print(f"code = {code}")
-    print(f"search_runs = {len(tried)}")
+    print(f"computed_code = {computed}")
     print(f"runs = {len(runs)}")
     print(f"trimmed_na = {trimmed * 1e9:.4f}")
     for temp in TEMPS:

@@ -142,45 +142,100 @@ def test_trim_range_missing_code_fails():
 
 # code search and window
 
-def test_search_lands_on_the_nearest_code():
-    dac = lambda code: 70e-9 + code * 1e-9  # noqa: E731
-    assert measure.search_code(dac, 100e-9)[0] == 30
-    assert measure.search_code(dac, 100.4e-9)[0] == 30
-    assert measure.search_code(dac, 100.6e-9)[0] == 31
-    assert measure.search_code(dac, 10e-9)[0] == 0
-    assert measure.search_code(dac, 500e-9)[0] == 63
+def search(dac, target=100e-9):
+    """The bench's search on a made-up mirror: the centre code, then the computed code and both neighbours."""
+    computed = measure.computed_code(dac(32), target)
+    return computed, measure.confirmed_code(computed, dac, target)
 
 
-def test_search_walks_past_a_wrong_guess():
-    # a mirror whose top bit is 4 units heavy: the guess from code 32 lands short
-    dac = lambda code: (71 + code + (4 if code >= 32 else 0)) * 1e-9  # noqa: E731
-    code, current, _ = measure.search_code(dac, 100e-9)
-    assert code == 29
-    assert current == pytest.approx(100e-9)
+def table(currents):
+    return lambda code: currents[code]
 
 
-def test_search_uses_few_runs():
+def test_search_on_a_linear_mirror_lands_on_the_nearest_code():
+    dac = lambda code: (71 + code) * 1.03e-9  # noqa: E731
+    assert search(dac) == (26, (26, pytest.approx(99.91e-9)))
     dac = lambda code: (71 + code) * 1e-9  # noqa: E731
-    assert measure.search_code(dac, 100.2e-9)[2] == [29, 32]
-    assert len(measure.search_code(lambda code: 70e-9 + code * 1e-9, 100e-9)[2]) <= 4
+    assert search(dac, 100.4e-9) == (29, (29, pytest.approx(100e-9)))
+    assert search(dac, 100.6e-9) == (30, (30, pytest.approx(101e-9)))
+    assert search(dac, 78e-9) == (7, (7, pytest.approx(78e-9)))
 
 
-def test_search_does_not_stop_at_a_guess_half_a_step_off():
+def test_search_takes_the_nearer_neighbour_of_a_bent_mirror():
+    # 0.6 unit extra from code 29 on: the arithmetic from code 32 points at 28, but 29 lies nearer
     dac = lambda code: (71 + code + (0.6 if code >= 29 else 0)) * 1e-9  # noqa: E731
-    code, current, tried = measure.search_code(dac, 100e-9)
-    assert code == 29
-    assert current == pytest.approx(100.6e-9)
-    assert len(tried) > 2
+    assert search(dac) == (28, (29, pytest.approx(100.6e-9)))
+    # the same on the other side, the computed code above the target
+    currents = {28: 99.8e-9, 29: 100.7e-9, 30: 101.7e-9}
+    assert measure.confirmed_code(29, table(currents)) == (28, pytest.approx(99.8e-9))
+    currents = {28: 99.2e-9, 29: 100.3e-9, 30: 101.3e-9}
+    assert measure.confirmed_code(29, table(currents)) == (29, pytest.approx(100.3e-9))
+
+
+def test_computed_code_outside_the_range_fails():
+    with pytest.raises(MeasureError, match="computed code 129 lies outside"):
+        measure.computed_code((71 + 32) * 0.5e-9)
+    with pytest.raises(MeasureError, match="computed code -21 lies outside"):
+        measure.computed_code((71 + 32) * 2e-9)
+    assert measure.computed_code((71 + 32) * 100e-9 / (71 + 63)) == 63
+    assert measure.computed_code((71 + 32) * 100e-9 / 71) == 0
+
+
+def test_target_beyond_the_end_code_fails():
+    with pytest.raises(MeasureError, match="beyond code 63"):
+        measure.confirmed_code(63, table({62: 98.3e-9, 63: 99.3e-9}))
+    with pytest.raises(MeasureError, match="beyond code 0"):
+        measure.confirmed_code(0, table({0: 100.7e-9, 1: 101.7e-9}))
+
+
+def test_target_within_half_a_step_of_the_end_code_is_met():
+    assert measure.confirmed_code(63, table({62: 98.7e-9, 63: 99.7e-9})) == (63, pytest.approx(99.7e-9))
+    assert measure.confirmed_code(0, table({0: 100.3e-9, 1: 101.3e-9})) == (0, pytest.approx(100.3e-9))
+    assert measure.confirmed_code(63, table({62: 99.5e-9, 63: 100.5e-9})) == (62, pytest.approx(99.5e-9))
+
+
+def test_confirmation_two_codes_away_fails():
+    # top bit 4 units heavy: code 32 reads high and the arithmetic lands 4 codes short
+    dac = lambda code: (71 + code + (4 if code >= 32 else 0)) * 1e-9  # noqa: E731
+    with pytest.raises(MeasureError, match="code 25 computed, but the step to code 26 points at code 29"):
+        search(dac)
+    # lower half 4 units heavy: the arithmetic lands 4 codes long
+    dac = lambda code: (71 + code + (4 if code < 32 else 0)) * 1e-9  # noqa: E731
+    with pytest.raises(MeasureError, match="code 29 computed, but the step to code 28 points at code 25"):
+        search(dac)
+    with pytest.raises(MeasureError, match="points at code 31"):
+        measure.confirmed_code(29, table({29: 98e-9, 30: 99e-9}))
 
 
 def test_search_on_a_falling_mirror_fails():
     with pytest.raises(MeasureError, match="falls"):
-        measure.search_code(lambda code: 140e-9 - code * 1e-9, 100e-9)
+        measure.confirmed_code(29, table({28: 101e-9, 29: 100.5e-9, 30: 99.5e-9}))
+    with pytest.raises(MeasureError, match="falls"):
+        measure.confirmed_code(29, table({28: 99e-9, 29: 99.5e-9, 30: 99.5e-9}))
 
 
-def test_search_on_a_dead_point_fails():
-    with pytest.raises(MeasureError, match="gave"):
-        measure.search_code(lambda code: float("nan"), 100e-9)
+def test_search_on_a_dead_or_garbled_point_fails():
+    for value in (float("nan"), -100e-9, 0.0, "1e-7?", None):
+        with pytest.raises(MeasureError, match="gave"):
+            measure.computed_code(value)
+        with pytest.raises(MeasureError, match="gave"):
+            measure.confirmed_code(29, table({28: 99e-9, 29: value, 30: 101e-9}))
+        with pytest.raises(MeasureError, match="gave"):
+            measure.confirmed_code(29, table({28: 99e-9, 29: 99.6e-9, 30: value}))
+
+
+def test_confirmation_asks_for_the_code_and_one_neighbour():
+    asked = []
+
+    def dac(code):
+        asked.append(code)
+        return (71 + code) * 1e-9
+
+    assert measure.confirmed_code(29, dac, 100.3e-9) == (29, pytest.approx(100e-9))
+    assert asked == [29, 30]
+    asked.clear()
+    assert measure.confirmed_code(29, dac, 99.6e-9) == (29, pytest.approx(100e-9))
+    assert asked == [29, 28]
 
 
 def test_window_picks_the_worst_side():
