@@ -3,7 +3,7 @@ Corner crossings
 
 Collected 2026-12-25 07:08 UTC from the runs of ``make crossings`` on commit 93f241f. The target runs ``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for each bench and crossing, two at a time.
 
-The status and the netlist of each figure are those that signoff sim printed. It labels every row 'on the schematic', also where stcell and bmul are simulated from their extraction (signoff/pending, signoff_sim_label), so each bench also names the cells that signoff sim listed as schematics. The bench's other cells are extracted. A stopped run gave no value, and its ngspice message stands in the last column.
+The status and the netlist of each figure are those that signoff sim printed. It labels every row 'on the schematic', which holds while the start-up and comparator in each netlist are schematics, so each bench also names the cells that signoff sim listed as schematics. The bench's other cells are extracted. A stopped run gave no value, and its ngspice message stands in the last column.
 
 The rows comparator_off, power hold only at the corners that signoff/iref.toml names for them, but signoff sim judges them at any corner that it is given, so a miss of theirs at a crossing is printed and is not a failure of the block.
 

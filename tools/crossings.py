@@ -120,9 +120,9 @@ def render(cases, benches, corners, rows, stamp, commit, corner_entries):
            "``signoff sim signoff/crossings/iref.toml BENCH --corner CORNER --samples 0`` once for "
            "each bench and crossing, two at a time.", "",
            "The status and the netlist of each figure are those that signoff sim printed. It labels "
-           "every row 'on the schematic', also where stcell and bmul are simulated from their "
-           "extraction (signoff/pending, signoff_sim_label), so each bench also names the cells "
-           "that signoff sim listed as schematics. The bench's other cells are extracted. A stopped "
+           "every row 'on the schematic', which holds while the start-up and comparator in each "
+           "netlist are schematics, so each bench also names the cells that signoff sim listed "
+           "as schematics. The bench's other cells are extracted. A stopped "
            "run gave no value, and its ngspice message stands in the last column.", ""]
     # rows that name fewer corners are still judged at each crossing
     narrowed = sorted({row["name"] for (bench, corner), case in cases.items()
