@@ -36,9 +36,11 @@ LAYOUTS := build/gds/trimdac.gds build/gds/stcell.gds build/gds/bmul.gds
 
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes and removes its preprocessed modules in TMPDIR under fixed
+# names, so two KLayout runs at once (make -j, or two checkouts) need a folder each.
 build/gds/%.gds: layout/draw_core.py netlist/%.spice | tools
-	@mkdir -p $(@D)
-	$(KLAYOUT) -r layout/draw_core.py -rd blocks=$*
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -r layout/draw_core.py -rd blocks=$*
 
 # the layout follows a change of the netlist's generator
 netlist/trimdac.spice: netlist/trimdac_gen.py
@@ -49,7 +51,8 @@ netlist/stcell.spice netlist/bmul.spice &: netlist/core_gen.py
 
 # layout pictures for the docs (not part of CI)
 layout-png: $(LAYOUTS)
-	for gds in $(LAYOUTS); do $(KLAYOUT) -r layout/snapshot.py -rd block=$$(basename $$gds .gds) || exit 1; done
+	@mkdir -p build/tmp/png
+	for gds in $(LAYOUTS); do TMPDIR=$(abspath build/tmp/png) $(KLAYOUT) -r layout/snapshot.py -rd block=$$(basename $$gds .gds) || exit 1; done
 
 # whole-macro trim at tt, 27 C and 1.2 V, once and without the mismatch samples: prints the code and IOUT
 sim: all
