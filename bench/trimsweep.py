@@ -18,10 +18,15 @@ VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
 CENTRE = 32
 START_US = 300
-RELEASE_US = 300
+# From the 27 C state only the code changes at 27 C, which settles within 5 us; at 0 and 70 C
+# the core itself moves to its new current with a time constant of about 40 us.
+RELEASE_US = {TRIM_TEMP: 150}
+RELEASE_OTHER_US = 300
 STEP_US = 200
 EDGE_US = 2
-MAX_STEP_US = 5
+MAX_STEP_US = 20
+EARLY_US = (120, 110)
+LATE_US = 10
 SETTLED = 3e-3
 RAMP_US = 10
 DRIVEN = {"vdd", "low", "itest"} | {f"code{bit}" for bit in range(6)}
@@ -74,11 +79,17 @@ def segment_ends(count, first):
     return [first + index * STEP_US for index in range(count)]
 
 
-def stepped_pwl(levels, ends, ramp):
-    """PWL points: the first level (on a ramp from 0 or from the start), then an edge to each further level."""
+def stepped_pwl(levels, ends, ramp, marks=False):
+    """PWL points: the first level (on a ramp from 0 or from the start), then an edge to each further level.
+
+    With marks, the level also has a point at each edge of the measuring windows, so that the solver
+    lands on them: with the long steps of a settled segment, ngspice's avg found no point in a window."""
     points = [(0, 0), (RAMP_US, levels[0])] if ramp else [(0, levels[0])]
-    for end, level in zip(ends, levels[1:]):
-        points += [(end, points[-1][1]), (end + EDGE_US, level)]
+    for index, end in enumerate(ends):
+        if marks:
+            points += [(end - before, points[-1][1]) for before in (*EARLY_US, LATE_US)]
+        if index + 1 < len(levels):
+            points += [(end, points[-1][1]), (end + EDGE_US, levels[index + 1])]
     return " ".join(f"{time}u {level:g}" for time, level in points)
 
 
@@ -112,11 +123,11 @@ def run_point(folder, header, name, code, temp, vdds, state=None):
     Without a state the core starts on a supply ramp and the run writes its end state to name.ic.
     With one, every node starts from it and the supply is up at once."""
     ramp = state is None
-    ends = segment_ends(len(vdds), START_US if ramp else RELEASE_US)
+    ends = segment_ends(len(vdds), START_US if ramp else RELEASE_US.get(temp, RELEASE_OTHER_US))
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({stepped_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds], ends, ramp)})"
                       for bit in range(6))
-    measures = "\n".join(f"meas tran early{index} avg i(vout) from={end - 120}u to={end - 110}u\n"
-                         f"meas tran iout{index} avg i(vout) from={end - 10}u to={end}u\n"
+    measures = "\n".join(f"meas tran early{index} avg i(vout) from={end - EARLY_US[0]}u to={end - EARLY_US[1]}u\n"
+                         f"meas tran iout{index} avg i(vout) from={end - LATE_US}u to={end}u\n"
                          f"echo \"point_early{index} = $&early{index}\"\n"
                          f"echo \"point_iout{index} = $&iout{index}\""
                          for index, end in enumerate(ends))
@@ -128,7 +139,7 @@ def run_point(folder, header, name, code, temp, vdds, state=None):
         tran = STATE_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US)
     deck = DECK.format(code=code, temp=temp, vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, start=start,
-                       supply=stepped_pwl(list(vdds), ends, ramp), codes=codes, tran=tran, measures=measures,
+                       supply=stepped_pwl(list(vdds), ends, ramp, marks=True), codes=codes, tran=tran, measures=measures,
                        name=name)
     log = run_deck(folder, name, deck, "trimsweep")
     return {vdd: point_current(log, name, index) for index, vdd in enumerate(vdds)}

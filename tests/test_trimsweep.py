@@ -22,6 +22,13 @@ def test_supply_steps_at_the_segment_ends():
     assert stepped_pwl([1.08], [300], True) == "0u 0 10u 1.08"
 
 
+def test_supply_marks_the_measuring_windows():
+    assert stepped_pwl([1.08, 1.2], [300, 500], False, marks=True) == (
+        "0u 1.08 180u 1.08 190u 1.08 290u 1.08 300u 1.08 302u 1.2 380u 1.2 390u 1.2 490u 1.2")
+    assert stepped_pwl([1.08], [150], False, marks=True) == "0u 1.08 30u 1.08 40u 1.08 140u 1.08"
+    assert stepped_pwl([1.08], [300], True, marks=True) == "0u 0 10u 1.08 180u 1.08 190u 1.08 290u 1.08"
+
+
 def test_saved_state_leaves_out_driven_nodes():
     lines = state_lines(CASES / "trimsweep_state.ic").split("\n")
     assert lines == [".ic v(iout)=0.234285", ".ic v(xmacro.c5)=1.08", ".ic v(xmacro.xcore.vb)=0.41877",
@@ -56,13 +63,13 @@ def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
     deck = decks["start_c32_t27"]
     assert deck.startswith("* trimsweep code=32 temp=27 vdd=1.08\n")
     assert ".temp 27" in deck
-    assert "vdd vdd 0 pwl(0u 0 10u 1.08)" in deck
+    assert "vdd vdd 0 pwl(0u 0 10u 1.08 180u 1.08 190u 1.08 290u 1.08)" in deck
     assert "vcode5 code5 0 pwl(0u 0 10u 1.08)" in deck
     assert "vcode4 code4 0 pwl(0u 0 10u 0)" in deck
     assert ".ic " not in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
     control = deck[deck.index(".control"):]
-    assert control.index("tran 2u 300u 0 5u") < control.index("wrnodev start_c32_t27.ic") < control.index(
+    assert control.index("tran 2u 300u 0 20u") < control.index("wrnodev start_c32_t27.ic") < control.index(
         "meas tran iout0 avg i(vout) from=290u to=300u")
     assert "meas tran early0 avg i(vout) from=180u to=190u" in control
     assert "stop when" not in control and "resume" not in control
@@ -79,18 +86,32 @@ def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypat
     assert ".temp 0" in deck
     assert ".ic v(a)=1" in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
-    assert "vdd vdd 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
+    assert ("vdd vdd 0 pwl(0u 1.08 180u 1.08 190u 1.08 290u 1.08 300u 1.08 302u 1.2 380u 1.2 390u 1.2 490u 1.2 "
+            "500u 1.2 502u 1.32 580u 1.32 590u 1.32 690u 1.32)") in deck
     # code 5 is 000101
     assert "vcode0 code0 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
     assert "vcode1 code1 0 pwl(0u 0 300u 0 302u 0 500u 0 502u 0)" in deck
     assert "vcode2 code2 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
-    assert "tran 2u 700u 0 5u" in deck and "uic" not in deck
+    assert "tran 2u 700u 0 20u" in deck and "uic" not in deck
     assert "wrnodev" not in deck and "stop when" not in deck
     assert "meas tran early0 avg i(vout) from=180u to=190u" in deck
     assert "meas tran early1 avg i(vout) from=380u to=390u" in deck
     assert "meas tran iout2 avg i(vout) from=690u to=700u" in deck
     assert "wrdata point_c5_t0.dat i(vout)" in deck
     assert deck.index("echo \"point_iout2") < deck.index("rusage time tranpoints rejected traniter") < deck.index(".endc")
+
+
+def test_run_at_27_c_releases_for_a_shorter_time(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(trimsweep, "run_deck", lambda folder, name, deck, bench: decks.setdefault(name, deck)
+                        and fake_log(["1.01e-07"]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, 27, [1.08], ".ic v(a)=1")
+    trimsweep.run_point(tmp_path, "* header", "trim_c30_t0", 30, 0, [1.08], ".ic v(a)=1")
+    assert "vdd vdd 0 pwl(0u 1.08 30u 1.08 40u 1.08 140u 1.08)" in decks["trim_c30"]
+    assert "tran 2u 150u 0 20u" in decks["trim_c30"]
+    assert "meas tran early0 avg i(vout) from=30u to=40u" in decks["trim_c30"]
+    assert "tran 2u 300u 0 20u" in decks["trim_c30_t0"]
 
 
 LOG = """point_early0 = 9.96075E-08
