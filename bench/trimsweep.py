@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CODES, MeasureError, TARGET_A, computed_code, confirmed_code, window_pct  # noqa: E402
+from measure import (CODES, MeasureError, TARGET_A, computed_code, confirmed_code, read_columns,  # noqa: E402
+                     time_mean, window_pct)
 from spice_run import run_deck, signoff_paths  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,7 +57,6 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 save i(vout)
 {tran}
 wrdata {name}.dat i(vout)
-{measures}
 rusage time tranpoints rejected traniter
 .endc
 .end
@@ -79,17 +79,11 @@ def segment_ends(count, first):
     return [first + index * STEP_US for index in range(count)]
 
 
-def stepped_pwl(levels, ends, ramp, marks=False):
-    """PWL points: the first level (on a ramp from 0 or from the start), then an edge to each further level.
-
-    With marks, the level also has a point at each edge of the measuring windows, so that the solver
-    lands on them: with the long steps of a settled segment, ngspice's avg found no point in a window."""
+def stepped_pwl(levels, ends, ramp):
+    """PWL points: the first level (on a ramp from 0 or from the start), then an edge to each further level."""
     points = [(0, 0), (RAMP_US, levels[0])] if ramp else [(0, levels[0])]
-    for index, end in enumerate(ends):
-        if marks:
-            points += [(end - before, points[-1][1]) for before in (*EARLY_US, LATE_US)]
-        if index + 1 < len(levels):
-            points += [(end, points[-1][1]), (end + EDGE_US, levels[index + 1])]
+    for end, level in zip(ends, levels[1:]):
+        points += [(end, points[-1][1]), (end + EDGE_US, level)]
     return " ".join(f"{time}u {level:g}" for time, level in points)
 
 
@@ -126,11 +120,6 @@ def run_point(folder, header, name, code, temp, vdds, state=None):
     ends = segment_ends(len(vdds), START_US if ramp else RELEASE_US.get(temp, RELEASE_OTHER_US))
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({stepped_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds], ends, ramp)})"
                       for bit in range(6))
-    measures = "\n".join(f"meas tran early{index} avg i(vout) from={end - EARLY_US[0]}u to={end - EARLY_US[1]}u\n"
-                         f"meas tran iout{index} avg i(vout) from={end - LATE_US}u to={end}u\n"
-                         f"echo \"point_early{index} = $&early{index}\"\n"
-                         f"echo \"point_iout{index} = $&iout{index}\""
-                         for index, end in enumerate(ends))
     if ramp:
         start = START_UP
         tran = START_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US, state=f"{name}.ic")
@@ -139,25 +128,38 @@ def run_point(folder, header, name, code, temp, vdds, state=None):
         tran = STATE_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US)
     deck = DECK.format(code=code, temp=temp, vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, start=start,
-                       supply=stepped_pwl(list(vdds), ends, ramp, marks=True), codes=codes, tran=tran, measures=measures,
-                       name=name)
-    log = run_deck(folder, name, deck, "trimsweep")
-    return {vdd: point_current(log, name, index) for index, vdd in enumerate(vdds)}
+                       supply=stepped_pwl(list(vdds), ends, ramp), codes=codes, tran=tran, name=name)
+    run_deck(folder, name, deck, "trimsweep")
+    times, currents = read_record(folder / f"{name}.dat")
+    return {vdd: point_current(times, currents, end, name, index) for index, (vdd, end) in enumerate(zip(vdds, ends))}
 
 
-def point_current(log, name, index):
-    found = re.search(rf"^point_iout{index} = (\S+)", log, re.M)
-    early = re.search(rf"^point_early{index} = (\S+)", log, re.M)
-    if not found or not early:
-        raise MeasureError(f"trimsweep: no point_iout{index} or point_early{index} in {name}.log")
+def read_record(path):
     try:
-        current, before = float(found[1]), float(early[1])
-    except ValueError:
-        raise MeasureError(f"trimsweep: unreadable current in {name}.log")
-    if not (math.isfinite(current) and math.isfinite(before)) or current <= 0:
-        raise MeasureError(f"trimsweep: IOUT of {current} in segment {index} of {name}.log")
+        return read_columns(path, 1)
+    except OSError:
+        raise MeasureError(f"trimsweep: no record in {path}") from None
+    except MeasureError as error:
+        raise MeasureError(f"trimsweep: {error}") from None
+
+
+def point_current(times, currents, end, name, index):
+    """IOUT over the last 10 us of the segment that ends at end (us), checked against the 10 us
+    that end 110 us earlier. The means come from the record, since with 20 us steps ngspice's
+    own avg found no time point in a 10 us window."""
+    stop = end * 1e-6
+    # the record ends at the stop time, up to rounding
+    if times[-1] < stop < times[-1] + 1e-12:
+        stop = times[-1]
+    try:
+        current = time_mean(times, currents, (end - LATE_US) * 1e-6, stop)
+        before = time_mean(times, currents, (end - EARLY_US[0]) * 1e-6, (end - EARLY_US[1]) * 1e-6)
+    except MeasureError as error:
+        raise MeasureError(f"trimsweep: segment {index} of {name}.dat: {error}") from None
+    if current <= 0:
+        raise MeasureError(f"trimsweep: IOUT of {current} in segment {index} of {name}.dat")
     if abs(before - current) > SETTLED * abs(current):
-        raise MeasureError(f"trimsweep: IOUT has not settled in segment {index} of {name}.log")
+        raise MeasureError(f"trimsweep: IOUT has not settled in segment {index} of {name}.dat")
     return current
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -22,13 +23,6 @@ def test_supply_steps_at_the_segment_ends():
     assert stepped_pwl([1.08], [300], True) == "0u 0 10u 1.08"
 
 
-def test_supply_marks_the_measuring_windows():
-    assert stepped_pwl([1.08, 1.2], [300, 500], False, marks=True) == (
-        "0u 1.08 180u 1.08 190u 1.08 290u 1.08 300u 1.08 302u 1.2 380u 1.2 390u 1.2 490u 1.2")
-    assert stepped_pwl([1.08], [150], False, marks=True) == "0u 1.08 30u 1.08 40u 1.08 140u 1.08"
-    assert stepped_pwl([1.08], [300], True, marks=True) == "0u 0 10u 1.08 180u 1.08 190u 1.08 290u 1.08"
-
-
 def test_saved_state_leaves_out_driven_nodes():
     lines = state_lines(CASES / "trimsweep_state.ic").split("\n")
     assert lines == [".ic v(iout)=0.234285", ".ic v(xmacro.c5)=1.08", ".ic v(xmacro.xcore.vb)=0.41877",
@@ -49,108 +43,147 @@ def test_missing_or_garbled_state_fails(tmp_path):
         state_lines(tmp_path / "empty.ic")
 
 
-def fake_log(values):
-    return "".join(f"point_early{k} = {value}\npoint_iout{k} = {value}\n" for k, value in enumerate(values))
+def record(ends, levels, kick=0.01, drift=0.0):
+    """Times (s) and IOUT (A) every 2 us: each level with a kick that decays at 25 us after its
+    segment starts, and a drift that falls linearly to 0 at the segment's end."""
+    times, currents = [], []
+    for step in range(ends[-1] // 2 + 1):
+        time = 2 * step
+        index = next(k for k, end in enumerate(ends) if time <= end)
+        start = ends[index - 1] if index else 0
+        shape = kick * math.exp(-(time - start) / 25) + drift * (ends[index] - time) / 100
+        times.append(time * 1e-6)
+        currents.append(levels[index] * (1 + shape))
+    return times, currents
+
+
+def write_record(path, times, currents):
+    path.write_text("".join(f" {time:.10e}  {current:.10e} \n" for time, current in zip(times, currents)))
+
+
+def fake_run(decks, ends, levels):
+    def run(folder, name, deck, bench):
+        decks[name] = deck
+        write_record(folder / f"{name}.dat", *record(ends, levels, kick=0))
+        return "rusage"
+    return run
 
 
 def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
     decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", lambda folder, name, deck, bench: decks.setdefault(name, deck)
-                        and fake_log(["1.03e-07"]))
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [103e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     found = trimsweep.run_point(tmp_path, "* header", "start_c32_t27", 32, 27, [1.08])
-    assert found == {1.08: pytest.approx(103e-9)}
+    assert found == {1.08: pytest.approx(103e-9, rel=1e-5)}
     deck = decks["start_c32_t27"]
     assert deck.startswith("* trimsweep code=32 temp=27 vdd=1.08\n")
     assert ".temp 27" in deck
-    assert "vdd vdd 0 pwl(0u 0 10u 1.08 180u 1.08 190u 1.08 290u 1.08)" in deck
+    assert "vdd vdd 0 pwl(0u 0 10u 1.08)" in deck
     assert "vcode5 code5 0 pwl(0u 0 10u 1.08)" in deck
     assert "vcode4 code4 0 pwl(0u 0 10u 0)" in deck
     assert ".ic " not in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
     control = deck[deck.index(".control"):]
     assert control.index("tran 2u 300u 0 20u") < control.index("wrnodev start_c32_t27.ic") < control.index(
-        "meas tran iout0 avg i(vout) from=290u to=300u")
-    assert "meas tran early0 avg i(vout) from=180u to=190u" in control
+        "wrdata start_c32_t27.dat i(vout)")
+    assert "meas " not in control
     assert "stop when" not in control and "resume" not in control
 
 
 def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypatch):
     decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", lambda folder, name, deck, bench: decks.setdefault(name, deck)
-                        and fake_log(["1.01e-07", "1.02e-07", "0.99e-07"]))
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300, 500, 700], [101e-9, 102e-9, 99e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     found = trimsweep.run_point(tmp_path, "* header", "point_c5_t0", 5, 0, VDDS, ".ic v(a)=1")
-    assert found == {1.08: pytest.approx(101e-9), 1.2: pytest.approx(102e-9), 1.32: pytest.approx(99e-9)}
+    assert found == {1.08: pytest.approx(101e-9, rel=1e-5), 1.2: pytest.approx(102e-9, rel=1e-5),
+                     1.32: pytest.approx(99e-9, rel=1e-5)}
     deck = decks["point_c5_t0"]
     assert ".temp 0" in deck
     assert ".ic v(a)=1" in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
-    assert ("vdd vdd 0 pwl(0u 1.08 180u 1.08 190u 1.08 290u 1.08 300u 1.08 302u 1.2 380u 1.2 390u 1.2 490u 1.2 "
-            "500u 1.2 502u 1.32 580u 1.32 590u 1.32 690u 1.32)") in deck
+    assert "vdd vdd 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
     # code 5 is 000101
     assert "vcode0 code0 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
     assert "vcode1 code1 0 pwl(0u 0 300u 0 302u 0 500u 0 502u 0)" in deck
     assert "vcode2 code2 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
     assert "tran 2u 700u 0 20u" in deck and "uic" not in deck
     assert "wrnodev" not in deck and "stop when" not in deck
-    assert "meas tran early0 avg i(vout) from=180u to=190u" in deck
-    assert "meas tran early1 avg i(vout) from=380u to=390u" in deck
-    assert "meas tran iout2 avg i(vout) from=690u to=700u" in deck
-    assert "wrdata point_c5_t0.dat i(vout)" in deck
-    assert deck.index("echo \"point_iout2") < deck.index("rusage time tranpoints rejected traniter") < deck.index(".endc")
+    assert deck.index("wrdata point_c5_t0.dat i(vout)") < deck.index("rusage time tranpoints rejected traniter") < deck.index(
+        ".endc")
 
 
 def test_run_at_27_c_releases_for_a_shorter_time(tmp_path, monkeypatch):
     decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", lambda folder, name, deck, bench: decks.setdefault(name, deck)
-                        and fake_log(["1.01e-07"]))
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [150], [101e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, 27, [1.08], ".ic v(a)=1")
-    trimsweep.run_point(tmp_path, "* header", "trim_c30_t0", 30, 0, [1.08], ".ic v(a)=1")
-    assert "vdd vdd 0 pwl(0u 1.08 30u 1.08 40u 1.08 140u 1.08)" in decks["trim_c30"]
+    found = trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, 27, [1.08], ".ic v(a)=1")
+    assert found == {1.08: pytest.approx(101e-9, rel=1e-5)}
+    assert "vdd vdd 0 pwl(0u 1.08)" in decks["trim_c30"]
     assert "tran 2u 150u 0 20u" in decks["trim_c30"]
-    assert "meas tran early0 avg i(vout) from=30u to=40u" in decks["trim_c30"]
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [101e-9]))
+    trimsweep.run_point(tmp_path, "* header", "trim_c30_t0", 30, 0, [1.08], ".ic v(a)=1")
     assert "tran 2u 300u 0 20u" in decks["trim_c30_t0"]
 
 
-LOG = """point_early0 = 9.96075E-08
-point_iout0 = 9.95833E-08
-point_early1 = 9.96609E-08
-point_iout1 = 9.98167E-08
-point_early2 = 1.0E-07
-point_iout2 = 0.5E-07
-"""
+ENDS = [300, 500, 700]
 
 
 def test_each_segment_reads_its_own_current():
-    assert point_current(LOG, "case", 0) == pytest.approx(99.5833e-9)
-    assert point_current(LOG, "case", 1) == pytest.approx(99.8167e-9)
+    times, currents = record(ENDS, [99.58e-9, 99.82e-9, 100.1e-9])
+    assert point_current(times, currents, 300, "case", 0) == pytest.approx(99.58e-9, rel=1e-5)
+    assert point_current(times, currents, 500, "case", 1) == pytest.approx(99.82e-9, rel=1e-5)
+    assert point_current(times, currents, 700, "case", 2) == pytest.approx(100.1e-9, rel=1e-5)
+
+
+def test_mean_is_over_the_last_10_us():
+    # a drift of 1% per 100 us leaves 0.05% in the mean of the last 10 us
+    times, currents = record([300], [100e-9], kick=0, drift=0.002)
+    assert point_current(times, currents, 300, "case", 0) == pytest.approx(100e-9 * (1 + 0.002 * 0.05), rel=1e-7)
 
 
 def test_unsettled_segment_fails():
-    with pytest.raises(MeasureError, match="not settled in segment 2"):
-        point_current(LOG, "case", 2)
+    # 1.15% above the end 110 us before it
+    times, currents = record(ENDS, [100e-9] * 3, drift=0.01)
+    with pytest.raises(MeasureError, match="not settled in segment 2 of case.dat"):
+        point_current(times, currents, 700, "case", 2)
 
 
-def test_missing_or_garbled_current_fails():
-    with pytest.raises(MeasureError):
-        point_current(LOG, "case", 3)
-    with pytest.raises(MeasureError):
-        point_current(LOG.replace("9.98167E-08", "nan?"), "case", 1)
-    with pytest.raises(MeasureError):
-        point_current(LOG.replace("9.98167E-08", "nan"), "case", 1)
-    with pytest.raises(MeasureError):
-        point_current(LOG.replace("9.96609E-08", "-9.96609E-08").replace("9.98167E-08", "-9.98167E-08"), "case", 1)
-    with pytest.raises(MeasureError):
-        point_current("point_iout0 = 1e-7\n", "case", 0)
+def test_settle_check_looks_110_us_back():
+    times, currents = record([300], [100e-9], kick=0)
+    early = [current * (1.005 if 180e-6 <= time <= 190e-6 else 1) for time, current in zip(times, currents)]
+    with pytest.raises(MeasureError, match="not settled"):
+        point_current(times, early, 300, "case", 0)
+    earlier = [current * (1.005 if time < 178e-6 else 1) for time, current in zip(times, currents)]
+    assert point_current(times, earlier, 300, "case", 0) == pytest.approx(100e-9)
+    # an excursion of either sign counts
+    low = [current * (0.995 if 180e-6 <= time <= 190e-6 else 1) for time, current in zip(times, currents)]
+    with pytest.raises(MeasureError, match="not settled"):
+        point_current(times, low, 300, "case", 0)
+
+
+def test_missing_short_or_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no record"):
+        trimsweep.read_record(tmp_path / "none.dat")
+    (tmp_path / "bad.dat").write_text(" 0.0 1e-7 \n 1e-6 nan? \n")
+    with pytest.raises(MeasureError, match="bad.dat:2"):
+        trimsweep.read_record(tmp_path / "bad.dat")
+    times, currents = record(ENDS, [100e-9] * 3)
+    with pytest.raises(MeasureError, match="segment 2 of case.dat"):
+        point_current(times[:300], currents[:300], 700, "case", 2)
+    with pytest.raises(MeasureError, match="segment 1 of case.dat"):
+        point_current(times, [math.nan if 450e-6 < time < 480e-6 else current
+                              for time, current in zip(times, currents)], 500, "case", 1)
+    with pytest.raises(MeasureError, match="IOUT of -1"):
+        point_current(times, [-current for current in currents], 500, "case", 1)
 
 
 class FakeMacro:
-    """Stands in for ngspice: IOUT from a made-up mirror, read off each deck's title line."""
+    """Stands in for ngspice: IOUT from a made-up mirror, read off each deck's title line, and
+    saved as a record whose segments end where the deck's stop time puts them."""
 
-    def __init__(self, current):
+    def __init__(self, current, drift=None):
         self.current = current
+        self.drift = drift or {}
         self.runs = []
 
     def __call__(self, folder, name, deck, bench):
@@ -160,11 +193,15 @@ class FakeMacro:
         self.runs.append((name, temp, points))
         if "wrnodev" in deck:
             (folder / f"{name}.ic").write_text(".ic v(vdd) = 1.08\n.ic v(xmacro.xcore.vb) = 0.41877\n")
-        return fake_log([f"{self.current(code, temp, vdd):.6e}" for code, vdd in points])
+        stop = int(re.search(r"^tran 2u (\d+)u", deck, re.M)[1])
+        ends = [stop - trimsweep.STEP_US * (len(points) - 1 - index) for index in range(len(points))]
+        levels = [self.current(code, temp, vdd) for code, vdd in points]
+        write_record(folder / f"{name}.dat", *record(ends, levels, kick=0, drift=self.drift.get(name, 0.0)))
+        return "rusage"
 
 
-def run_main(tmp_path, monkeypatch, current, seed):
-    fake = FakeMacro(current)
+def run_main(tmp_path, monkeypatch, current, seed, drift=None):
+    fake = FakeMacro(current, drift)
     monkeypatch.setattr(trimsweep, "run_deck", fake)
     (tmp_path / "header.spice").write_text(".temp 0\n.param vdd=1.08\n* header\n")
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
@@ -274,9 +311,8 @@ def test_confirmation_two_codes_off_fails_the_sample(tmp_path, monkeypatch):
 
 
 def test_unsettled_point_fails_the_sample(tmp_path, monkeypatch):
-    fake = run_main(tmp_path, monkeypatch, linear(1e-9), seed=True)
-    monkeypatch.setattr(trimsweep, "run_deck", lambda *args: fake(*args).replace("point_iout2 = 1.0", "point_iout2 = 0.9"))
-    with pytest.raises(SystemExit, match="not settled in segment 2 of point_c29_t27.log"):
+    run_main(tmp_path, monkeypatch, linear(1e-9), seed=True, drift={"point_c29_t27": 0.01})
+    with pytest.raises(SystemExit, match="not settled in segment 0 of point_c29_t27.dat"):
         trimsweep.main()
 
 
