@@ -32,7 +32,7 @@ SETTLED = 3e-3
 RAMP_US = 10
 DRIVEN = {"vdd", "low", "itest"} | {f"code{bit}" for bit in range(6)}
 
-DECK = """* trimsweep code={code} temp={temp} vdd={vdds}
+DECK = """* trimsweep code={code} temp={temps} vdd={vdds}
 {header}
 .temp {temp}
 .include {netlist}
@@ -55,19 +55,20 @@ xmacro vdd 0 iout itest code0 code1 code2 code3 code4 code5 low low low cmp iref
 
 .control
 save i(vout)
-{tran}
-wrdata {name}.dat i(vout)
+{analyses}
 rusage time tranpoints rejected traniter
 .endc
 .end
 """
 
 START_UP = "* The core starts on the supply ramp."
-START_TRAN = """tran 2u {stop}u 0 {max_step}u
-wrnodev {state}"""
 FROM_STATE = """* Every node starts where the start-up run at 27 C left it, then the supply steps.
 {state}"""
-STATE_TRAN = "tran 2u {stop}u 0 {max_step}u"
+# One deck runs every temperature of a code, since reading the netlist and models costs about
+# 2 to 4 CPU s a deck. The .ic lines and the mismatch hold for each analysis.
+ANALYSIS = """option temp={temp}
+tran 2u {stop}u 0 {max_step}u
+wrdata {record}.dat i(vout)"""
 
 
 def header_text():
@@ -111,27 +112,36 @@ def state_lines(path):
     return "\n".join(lines)
 
 
-def run_point(folder, header, name, code, temp, vdds, state=None):
-    """IOUT at each supply of vdds, in one run at one code and temperature.
+def run_point(folder, header, stem, code, temps, vdds, state=None):
+    """IOUT at each temperature of temps and supply of vdds, in one deck at one code.
 
-    Without a state the core starts on a supply ramp and the run writes its end state to name.ic.
-    With one, every node starts from it and the supply is up at once."""
+    Without a state the core starts on a supply ramp and the deck writes its end state to
+    STEM_tTEMP.ic. With one, every node starts from it and the supply is up at once."""
     ramp = state is None
-    ends = segment_ends(len(vdds), START_US if ramp else RELEASE_US.get(temp, RELEASE_OTHER_US))
+    name = f"{stem}_t{'_'.join(str(temp) for temp in temps)}"
+    first = START_US if ramp else max(RELEASE_US.get(temp, RELEASE_OTHER_US) for temp in temps)
+    ends = segment_ends(len(vdds), first)
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({stepped_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds], ends, ramp)})"
                       for bit in range(6))
+    analyses = "\n".join(ANALYSIS.format(temp=temp, stop=ends[-1], max_step=MAX_STEP_US, record=f"{stem}_t{temp}")
+                         for temp in temps)
     if ramp:
         start = START_UP
-        tran = START_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US, state=f"{name}.ic")
+        analyses += f"\nwrnodev {name}.ic"
     else:
         start = FROM_STATE.format(state=state)
-        tran = STATE_TRAN.format(stop=ends[-1], max_step=MAX_STEP_US)
-    deck = DECK.format(code=code, temp=temp, vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
+    deck = DECK.format(code=code, temp=temps[0], temps=" ".join(str(temp) for temp in temps),
+                       vdds=" ".join(f"{vdd:g}" for vdd in vdds), header=header,
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, start=start,
-                       supply=stepped_pwl(list(vdds), ends, ramp), codes=codes, tran=tran, name=name)
+                       supply=stepped_pwl(list(vdds), ends, ramp), codes=codes, analyses=analyses)
     run_deck(folder, name, deck, "trimsweep")
-    times, currents = read_record(folder / f"{name}.dat")
-    return {vdd: point_current(times, currents, end, name, index) for index, (vdd, end) in enumerate(zip(vdds, ends))}
+    found = {}
+    for temp in temps:
+        record = f"{stem}_t{temp}"
+        times, currents = read_record(folder / f"{record}.dat")
+        for index, (vdd, end) in enumerate(zip(vdds, ends)):
+            found[(temp, vdd)] = point_current(times, currents, end, record, index)
+    return name, found
 
 
 def read_record(path):
@@ -176,37 +186,39 @@ def main():
     runs = []
     state = None
 
-    def run(name, code, temp, vdds):
+    def run(stem, code, temps, vdds):
+        name, found = run_point(folder, header, stem, code, temps, vdds, state)
         runs.append(name)
-        for vdd, current in run_point(folder, header, name, code, temp, vdds, state).items():
+        for (temp, vdd), current in found.items():
             grid[(code, temp, vdd)] = current
+        return name
 
-    def grid_run(code, temp):
-        vdds = [vdd for vdd in VDDS if (code, temp, vdd) not in grid]
-        if vdds:
-            run(f"point_c{code}_t{temp}", code, temp, vdds)
+    def grid_run(code, temps):
+        missing = {temp: tuple(vdd for vdd in VDDS if (code, temp, vdd) not in grid) for temp in temps}
+        for vdds in dict.fromkeys(vdds for vdds in missing.values() if vdds):
+            run(f"point_c{code}", code, [temp for temp in temps if missing[temp] == vdds], list(vdds))
 
     def trim_current(code):
         if (code, TRIM_TEMP, TRIM_VDD) not in grid:
-            run(f"trim_c{code}", code, TRIM_TEMP, [TRIM_VDD])
+            run(f"trim_c{code}", code, [TRIM_TEMP], [TRIM_VDD])
         return grid[(code, TRIM_TEMP, TRIM_VDD)]
 
     try:
         # start-up at the centre code, then every other run from its state
-        start = f"start_c{CENTRE}_t{TRIM_TEMP}"
-        run(start, CENTRE, TRIM_TEMP, [TRIM_VDD])
+        start = run(f"start_c{CENTRE}", CENTRE, [TRIM_TEMP], [TRIM_VDD])
         state = state_lines(folder / f"{start}.ic")
         computed = computed_code(grid[(CENTRE, TRIM_TEMP, TRIM_VDD)], centre=CENTRE)
 
         # grid of the computed code at 27 C, then its neighbour at 1.08 V to confirm it
         for code in in_range(computed + shift for shift in shifts):
-            grid_run(code, TRIM_TEMP)
+            grid_run(code, [TRIM_TEMP])
         code, trimmed = confirmed_code(computed, trim_current)
 
         wanted = in_range(code + shift for shift in shifts)
-        for temp in TEMPS:
-            for neighbour in wanted:
-                grid_run(neighbour, temp)
+        for neighbour in wanted:
+            grid_run(neighbour, [TRIM_TEMP])
+        for neighbour in wanted:
+            grid_run(neighbour, [temp for temp in TEMPS if temp != TRIM_TEMP])
     except MeasureError as error:
         sys.exit(str(error))
 

@@ -64,7 +64,8 @@ def write_record(path, times, currents):
 def fake_run(decks, ends, levels):
     def run(folder, name, deck, bench):
         decks[name] = deck
-        write_record(folder / f"{name}.dat", *record(ends, levels, kick=0))
+        for found in re.findall(r"^wrdata (\S+) i\(vout\)$", deck, re.M):
+            write_record(folder / found, *record(ends, levels, kick=0))
         return "rusage"
     return run
 
@@ -73,8 +74,9 @@ def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
     decks = {}
     monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [103e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    found = trimsweep.run_point(tmp_path, "* header", "start_c32_t27", 32, 27, [1.08])
-    assert found == {1.08: pytest.approx(103e-9, rel=1e-5)}
+    name, found = trimsweep.run_point(tmp_path, "* header", "start_c32", 32, [27], [1.08])
+    assert name == "start_c32_t27"
+    assert found == {(27, 1.08): pytest.approx(103e-9, rel=1e-5)}
     deck = decks["start_c32_t27"]
     assert deck.startswith("* trimsweep code=32 temp=27 vdd=1.08\n")
     assert ".temp 27" in deck
@@ -84,8 +86,8 @@ def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
     assert ".ic " not in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
     control = deck[deck.index(".control"):]
-    assert control.index("tran 2u 300u 0 20u") < control.index("wrnodev start_c32_t27.ic") < control.index(
-        "wrdata start_c32_t27.dat i(vout)")
+    assert control.index("option temp=27") < control.index("tran 2u 300u 0 20u") < control.index(
+        "wrdata start_c32_t27.dat i(vout)") < control.index("wrnodev start_c32_t27.ic")
     assert "meas " not in control
     assert "stop when" not in control and "resume" not in control
 
@@ -94,10 +96,12 @@ def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypat
     decks = {}
     monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300, 500, 700], [101e-9, 102e-9, 99e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    found = trimsweep.run_point(tmp_path, "* header", "point_c5_t0", 5, 0, VDDS, ".ic v(a)=1")
-    assert found == {1.08: pytest.approx(101e-9, rel=1e-5), 1.2: pytest.approx(102e-9, rel=1e-5),
-                     1.32: pytest.approx(99e-9, rel=1e-5)}
-    deck = decks["point_c5_t0"]
+    name, found = trimsweep.run_point(tmp_path, "* header", "point_c5", 5, [0, 70], VDDS, ".ic v(a)=1")
+    assert name == "point_c5_t0_70"
+    assert found == {(temp, vdd): pytest.approx(current, rel=1e-5) for temp in (0, 70)
+                     for vdd, current in zip(VDDS, (101e-9, 102e-9, 99e-9))}
+    deck = decks["point_c5_t0_70"]
+    assert deck.startswith("* trimsweep code=5 temp=0 70 vdd=1.08 1.2 1.32\n")
     assert ".temp 0" in deck
     assert ".ic v(a)=1" in deck
     assert ".options method=gear reltol=1e-5 trtol=3" in deck
@@ -106,23 +110,29 @@ def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypat
     assert "vcode0 code0 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
     assert "vcode1 code1 0 pwl(0u 0 300u 0 302u 0 500u 0 502u 0)" in deck
     assert "vcode2 code2 0 pwl(0u 1.08 300u 1.08 302u 1.2 500u 1.2 502u 1.32)" in deck
-    assert "tran 2u 700u 0 20u" in deck and "uic" not in deck
+    assert "uic" not in deck
     assert "wrnodev" not in deck and "stop when" not in deck
-    assert deck.index("wrdata point_c5_t0.dat i(vout)") < deck.index("rusage time tranpoints rejected traniter") < deck.index(
-        ".endc")
+    control = deck[deck.index(".control"):]
+    analyses = ["option temp=0", "tran 2u 700u 0 20u", "wrdata point_c5_t0.dat i(vout)",
+                "option temp=70", "tran 2u 700u 0 20u", "wrdata point_c5_t70.dat i(vout)",
+                "rusage time tranpoints rejected traniter", ".endc"]
+    assert [line for line in control.split("\n") if line in analyses] == analyses
 
 
 def test_run_at_27_c_releases_for_a_shorter_time(tmp_path, monkeypatch):
     decks = {}
     monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [150], [101e-9]))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    found = trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, 27, [1.08], ".ic v(a)=1")
-    assert found == {1.08: pytest.approx(101e-9, rel=1e-5)}
-    assert "vdd vdd 0 pwl(0u 1.08)" in decks["trim_c30"]
-    assert "tran 2u 150u 0 20u" in decks["trim_c30"]
+    _, found = trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [27], [1.08], ".ic v(a)=1")
+    assert found == {(27, 1.08): pytest.approx(101e-9, rel=1e-5)}
+    assert "vdd vdd 0 pwl(0u 1.08)" in decks["trim_c30_t27"]
+    assert "tran 2u 150u 0 20u" in decks["trim_c30_t27"]
     monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [101e-9]))
-    trimsweep.run_point(tmp_path, "* header", "trim_c30_t0", 30, 0, [1.08], ".ic v(a)=1")
+    trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [0], [1.08], ".ic v(a)=1")
     assert "tran 2u 300u 0 20u" in decks["trim_c30_t0"]
+    # a deck that holds 27 C and another temperature releases for the longer time
+    trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [27, 70], [1.08], ".ic v(a)=1")
+    assert "tran 2u 300u 0 20u" in decks["trim_c30_t27_70"]
 
 
 ENDS = [300, 500, 700]
@@ -187,16 +197,20 @@ class FakeMacro:
         self.runs = []
 
     def __call__(self, folder, name, deck, bench):
-        title = re.fullmatch(r"\* trimsweep code=(\d+) temp=(\d+) vdd=([\d. ]+)", deck.split("\n", 1)[0])
-        code, temp = int(title[1]), int(title[2])
+        title = re.fullmatch(r"\* trimsweep code=(\d+) temp=([\d ]+) vdd=([\d. ]+)", deck.split("\n", 1)[0])
+        code, temps = int(title[1]), [int(temp) for temp in title[2].split()]
         points = [(code, float(vdd)) for vdd in title[3].split()]
-        self.runs.append((name, temp, points))
+        self.runs.append((name, temps, points))
         if "wrnodev" in deck:
             (folder / f"{name}.ic").write_text(".ic v(vdd) = 1.08\n.ic v(xmacro.xcore.vb) = 0.41877\n")
         stop = int(re.search(r"^tran 2u (\d+)u", deck, re.M)[1])
         ends = [stop - trimsweep.STEP_US * (len(points) - 1 - index) for index in range(len(points))]
-        levels = [self.current(code, temp, vdd) for code, vdd in points]
-        write_record(folder / f"{name}.dat", *record(ends, levels, kick=0, drift=self.drift.get(name, 0.0)))
+        analyses = re.findall(r"^option temp=(\d+)\ntran .*\nwrdata (\S+)\.dat i\(vout\)$", deck, re.M)
+        assert [int(temp) for temp, _ in analyses] == temps
+        for temp, record_name in analyses:
+            levels = [self.current(code, int(temp), vdd) for code, vdd in points]
+            write_record(folder / f"{record_name}.dat",
+                         *record(ends, levels, kick=0, drift=self.drift.get(record_name, 0.0)))
         return "rusage"
 
 
@@ -231,10 +245,11 @@ def test_sample_runs_five_times_and_reports_its_code(tmp_path, monkeypatch, caps
     fake = run_main(tmp_path, monkeypatch, linear(1.03e-9, tilt=-1.0), seed=True)
     trimsweep.main()
     found = figures(capsys.readouterr().out)
-    assert names(fake) == ["start_c32_t27", "point_c26_t27", "trim_c27", "point_c26_t0", "point_c26_t70"]
+    assert names(fake) == ["start_c32_t27", "point_c26_t27", "trim_c27_t27", "point_c26_t0_70"]
     assert fake.runs[1][2] == [(26, 1.08), (26, 1.2), (26, 1.32)]
     assert fake.runs[2][2] == [(27, 1.08)]
-    assert found["code"] == "26" and found["computed_code"] == "26" and found["runs"] == "5"
+    assert fake.runs[3][1:] == ([0, 70], [(26, 1.08), (26, 1.2), (26, 1.32)])
+    assert found["code"] == "26" and found["computed_code"] == "26" and found["runs"] == "4"
     assert float(found["trimmed_na"]) == pytest.approx(99.91, abs=1e-3)
     # 70 C reads 4.3% low, the worst at 1.08 V
     assert (found["worst_temp"], found["worst_vdd"]) == ("70", "1.08")
@@ -247,8 +262,9 @@ def test_nominal_run_reports_the_neighbours_too(tmp_path, monkeypatch, capsys):
     fake = run_main(tmp_path, monkeypatch, linear(1e-9), seed=False)
     trimsweep.main()
     found = figures(capsys.readouterr().out)
-    assert names(fake) == ["start_c32_t27"] + [f"point_c{code}_t{temp}" for temp in (27, 0, 70) for code in (28, 29, 30)]
-    assert found["code"] == "29" and found["runs"] == "10"
+    assert names(fake) == (["start_c32_t27"] + [f"point_c{code}_t27" for code in (28, 29, 30)]
+                           + [f"point_c{code}_t0_70" for code in (28, 29, 30)])
+    assert found["code"] == "29" and found["runs"] == "7"
     assert float(found["window_pct"]) == pytest.approx(1.0, abs=1e-3)
     # code 30 is one unit up and 1% up at 1.32 V
     assert float(found["window_sar_pct"]) == pytest.approx(100 * (101 * 1.01 / 100 - 1), abs=1e-3)
@@ -268,8 +284,8 @@ def test_confirmed_neighbour_gets_its_own_grid_at_27_c(tmp_path, monkeypatch, ca
     trimsweep.main()
     found = figures(capsys.readouterr().out)
     assert found["computed_code"] == "28" and found["code"] == "29"
-    assert names(fake) == ["start_c32_t27", "point_c28_t27", "trim_c29", "point_c29_t0", "point_c29_t27", "point_c29_t70"]
-    assert fake.runs[4][2] == [(29, 1.2), (29, 1.32)]
+    assert names(fake) == ["start_c32_t27", "point_c28_t27", "trim_c29_t27", "point_c29_t27", "point_c29_t0_70"]
+    assert fake.runs[3][2] == [(29, 1.2), (29, 1.32)]
     assert float(found["i_27c_108_na"]) == pytest.approx(100.6, abs=1e-3)
 
 
@@ -279,7 +295,7 @@ def test_target_below_the_computed_code_asks_for_the_lower_neighbour(tmp_path, m
                     seed=True)
     trimsweep.main()
     found = figures(capsys.readouterr().out)
-    assert names(fake) == ["start_c32_t27", "point_c26_t27", "trim_c25", "point_c26_t0", "point_c26_t70"]
+    assert names(fake) == ["start_c32_t27", "point_c26_t27", "trim_c25_t27", "point_c26_t0_70"]
     assert found["code"] == "26" and float(found["trimmed_na"]) == pytest.approx(100.219, abs=1e-3)
 
 
@@ -298,7 +314,7 @@ def test_end_codes_still_trim(tmp_path, monkeypatch, capsys, code):
     trimsweep.main()
     assert figures(capsys.readouterr().out)["code"] == str(code)
     # the neighbour beyond the end is never run
-    assert not any(run[1] == 27 and run[2][0][0] in (-1, 64) for run in fake.runs)
+    assert not any(run[2][0][0] in (-1, 64) for run in fake.runs)
 
 
 def test_confirmation_two_codes_off_fails_the_sample(tmp_path, monkeypatch):
@@ -307,7 +323,7 @@ def test_confirmation_two_codes_off_fails_the_sample(tmp_path, monkeypatch):
                     seed=True)
     with pytest.raises(SystemExit, match="code 25 computed, but the step to code 26 points at code 29"):
         trimsweep.main()
-    assert names(fake) == ["start_c32_t27", "point_c25_t27", "trim_c26"]
+    assert names(fake) == ["start_c32_t27", "point_c25_t27", "trim_c26_t27"]
 
 
 def test_unsettled_point_fails_the_sample(tmp_path, monkeypatch):
@@ -321,4 +337,10 @@ def test_missing_state_fails_the_sample(tmp_path, monkeypatch):
     monkeypatch.setattr(trimsweep, "run_deck", lambda folder, name, deck, bench: fake(folder, name, deck.replace(
         "wrnodev start_c32_t27.ic\n", ""), bench))
     with pytest.raises(SystemExit, match="no saved state"):
+        trimsweep.main()
+
+
+def test_unsettled_point_at_70_c_names_its_own_record(tmp_path, monkeypatch):
+    run_main(tmp_path, monkeypatch, linear(1e-9), seed=True, drift={"point_c29_t70": 0.01})
+    with pytest.raises(SystemExit, match="not settled in segment 0 of point_c29_t70.dat"):
         trimsweep.main()
