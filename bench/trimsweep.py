@@ -19,8 +19,8 @@ VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
 CENTRE = 32
 START_US = 300
-# From the 27 C state only the code changes at 27 C, which settles within 5 us; at 0 and 70 C
-# the core itself moves to its new current with a time constant of about 40 us.
+# At 27 C only the code differs from the saved state, and IOUT settles within 5 us. At 0 and
+# 70 C the core itself moves to its new current, with a time constant of about 25 us.
 RELEASE_US = {TRIM_TEMP: 150}
 RELEASE_OTHER_US = 300
 STEP_US = 200
@@ -65,7 +65,7 @@ START_UP = "* The core starts on the supply ramp."
 FROM_STATE = """* Every node starts where the start-up run at 27 C left it, then the supply steps.
 {state}"""
 # One deck runs every temperature of a code, since reading the netlist and models costs about
-# 2 to 4 CPU s a deck. The .ic lines and the mismatch hold for each analysis.
+# 4 CPU s a deck. The .ic lines and the mismatch hold for each analysis.
 ANALYSIS = """option temp={temp}
 tran 2u {stop}u 0 {max_step}u
 wrdata {record}.dat i(vout)"""

@@ -1296,3 +1296,66 @@ Area over the budget
    bias elements with the follower bias; most of what is left is M2's stacks of four 4u x 10u
    copies (two rows of 17.3 um) and the channels between the rows.
 
+
+Trim sweep
+~~~~~~~~~~
+
+The trim sweep (bench/trimsweep.py) starts the core once, on a 10 us supply ramp at code 32,
+27 C and 1.08 V, and saves every node voltage at 300 us with wrnodev. The mirror gives
+IOUT = I5 (71 + code) / 100, so the current at code 32 gives I5, and from it the code nearest
+100 nA. That code is confirmed at 1.08 V against its neighbour towards the target. A computed
+code outside 0 to 63, or a step between the two codes that points more than one code away,
+fails the sample and is never clamped. Every run after the first starts from the saved state
+with .ic, so only the first goes through the start-up, and it always does so at 27 C. The grid
+then runs at the chosen code (and at both neighbours in the nominal run), stepping the supply
+from 1.08 to 1.2 and 1.32 V within each run. 0 and 70 C of one code share a deck, with
+``option temp`` between the two transients, because reading the netlist and models costs about
+4 CPU s a deck.
+
+===================  =======  ==================================================================
+Segment              Length   Settling at tt, ss and ff
+===================  =======  ==================================================================
+Start-up             300 us   0.1% off its end value at 150 us, within 0.03% from 180 us on
+First, 27 C          150 us   only the code changes, within 0.01% after 5 us
+First, 0 and 70 C    300 us   starts 16% low at 0 C and 40% high at 70 C, time constant 25 us
+Each supply step     200 us   overshoots by 0.8 to 0.9%, time constant 23 to 30 us
+===================  =======  ==================================================================
+
+Each segment's IOUT is the time mean of its last 10 us in the saved record, and the mean of the
+10 us that end 110 us earlier must agree with it within 0.3% (review V12). After a supply step
+that earlier mean still reads 0.07 to 0.11% high at every corner, so the check passes with a
+margin of three, and a time constant above about 50 us would fail it. The error left at the
+end of a segment is about 0.002%.
+
+The figures agree with the sweep of commit 7252636 within 0.01 nA, against the 0.3% settle
+bound. Both sweeps simulate the extracted bmul, stcell and trimdac with the start-up,
+comparator and code buffers as schematics (signoff sim, -j 1, commit 7252636 from 12:44 UTC and
+commit 625031b from 13:33 UTC on 2026-12-25).
+
+============  =====  ===================  =======================
+Corner        Code   Window before/after  SAR window before/after
+============  =====  ===================  =======================
+tt_27C_1v20   30     1.094 / 1.089%       2.075 / 2.073%
+ss_0C_1v08    29     1.647 / 1.647%       2.665 / 2.664%
+ff_70C_1v32   35     1.814 / 1.818%       2.740 / 2.742%
+============  =====  ===================  =======================
+
+The first three mismatch samples at ss_0C_1v08 keep their codes (28, 31 and 30) and read
+windows of 2.205, 2.202 and 1.890% against 2.210, 2.202 and 1.888% before.
+
+Window means with longer steps
+   Raising the largest time step from 5 to 20 us made ngspice's ``meas avg`` fail on the 10 us
+   windows of a settled segment, which then held no time point (scratch deck of a tt sample at
+   0 C). Putting the window edges into the supply's PWL fixed it but cost about 40 time points
+   a run (252 against 211). The bench now takes both means from the record that each run
+   writes anyway (measure.time_mean, trapezoid rule). They agree with ngspice's avg within
+   1e-5 on every run at tt, ff and ss.
+
+Operating point from the saved state
+   We tried to start the runs from a solved operating point, with the saved state as
+   .nodeset, so that no segment would need a release. The operating point failed gmin and
+   source stepping, fell back to the transient operating point and took 56 s, against 10 s
+   with .ic (scratch deck of a tt sample at 0 C). Holding only the core's nodes with .ic failed
+   the same way (127 s at tt and 27 C), and releasing just the trim mirror, the code buffers
+   and the output needed gmin stepping (38 s against 13 s). The bench keeps every saved node in
+   .ic.
