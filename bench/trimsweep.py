@@ -64,8 +64,8 @@ rusage time tranpoints rejected traniter
 START_UP = "* The core starts on the supply ramp."
 FROM_STATE = """* Every node starts where the start-up run at 27 C left it, then the supply steps.
 {state}"""
-# One deck runs every temperature of a code, since reading the netlist and models costs about
-# 4 CPU s a deck. The .ic lines and the mismatch hold for each analysis.
+# One deck runs every temperature of a code, since every deck costs 3 to 4 CPU s outside its
+# analyses. The .ic lines and the mismatch hold for each analysis.
 ANALYSIS = """option temp={temp}
 tran 2u {stop}u 0 {max_step}u
 wrdata {record}.dat i(vout)"""

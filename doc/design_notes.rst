@@ -1309,8 +1309,8 @@ fails the sample and is never clamped. Every run after the first starts from the
 with .ic, so only the first goes through the start-up, and it always does so at 27 C. The grid
 then runs at the chosen code (and at both neighbours in the nominal run), stepping the supply
 from 1.08 to 1.2 and 1.32 V within each run. 0 and 70 C of one code share a deck, with
-``option temp`` between the two transients, because reading the netlist and models costs about
-4 CPU s a deck.
+``option temp`` between the two transients, because every deck costs 3 to 4 CPU s outside its
+analyses.
 
 ===================  =======  ==================================================================
 Segment              Length   Settling at tt, ss and ff
@@ -1324,13 +1324,13 @@ Each supply step     200 us   overshoots by 0.8 to 0.9%, time constant 23 to 30 
 Each segment's IOUT is the time mean of its last 10 us in the saved record, and the mean of the
 10 us that end 110 us earlier must agree with it within 0.3% (review V12). After a supply step
 that earlier mean still reads 0.07 to 0.11% high at every corner, so the check passes with a
-margin of three, and a time constant above about 50 us would fail it. The error left at the
+margin of three, and a time constant above about 75 us would fail it. The error left at the
 end of a segment is about 0.002%.
 
-The figures agree with the sweep of commit 7252636 within 0.01 nA, against the 0.3% settle
-bound. Both sweeps simulate the extracted bmul, stcell and trimdac with the start-up,
-comparator and code buffers as schematics (signoff sim, -j 1, commit 7252636 from 12:44 UTC and
-commit 625031b from 13:33 UTC on 2026-12-25).
+Every current of the grid agrees with the sweep of commit 7252636 within 0.02 nA, and every
+window within 0.006 points, against the 0.3% settle bound. Both sweeps simulate the extracted
+bmul, stcell and trimdac with the start-up, comparator and code buffers as schematics (signoff
+sim, -j 1, commit 7252636 from 12:44 UTC and commit 625031b from 13:33 UTC on 2026-12-25).
 
 ============  =====  ===================  =======================
 Corner        Code   Window before/after  SAR window before/after
@@ -1359,3 +1359,29 @@ Operating point from the saved state
    the same way (127 s at tt and 27 C), and releasing just the trim mirror, the code buffers
    and the output needed gmin stepping (38 s against 13 s). The bench keeps every saved node in
    .ic.
+
+CPU time of the trim sweep
+   Both commits ran the same command, signoff sim of trimsweep at ss_0C_1v08 with --samples 3
+   and -j 1, side by side from 13:41:50 UTC on 2026-12-25 (7252636 and 625031b). The seconds
+   are the span from each deck to its log, summed over the decks of a sweep, as in the CI
+   figures. The whole command took 795 and 268 CPU s (user + sys) including signoff's own
+   extraction.
+
+   ==========  =============  ===========  ============  ===========
+   Sweep       Before, decks  Before, s    After, decks  After, s
+   ==========  =============  ===========  ============  ===========
+   Nominal     10             390          7             109
+   Sample 1    4              139          4             56
+   Sample 2    4              140          3             45
+   Sample 3    4              120          4             53
+   ==========  =============  ===========  ============  ===========
+
+   The nominal sweeps at tt and ff then took 113 and 105 s (13:46 and 13:48 UTC), against 397
+   and 330 s for 7252636 at 12:44 and 12:54 UTC. An 800 us point of the old sweep took 30 to
+   45 s. Now the start-up deck takes 21 to 28 s (500 to 740 time points, a quarter of them
+   rejected, nearly all in the 25 us after the ramp), a deck at 27 C 8 to 13 s (about 200
+   points), a confirmation deck 6 s (about 105 points) and a deck with 0 and 70 C 14 to 20 s
+   (about 440 points). Each deck also spends 3 to 4 s outside ngspice's analysis time, about
+   2 s of it reading the netlist and models. With 40 samples at about 50 s and three
+   nominal sweeps at about 110 s, the 43 sweeps of a CI run come to about 2,400 s on this
+   machine. The start-up deck is now about half of a sample's time, so it is the next lever.
