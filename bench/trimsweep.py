@@ -19,10 +19,11 @@ VDDS = (1.08, 1.2, 1.32)
 WINDOW_PCT = 8.0
 CENTRE = 32
 START_US = 300
-# At 27 C only the code differs from the saved state, and IOUT settles within 5 us. At 0 and
-# 70 C the core itself moves to its new current, with a time constant of about 25 us.
-RELEASE_US = {TRIM_TEMP: 150}
-RELEASE_OTHER_US = 300
+# At 27 C and 1.08 V only the code differs from the saved state, and IOUT settles within 5 us.
+# At another temperature or supply the core itself moves to its new current (it starts up to
+# nine times too high), with a time constant of about 25 us.
+CODE_RELEASE_US = 150
+RELEASE_US = 300
 STEP_US = 200
 EDGE_US = 2
 MAX_STEP_US = 20
@@ -119,7 +120,12 @@ def run_point(folder, header, stem, code, temps, vdds, state=None):
     STEM_tTEMP.ic. With one, every node starts from it and the supply is up at once."""
     ramp = state is None
     name = f"{stem}_t{'_'.join(str(temp) for temp in temps)}"
-    first = START_US if ramp else max(RELEASE_US.get(temp, RELEASE_OTHER_US) for temp in temps)
+    if ramp:
+        first = START_US
+    elif set(temps) == {TRIM_TEMP} and vdds[0] == TRIM_VDD:
+        first = CODE_RELEASE_US
+    else:
+        first = RELEASE_US
     ends = segment_ends(len(vdds), first)
     codes = "\n".join(f"vcode{bit} code{bit} 0 pwl({stepped_pwl([vdd if code >> bit & 1 else 0 for vdd in vdds], ends, ramp)})"
                       for bit in range(6))

@@ -133,6 +133,11 @@ def test_run_at_27_c_releases_for_a_shorter_time(tmp_path, monkeypatch):
     # a deck that holds 27 C and another temperature releases for the longer time
     trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [27, 70], [1.08], ".ic v(a)=1")
     assert "tran 2u 300u 0 20u" in decks["trim_c30_t27_70"]
+    # and so does one at 27 C that starts at another supply than the saved state's
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300, 500], [101e-9, 102e-9]))
+    trimsweep.run_point(tmp_path, "* header", "point_c30", 30, [27], [1.2, 1.32], ".ic v(a)=1")
+    assert "vdd vdd 0 pwl(0u 1.2 300u 1.2 302u 1.32)" in decks["point_c30_t27"]
+    assert "tran 2u 500u 0 20u" in decks["point_c30_t27"]
 
 
 ENDS = [300, 500, 700]
@@ -195,8 +200,10 @@ class FakeMacro:
         self.current = current
         self.drift = drift or {}
         self.runs = []
+        self.decks = {}
 
     def __call__(self, folder, name, deck, bench):
+        self.decks[name] = deck
         title = re.fullmatch(r"\* trimsweep code=(\d+) temp=([\d ]+) vdd=([\d. ]+)", deck.split("\n", 1)[0])
         code, temps = int(title[1]), [int(temp) for temp in title[2].split()]
         points = [(code, float(vdd)) for vdd in title[3].split()]
@@ -344,3 +351,12 @@ def test_unsettled_point_at_70_c_names_its_own_record(tmp_path, monkeypatch):
     run_main(tmp_path, monkeypatch, linear(1e-9), seed=True, drift={"point_c29_t70": 0.01})
     with pytest.raises(SystemExit, match="not settled in segment 0 of point_c29_t70.dat"):
         trimsweep.main()
+
+
+def test_computed_centre_code_releases_its_27_c_grid_at_1_2_v_for_the_longer_time(tmp_path, monkeypatch, capsys):
+    fake = run_main(tmp_path, monkeypatch, linear(100e-9 / 103), seed=True)
+    trimsweep.main()
+    assert figures(capsys.readouterr().out)["code"] == "32"
+    assert names(fake) == ["start_c32_t27", "point_c32_t27", "trim_c31_t27", "point_c32_t0_70"]
+    assert fake.runs[1][2] == [(32, 1.2), (32, 1.32)]
+    assert fake.decks["point_c32_t27"].count("tran 2u 500u 0 20u") == 1
