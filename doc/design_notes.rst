@@ -1316,8 +1316,8 @@ analyses.
 Segment              Length   Settling at tt, ss and ff
 ===================  =======  ==================================================================
 Start-up             300 us   0.1% off its end value at 150 us, within 0.03% from 180 us on
-First, 27 C          150 us   only the code changes, within 0.01% after 5 us
-First, 0 and 70 C    300 us   starts 16% low at 0 C and 40% high at 70 C, time constant 25 us
+First, 27 C, 1.08 V  150 us   only the code changes, within 0.01% after 5 us
+Other first segment  300 us   16% low at 0 C, 40% high at 70 C, 9 times high at 1.2 V, tau 25 us
 Each supply step     200 us   overshoots by 0.8 to 0.9%, time constant 23 to 30 us
 ===================  =======  ==================================================================
 
@@ -1350,6 +1350,13 @@ Window means with longer steps
    a run (252 against 211). The bench now takes both means from the record that each run
    writes anyway (measure.time_mean, trapezoid rule). They agree with ngspice's avg within
    1e-5 on every run at tt, ff and ss.
+
+Settle check at 1.2 V after the saved state
+   Sample 5 at ss_0C_1v08 computed code 32, whose 1.08 V point the start-up deck had already
+   measured, so its 27 C deck began at 1.2 V. With the 150 us release of a code change, IOUT
+   started at 900 nA and still read 100.59 nA at 150 us against about 100.55 nA settled, and
+   the sweep stopped on its settle check (signoff sim with --samples 12 on commit 625031b,
+   13:50 UTC). Only a deck at 27 C that starts at 1.08 V now gets the short release.
 
 Operating point from the saved state
    We tried to start the runs from a solved operating point, with the saved state as
