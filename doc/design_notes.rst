@@ -1340,8 +1340,10 @@ ss_0C_1v08    29     1.647 / 1.647%       2.665 / 2.664%
 ff_70C_1v32   35     1.814 / 1.818%       2.740 / 2.742%
 ============  =====  ===================  =======================
 
-The first three mismatch samples at ss_0C_1v08 keep their codes (28, 31 and 30) and read
-windows of 2.205, 2.202 and 1.890% against 2.210, 2.202 and 1.888% before.
+The worst points stay where they were (0 C and 1.08 V at tt, 70 C and 1.32 V at ss, 70 C and
+1.08 V at ff). The first three mismatch samples at ss_0C_1v08 keep their codes (28, 31 and 30)
+and worst points, and read windows of 2.205, 2.202 and 1.890% against 2.210, 2.202 and 1.888%
+before.
 
 Window means with longer steps
    Raising the largest time step from 5 to 20 us made ngspice's ``meas avg`` fail on the 10 us
@@ -1356,7 +1358,7 @@ Settle check at 1.2 V after the saved state
    measured, so its 27 C deck began at 1.2 V. With the 150 us release of a code change, IOUT
    started at 900 nA and still read 100.59 nA at 150 us against about 100.55 nA settled, and
    the sweep stopped on its settle check (signoff sim with --samples 12 on commit 625031b,
-   13:50 UTC). Only a deck at 27 C that starts at 1.08 V now gets the short release.
+   started 13:50 UTC). Only a deck at 27 C that starts at 1.08 V now gets the short release.
 
 Operating point from the saved state
    We tried to start the runs from a solved operating point, with the saved state as
