@@ -1343,7 +1343,11 @@ ff_70C_1v32   35     1.814 / 1.818%       2.740 / 2.742%
 The worst points stay where they were (0 C and 1.08 V at tt, 70 C and 1.32 V at ss, 70 C and
 1.08 V at ff). The first three mismatch samples at ss_0C_1v08 keep their codes (28, 31 and 30)
 and worst points, and read windows of 2.205, 2.202 and 1.890% against 2.210, 2.202 and 1.888%
-before.
+before. With the release fixed (see below) the first 12 of the 40 samples all pass, with codes
+24 to 33 and windows of 1.21 to 2.40% (signoff sim with --samples 12 on commit 8c64e39,
+started 13:58 UTC), and samples 4 to 6 again keep the codes, worst points and windows of
+7252636 within 0.005 points (its run with --samples 6 from 14:03 UTC). These samples took 41 to
+73 s each, by the same measure as below.
 
 Window means with longer steps
    Raising the largest time step from 5 to 20 us made ngspice's ``meas avg`` fail on the 10 us
