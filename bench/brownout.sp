@@ -32,5 +32,6 @@ if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9
   let invalid = unsettled_run
 end
 wrdata brownout.dat abs(i(vmeas)) v(vdd)
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -80,6 +80,7 @@ destroy all
 
 ac dec 40 1 100meg
 wrdata cellloop.dat real(i(vlead)) imag(i(vlead))
+rusage time tranpoints rejected traniter
 .endc
 .end
 """

@@ -26,5 +26,6 @@ if abs(settled - before) > 3e-3 * abs(settled) or abs(settled) < 5e-9
   let invalid = unsettled_run
 end
 wrdata cellstep.dat v(g) i(vmeas)
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -37,6 +37,7 @@ meas tran late avg i(vmeas) from={late}u to={stop}u
 echo "point_early = $&early"
 echo "point_late = $&late"
 {prints}
+rusage time tranpoints rejected traniter
 .endc
 .end
 """

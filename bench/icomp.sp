@@ -118,5 +118,6 @@ let off_na = ioff * 1e9
 let cmp_off_mv = cmpoff * 1e3
 echo "off_na = $&off_na"
 echo "cmp_off_mv = $&cmp_off_mv"
+rusage time tranpoints rejected traniter
 .endc
 .end

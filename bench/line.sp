@@ -69,5 +69,6 @@ setscale supply_at
 wrdata line.dat iout
 let iout_1v2_na = iout[2] * 1e9
 echo "iout_1v2_na = $&iout_1v2_na"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -28,5 +28,6 @@ let uw = supply_v * (-supply - delivered) * 1e6
 let na = (-supply - delivered) * 1e9
 echo "uw = $&uw"
 echo "core_na = $&na"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -91,5 +91,6 @@ end
 echo "bias_db = $&bias_db"
 echo "cell_db = $&cell_db"
 echo "loop_db = $&loop_db"
+rusage time tranpoints rejected traniter
 .endc
 .end

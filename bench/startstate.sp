@@ -34,5 +34,6 @@ if abs(final_a - early_a) > 3e-3 * abs(final_a) or abs(final_b - early_b) > 3e-3
   let invalid = unsettled_run
 end
 wrdata startstate.dat abs(i(vmeasa)) abs(i(vmeasb))
+rusage time tranpoints rejected traniter
 .endc
 .end

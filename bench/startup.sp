@@ -32,5 +32,6 @@ if abs(final - early) > 3e-3 * abs(final) or abs(final) < 5e-9
 end
 * t90, settling, peak and time constant from bench/post.py
 wrdata startup.dat abs(i(vmeas)) v(vdd)
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -44,5 +44,6 @@ let iout_70c_na = iout[8] * 1e9
 echo "iout_0c_na = $&iout_0c_na"
 echo "iout_27c_na = $&iout_27c_na"
 echo "iout_70c_na = $&iout_70c_na"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -150,5 +150,6 @@ echo "leak_pa = $&leak_pa"
 echo "leak_path_pa = $&leak_path_pa"
 echo "line_pct_per_v = $&line_pct_per_v"
 echo "node_pct = $&node_pct"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -40,5 +40,6 @@ xdac vdd 0 pg fb c0 c1 c2 c3 c4 c5 tsel rnd iout itrim ihalf trimdac
 save i(vout) i(vtrim) xdac.vcas
 tran 0.1u 100u
 wrdata trimdac_settle.dat i(vout) i(vtrim) v(xdac.vcas)
+rusage time tranpoints rejected traniter
 .endc
 .end
