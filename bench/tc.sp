@@ -16,9 +16,11 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 let iout = vector(9)
 let celsius_at = vector(9)
 let index = 0
+* The truncation error sets the steps of the start-up. Once the core has settled, a 4 us
+* maximum step still leaves points in every 10 us window of the meas lines.
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
-  tran 0.5u 400u
+  tran 0.5u 400u 0 4u
   meas tran early avg i(vmeas) from=280u to=290u
   meas tran late avg i(vmeas) from=390u to=400u
 
