@@ -12,52 +12,22 @@ from spice_run import run_deck, signoff_paths  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-DECK = """* cell loop broken in M6's drain lead
+SETTLE_DECK = """* closed core settling on a supply ramp
 {header}
 .include {netlist}
 .include {root}/netlist/iref_core.spice
-{probe}
 
-* A closed copy settles on a supply ramp; its voltages hold and seed the operating point of
-* the probe copy, which carries no start-up (its kick gates rest at VSS once the core runs).
-* As in the stability bench, sources hold pb, fb and M6's drain at their settled voltages in
-* the operating point, so that no DC solve has to find the running state.
 vramp vddc 0 pwl(0 0 10u {{vdd}})
 vss vss 0 0
 vmeasc ioutc loadc 0
 xcore vddc vss vss vss vss vss vss vddc vss vss ioutc itrimc ihalfc iref_core
 xloadc loadc loadc vss vss sg13_lv_nmos w=2u l=4u
 
-* probe copy: M6's drain leaves the cell on d6, held by a source, and vlead measures its
-* current. fb is held at DC through an inductor and free at AC, so the test current into fb
-* returns through vlead alone, and T = i(vlead) / itest. With the drain lead open the cell loop is
-* positive and high (fb integrates the trim mirror's current), so T starts near -8 and the
-* margin is taken against -1 at the unity crossing. Every source carries a zero PWL, so that
-* this copy sits unpowered through the transient.
-vsup vdd 0 dc {{vdd}} pwl(0 0 1 0)
-vcode c5 0 dc {{vdd}} pwl(0 0 1 0)
-vmeas iout load 0
-xload load load vss vss sg13_lv_nmos w=2u l=4u
-xbmul vdd vss vb pb pd bmul
-vpb pb 0 dc {{hold_pb}} pwl(0 0 1 0)
-vpd pd 0 dc {{hold_pb}} pwl(0 0 1 0)
-xcell vdd vss vb pg fb g d6 stcell_probe
-xdac vdd vss pg fb vss vss vss vss vss c5 vss vss iout itrim ihalf trimdac
-vlead lead d6 0
-vdrain lead 0 dc {{hold_fb}} pwl(0 0 1 0)
-lhold fb fbhold 1e9
-vfb fbhold 0 dc {{hold_fb}} pwl(0 0 1 0)
-itest 0 fb dc 0 ac 1
-
-.param hold_pb=0.45 hold_fb=0.7 guess_vb=0.5 guess_pg=0.7 guess_g=0.35
-.nodeset v(vb)={{guess_vb}} v(pg)={{guess_pg}} v(g)={{guess_g}}
-* rshunt 1e12 as in the stability bench: with 1e15 the held operating point at ff and 0 C
-* did not converge (IOUT 0.35% lower in the closed copy's run with 1e15)
 .options method=gear reltol=1e-4 trtol=3 rshunt=1e12
-.save i(vmeasc) v(xcore.pb) v(xcore.vb) v(xcore.pg) v(xcore.fb) v(xcore.g) i(vmeas) i(vlead)
+.save i(vmeasc) v(xcore.pb) v(xcore.vb) v(xcore.pg) v(xcore.fb) v(xcore.g)
 
 .control
-tran 0.5u 300u uic
+tran 0.5u 300u 0 4u uic
 meas tran settled_pb avg v(xcore.pb) from=290u to=300u
 meas tran settled_vb avg v(xcore.vb) from=290u to=300u
 meas tran settled_pg avg v(xcore.pg) from=290u to=300u
@@ -65,14 +35,52 @@ meas tran settled_fb avg v(xcore.fb) from=290u to=300u
 meas tran settled_g avg v(xcore.g) from=290u to=300u
 meas tran settled_iout avg i(vmeasc) from=290u to=300u
 echo "tran_iout = $&settled_iout"
-alterparam hold_pb = $&settled_pb
-alterparam guess_vb = $&settled_vb
-alterparam guess_pg = $&settled_pg
-alterparam hold_fb = $&settled_fb
-alterparam guess_g = $&settled_g
-destroy all
-reset
+echo "hold_pb = $&settled_pb"
+echo "guess_vb = $&settled_vb"
+echo "guess_pg = $&settled_pg"
+echo "hold_fb = $&settled_fb"
+echo "guess_g = $&settled_g"
+rusage time tranpoints rejected traniter
+.endc
+.end
+"""
 
+PROBE_DECK = """* cell loop broken in M6's drain lead
+{header}
+.include {netlist}
+{probe}
+
+* M6's drain leaves the cell on d6, held by a source, and vlead measures its current. fb is
+* held at DC through an inductor and free at AC, so the test current into fb returns through
+* vlead alone, and T = i(vlead) / itest. With the drain lead open the cell loop is positive and
+* high (fb integrates the trim mirror's current), so T starts near -8 and the margin is taken
+* against -1 at the unity crossing. As in the stability bench, sources hold pb, fb and M6's
+* drain at the closed core's settled voltages, which also seed the operating point, so that no
+* DC solve has to find the running state. This copy carries no start-up (its kick gates rest at
+* VSS once the core runs).
+vss vss 0 0
+vsup vdd 0 {{vdd}}
+vcode c5 0 {{vdd}}
+vmeas iout load 0
+xload load load vss vss sg13_lv_nmos w=2u l=4u
+xbmul vdd vss vb pb pd bmul
+vpb pb 0 {hold_pb}
+vpd pd 0 {hold_pb}
+xcell vdd vss vb pg fb g d6 stcell_probe
+xdac vdd vss pg fb vss vss vss vss vss c5 vss vss iout itrim ihalf trimdac
+vlead lead d6 0
+vdrain lead 0 {hold_fb}
+lhold fb fbhold 1e9
+vfb fbhold 0 {hold_fb}
+itest 0 fb dc 0 ac 1
+
+.nodeset v(vb)={guess_vb} v(pg)={guess_pg} v(g)={guess_g}
+* rshunt 1e12 as in the stability bench: with 1e15 the held operating point at ff and 0 C
+* did not converge (IOUT 0.35% lower in the closed copy's run with 1e15)
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e12
+.save i(vmeas) i(vlead)
+
+.control
 op
 let op_iout = i(vmeas)
 echo "op_iout = $&op_iout"
@@ -114,9 +122,14 @@ def main():
     folder, netlist, header_path = signoff_paths("cellloop")
     try:
         probe = probe_subckt(netlist.read_text())
-        deck = DECK.format(header=header_path.read_text(), netlist=netlist, root=ROOT, probe=probe)
-        log = run_deck(folder, "cellloop", deck, "cellloop")
-        values = parse_values(log, ["tran_iout", "op_iout"])
+        header = header_path.read_text()
+        log = run_deck(folder, "cellloop_settle", SETTLE_DECK.format(header=header, netlist=netlist, root=ROOT),
+                       "cellloop")
+        values = parse_values(log, ["tran_iout", "hold_pb", "guess_vb", "guess_pg", "hold_fb", "guess_g"])
+        held = {name: f"{value:.10g}" for name, value in values.items() if name != "tran_iout"}
+        log = run_deck(folder, "cellloop", PROBE_DECK.format(header=header, netlist=netlist, probe=probe, **held),
+                       "cellloop")
+        values.update(parse_values(log, ["op_iout"]))
         if abs(values["op_iout"] - values["tran_iout"]) > 0.02 * abs(values["tran_iout"]) or abs(values["tran_iout"]) < 30e-9:
             raise MeasureError("cellloop: the probe copy's operating point is not the running state")
         freqs, real, imag = measure.read_columns(folder / "cellloop.dat", 2)

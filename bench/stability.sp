@@ -45,7 +45,7 @@ let op_na = 0
 let bias_db = 0
 let cell_db = 0
 
-tran 0.5u 400u uic
+tran 0.5u 400u 0 4u uic
 meas tran settled_pb avg v(xcore.pb) from=390u to=400u
 meas tran settled_fb avg v(xcore.fb) from=390u to=400u
 meas tran settled_vb avg v(xcore.vb) from=390u to=400u
