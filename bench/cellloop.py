@@ -118,6 +118,13 @@ def probe_subckt(text):
     return "\n".join([f".subckt stcell_probe {' '.join(ports)} d6"] + lines + [".ends stcell_probe"])
 
 
+def probe_deck(header, netlist, probe, settle_log):
+    """The probe copy's deck, held at the voltages that the settling run printed, and its IOUT."""
+    values = parse_values(settle_log, ["tran_iout", "hold_pb", "guess_vb", "guess_pg", "hold_fb", "guess_g"])
+    held = {name: f"{value:.10g}" for name, value in values.items() if name != "tran_iout"}
+    return PROBE_DECK.format(header=header, netlist=netlist, probe=probe, **held), values["tran_iout"]
+
+
 def main():
     folder, netlist, header_path = signoff_paths("cellloop")
     try:
@@ -125,11 +132,9 @@ def main():
         header = header_path.read_text()
         log = run_deck(folder, "cellloop_settle", SETTLE_DECK.format(header=header, netlist=netlist, root=ROOT),
                        "cellloop")
-        values = parse_values(log, ["tran_iout", "hold_pb", "guess_vb", "guess_pg", "hold_fb", "guess_g"])
-        held = {name: f"{value:.10g}" for name, value in values.items() if name != "tran_iout"}
-        log = run_deck(folder, "cellloop", PROBE_DECK.format(header=header, netlist=netlist, probe=probe, **held),
-                       "cellloop")
-        values.update(parse_values(log, ["op_iout"]))
+        deck, tran_iout = probe_deck(header, netlist, probe, log)
+        values = parse_values(run_deck(folder, "cellloop", deck, "cellloop"), ["op_iout"])
+        values["tran_iout"] = tran_iout
         if abs(values["op_iout"] - values["tran_iout"]) > 0.02 * abs(values["tran_iout"]) or abs(values["tran_iout"]) < 30e-9:
             raise MeasureError("cellloop: the probe copy's operating point is not the running state")
         freqs, real, imag = measure.read_columns(folder / "cellloop.dat", 2)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from cellloop import probe_subckt  # noqa: E402
+from cellloop import probe_deck, probe_subckt  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CELL = """.subckt stcell vdd vss vb pg fb g
@@ -40,3 +40,31 @@ def test_probe_without_cell_or_m6_fails():
     former = CELL.replace("X0 fb g m6_1", "X0 fb fb m6_1").replace("X1 m6_1 g fb", "X1 m6_1 fb fb")
     with pytest.raises(MeasureError, match="no element with gate g"):
         probe_subckt(former)
+
+
+SETTLED = """tran_iout = 1.0185e-07
+hold_pb = 0.4492362
+guess_vb = 0.5710982
+guess_pg = 0.706557
+hold_fb = 0.7826916
+guess_g = 0.4146877
+"""
+
+
+def test_probe_deck_holds_the_settled_voltages():
+    deck, iout = probe_deck("* header", "cells.spice", ".subckt stcell_probe\n.ends", SETTLED)
+    assert iout == pytest.approx(101.85e-9)
+    lines = deck.split("\n")
+    assert "vpb pb 0 0.4492362" in lines
+    assert "vpd pd 0 0.4492362" in lines
+    assert "vdrain lead 0 0.7826916" in lines
+    assert "vfb fbhold 0 0.7826916" in lines
+    assert ".nodeset v(vb)=0.5710982 v(pg)=0.706557 v(g)=0.4146877" in lines
+    assert "vsup vdd 0 {vdd}" in lines
+
+
+def test_probe_deck_without_a_settled_voltage_fails():
+    with pytest.raises(MeasureError, match="guess_g"):
+        probe_deck("", "", "", SETTLED.replace("guess_g = 0.4146877\n", ""))
+    with pytest.raises(MeasureError, match="not a number"):
+        probe_deck("", "", "", SETTLED.replace("0.7826916", "nan?"))
