@@ -78,16 +78,14 @@ itest 0 fb dc 0 ac 1
 * rshunt 1e12 as in the stability bench: with 1e15 the held operating point at ff and 0 C
 * did not converge (IOUT 0.35% lower in the closed copy's run with 1e15)
 .options method=gear reltol=1e-4 trtol=3 rshunt=1e12
-.save i(vmeas) i(vlead)
+.save i(vlead)
 
 .control
-op
-let op_iout = i(vmeas)
-echo "op_iout = $&op_iout"
-destroy all
-
+* the ac analysis solves its own operating point, which the load's drain current still holds
 ac dec 40 1 100meg
 wrdata cellloop.dat real(i(vlead)) imag(i(vlead))
+let op_iout = @n.xload.nsg13_lv_nmos[ids]
+echo "op_iout = $&op_iout"
 rusage time tranpoints rejected traniter
 .endc
 .end

@@ -56,16 +56,17 @@ alterparam hold_pb = $&settled_pb
 alterparam hold_fb = $&settled_fb
 alterparam guess_vb = $&settled_vb
 alterparam guess_pg = $&settled_pg
+* reset starts ngspice's counts again, so the transient's are printed here
+rusage time tranpoints rejected traniter
 destroy all
 reset
 
-op
-let const.op_na = i(vmeas) * 1e9
-destroy all
-
+* Every ac analysis solves its own operating point, and the load's drain current still holds
+* it afterwards, so no separate op is run for IOUT.
 ac dec 20 1 1g
 let bias_ratio = db(i(vpd) / i(vpb))
 let const.bias_db = vecmax(bias_ratio)
+let const.op_na = @n.xload.nsg13_lv_nmos[ids] * 1e9
 destroy all
 
 alter vpb ac = 0
