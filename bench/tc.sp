@@ -17,10 +17,12 @@ let iout = vector(9)
 let celsius_at = vector(9)
 let index = 0
 * The truncation error sets the steps of the start-up. Once the core has settled, a 4 us
-* maximum step still leaves points in every 10 us window of the meas lines.
+* maximum step still leaves points in every 10 us window of the meas lines. With uic the run
+* starts from 0 V everywhere, the state at VDD = 0 that the initial operating point found
+* after gmin and source stepping at ff.
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
-  tran 0.5u 400u 0 4u
+  tran 0.5u 400u 0 4u uic
   meas tran early avg i(vmeas) from=280u to=290u
   meas tran late avg i(vmeas) from=390u to=400u
 
