@@ -24,7 +24,7 @@ xloadb loadb loadb vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeasa) i(vmeasb)
 
 .control
-tran 0.05u 300u 0 4u uic
+tran 0.05u 300u 0 2u uic
 meas tran early_a avg i(vmeasa) from=280u to=290u
 meas tran final_a avg i(vmeasa) from=290u to=300u
 meas tran early_b avg i(vmeasb) from=280u to=290u
