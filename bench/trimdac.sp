@@ -63,39 +63,29 @@ let iout_high = 0
 * All 64 codes into IOUT. Each output is divided by the fb current of the same
 * operating point: both come from units on pg, so the ratio drops the solver's
 * tolerance on pg, which is larger than a step's share of the current.
-* A DC sweep of the two low bits takes four codes, and three of its points start
-* from the point before instead of from the nodesets.
 let code = 0
 while code < 64
+  let bit0 = vhigh * (code - 2 * floor(code / 2))
+  let bit1 = vhigh * (floor(code / 2) - 2 * floor(code / 4))
   let bit2 = vhigh * (floor(code / 4) - 2 * floor(code / 8))
   let bit3 = vhigh * (floor(code / 8) - 2 * floor(code / 16))
   let bit4 = vhigh * (floor(code / 16) - 2 * floor(code / 32))
   let bit5 = vhigh * floor(code / 32)
+  alter va0 dc = $&bit0
+  alter va1 dc = $&bit1
   alter va2 dc = $&bit2
   alter va3 dc = $&bit3
   alter va4 dc = $&bit4
   alter va5 dc = $&bit5
-  dc va0 0 $&vhigh $&vhigh va1 0 $&vhigh $&vhigh
-  let ratio = i(viout) / i(vfb) * 25
-  if length(ratio) ne 4
-    echo "trimdac: the sweep from code $&code has no four points"
-    let invalid = short_sweep
-  end
-  let const.iout_code[code] = ratio[0]
-  let const.iout_code[code + 1] = ratio[1]
-  let const.iout_code[code + 2] = ratio[2]
-  let const.iout_code[code + 3] = ratio[3]
-  destroy all
-  let code = code + 4
+  op
+  let iout_code[code] = i(viout) / i(vfb) * 25
+  let code = code + 1
 end
 
 * Off paths at code 63, where every output switch is closed: current into itrim
 * through the itrim switches of all 134 output units (tsel = 0), current into IOUT
 * through their iout switches (tsel = 1), and current into ihalf (rnd = 0). The
 * worst of these sums over off switches is printed, and its share for one unit path.
-alter va0 dc = $&vhigh
-alter va1 dc = $&vhigh
-op
 let leak_trim = abs(i(vtrim))
 let leak_half = abs(i(vhalf))
 alter vat dc = $&vhigh
