@@ -31,7 +31,7 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 
 .control
 save i(vmeas) {saves}
-tran 0.5u {stop}u
+tran 0.5u {stop}u 0 4u uic
 meas tran early avg i(vmeas) from={early}u to={early_end}u
 meas tran late avg i(vmeas) from={late}u to={stop}u
 echo "point_early = $&early"

@@ -15,7 +15,7 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeas)
 
 .control
-tran 0.5u 1000u
+tran 0.5u 1000u 0 4u uic
 let iout = vector(5)
 let supply_at = vector(5)
 
