@@ -20,7 +20,7 @@ xmacro vdd 0 iout itest low low low low low high low low low cmp iref_macro
 
 .control
 save i(vdd) i(vout) vdd
-tran 0.5u 300u
+tran 0.5u 300u 0 4u uic
 meas tran supply avg i(vdd) from=250u to=300u
 meas tran delivered avg i(vout) from=250u to=300u
 meas tran supply_v avg v(vdd) from=250u to=300u
