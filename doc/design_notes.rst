@@ -1296,3 +1296,124 @@ Area over the budget
    bias elements with the follower bias; most of what is left is M2's stacks of four 4u x 10u
    copies (two rows of 17.3 um) and the channels between the rows.
 
+
+Short benches
+~~~~~~~~~~~~~
+
+Most short benches spend their time in transients of the core, at about 7 to 10 ms a Newton
+iteration for the roughly 1,000 PSP devices of the extracted blocks, and the rest in operating
+points. Two things set the count of time points. During a start-up the truncation error sets
+the steps, and at trtol 3 a start-up from a 10 us ramp takes about 300 points, most of them in
+the first 20 us. Once the core has settled, the maximum step sets them. The benches had 0.2 to
+1 us there, or no maximum step at all, in which case ngspice takes the print step (0.5 us), so
+most of their points went into waiting for the last 0.3% of settling. They now allow 4 us there
+(2 us in startstate, whose 10% settling time falls in the slow tail). Where a bench looks at
+fine detail late in the run, breakpoints of a dummy PWL source keep the steps short only there
+(cellstep). The runs start with uic wherever every source starts at 0 V, since the initial
+operating point at VDD = 0 took gmin and source stepping at ff.
+
+cellloop now runs two decks, the closed core's settling transient and the held probe copy's ac
+analysis, so neither carries the other copy's devices. The stability deck, which can run only
+one netlist, keeps both copies in both analyses. Both take the held copy's IOUT from the drain
+current of its load after the ac analysis (``@n.xload.nsg13_lv_nmos[ids]``), which still holds
+the ac analysis's own operating point, instead of solving a separate one. Every operating point
+of a held copy needs dynamic gmin stepping, about 5 to 12 s.
+
+The table gives CPU seconds a run, before and after, as user + sys of ``signoff sim
+signoff/iref.toml BENCH --corner C -j 1`` divided by its runs (two for the benches at 0 and
+70 C), so signoff's own work of a few seconds is in it. Before is commit ec4519f, after the
+decks of commit 793ce0f, all run on 2026-12-25 between 12:40 and 13:40 UTC with trimdac,
+stcell and bmul extracted and the start-up and comparator as schematics. The runs shared
+8 cores with other work, so a time varies by about 20% between runs, and the Newton
+iterations of the transients show the change better.
+
+============== ============= ============= ============= =====================================
+Bench          tt_27C_1v20   ss_0C_1v08    ff_70C_1v32   Newton iterations a run, tt
+============== ============= ============= ============= =====================================
+tc             215 / 76      233 / 90      180 / 79      22,783 / 10,644
+stability      117 / 56      104 / 50      102 / 56      (transient before not counted)
+cellloop       66 / 25       66 / 22       65 / 22       (transient before not counted)
+cellstep       33 / 31       35 / 31       35 / 22       4,310 / 2,757
+startstate     43 / 41       36 / 30       37 / 41       1,913 / 1,620
+line           54 / 21       42 / 24       45 / 20       5,069 / 1,690
+coreop         23 / 16       27 / 18       23 / 14       2,523 / 1,172
+power          34 / 23                                   2,287 / 1,331
+trimdac        88            95            69            (operating points only)
+brownout                     43
+startup                      17
+trimdac_settle 22
+startup_slow   29
+icomp                        12
+============== ============= ============= ============= =====================================
+
+The last six were not changed (see below), and where only one corner is given it is the one
+that was timed. The runs are build/BENCH_base_CORNER in a worktree of ec4519f and
+build/BENCH_new_CORNER on the branch.
+
+Every figure that the decks and bench/post.py print stayed within 0.02% of its value before,
+except these, each well inside the settling check of its bench.
+
+- tc.box_ppm moved by at most 0.45 ppm/C (150.16 to 149.71 at tt). The bench's check allows
+  0.3% on one temperature's IOUT, which is worth 86 ppm/C.
+- line.reg_pct_per_v moved by at most 0.045 %/V (1.705 to 1.660 at ff). No IOUT of the staircase
+  moved by more than 0.01%, where the check allows 0.1%, worth 0.42 %/V.
+- The startstate settling times moved by at most 0.25 us (80.71 to 80.48 us at ff and 0 C),
+  where the steps were 1 us before.
+- cellstep.iout_shift_pct moved by at most 0.03 points, where the check allows 0.3% of IOUT.
+- cellstep.ringing_pct fell from 3.32 to 2.61% at ff and 0 C, from 2.87 to 2.37% at ff and
+  70 C, and from 1.19 to 0.66% and 1.28 to 0.85% at tt. The readings before were high by the
+  step size, see "Ringing from the step size" below. At ss it reads 0 as before.
+
+tc at 20 s
+   tc runs nine start-ups, one for each temperature, at about 350 time points and 7 to 10 s
+   each. 20 s would need the temperatures to share one start-up, which needs an operating point
+   that follows the running state from one temperature to the next. We tried two. A DC sweep
+   of the temperature (``dc temp 0 70 1``) from the settled voltages at 0 C matched the
+   transients within 0.03% at tt, but at ss its second point and at ff its first fell through
+   gmin and source stepping into a transient operating point, several seconds a point. Starting
+   each temperature's transient from the last one's settled voltages (.ic on pb, vb, pg, fb and g,
+   200 us) needed gmin stepping in every initial operating point, at ff after true gmin stepping
+   had failed, so a temperature cost about 8 s, no less than a fresh start-up, and at ss and
+   10 C IOUT still moved by 0.09% between 80 and 190 us. Both were dropped.
+
+Ringing from the step size
+   A 4 us maximum step alone let cellstep take steps of 0.5 to 1.5 us after the 1 nA step, and
+   ringing_pct read 1.1 and 2.2% at ss, where it reads 0 with short steps. The maximum step
+   cannot change within one transient, so breakpoints keep the steps short. A PULSE source
+   set no breakpoints after its first period (ngspice 45), so vgrid is a PWL. With breakpoints
+   0.5 us apart over 25 us ringing_pct read 2.81% at ff and 0 C, 0.4 us apart 2.72%, 0.2 us apart
+   over 10 us 2.61%, and a run at 0.05 us everywhere 2.53%. The uniform 0.2 us step of before read
+   3.32%, so the figure before was 0.8 points high, and the grid of 0.2 us is within 0.1 points of
+   the fine run.
+
+Steps that the truncation error sets
+   brownout at a 4 us instead of a 2 us maximum step took 85.6 against 86.7 CPU s at ss. At
+   reltol 1e-5, which stays because of the stop at the dip's falling edge, the truncation error
+   and not the maximum step sets its steps, so the change was withdrawn. The bench takes about
+   43 s a run. Getting to 20 s needs the reltol of 1e-4 of the other core benches, that is, the
+   cause of the stop at ff and 70 C found and mended.
+
+Trim mirror operating points
+   trimdac solves 64 operating points, one a code, at about 1 s each. Four codes to a DC sweep
+   of the two low bits, so that three of four points start from the point before, saved 20% at
+   ss but doubled the time at ff (69 to 134 s), because the sweep's points needed gmin stepping
+   more often than the cold starts from the nodesets (25 against 7 at ss). itl2 of 300 made it
+   slower still. The bench is as before, at 70 to 95 s a run.
+
+Operating points of the held copies
+   The stability and cellloop operating points each need dynamic gmin stepping, even with
+   itl1 at 1000 or with g given a nodeset as well. stability keeps both copies in one deck, so
+   its transient carries the unpowered held copy and its ac analyses the unpowered closed copy.
+   As a command bench like cellloop it would take about 25 s a run instead of 50 to 56.
+
+Counts after reset
+   ngspice's ``reset`` starts the rusage counts again, so the stability deck's last rusage lines
+   hold only the ac analyses (17 to 27 s of 50 to 56). The deck now prints the transient's counts
+   before the reset as well. tools/cpu_table.py reads the last lines of a log only.
+
+Settling times that the samples set
+   trimdac_settle at a 0.5 us maximum step instead of 0.1 us (tran 0.1u 100u) took 14 against
+   22 CPU s at tt, but trim_settle_us read 3.66 against 2.53 us and settle_us 4.66 against 4.32 us,
+   because the 0.1% band is crossed between samples that far apart. startup_slow at 5 us instead
+   of 3 us moved settle_us from 165.3 to 159.4 us at tt and 0 C. Both changes were withdrawn.
+
