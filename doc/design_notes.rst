@@ -1331,7 +1331,7 @@ iterations of the transients show the change better.
 Bench          tt_27C_1v20   ss_0C_1v08    ff_70C_1v32   Newton iterations a run, tt
 ============== ============= ============= ============= =====================================
 tc             215 / 76      233 / 90      180 / 79      22,783 / 10,644
-stability      117 / 56      104 / 50      102 / 56      (transient before not counted)
+stability      117 / 56      104 / 61      102 / 56      (transient before not counted)
 cellloop       66 / 25       66 / 22       65 / 22       (transient before not counted)
 cellstep       33 / 31       35 / 31       35 / 22       4,310 / 2,757
 startstate     43 / 41       36 / 30       37 / 41       1,913 / 1,620
@@ -1384,7 +1384,8 @@ Ringing from the step size
    0.5 us apart over 25 us ringing_pct read 2.81% at ff and 0 C, 0.4 us apart 2.72%, 0.2 us apart
    over 10 us 2.61%, and a run at 0.05 us everywhere 2.53%. The uniform 0.2 us step of before read
    3.32%, so the figure before was 0.8 points high, and the grid of 0.2 us is within 0.1 points of
-   the fine run.
+   the fine run. At tt and 0 C the fine run reads 0.70%, the grid 0.66% and the step of before
+   1.19%.
 
 Steps that the truncation error sets
    brownout at a 4 us instead of a 2 us maximum step took 85.6 against 86.7 CPU s at ss. At
