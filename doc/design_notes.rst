@@ -1374,7 +1374,9 @@ tc at 20 s
    each temperature's transient from the last one's settled voltages (.ic on pb, vb, pg, fb and g,
    200 us) needed gmin stepping in every initial operating point, at ff after true gmin stepping
    had failed, so a temperature cost about 8 s, no less than a fresh start-up, and at ss and
-   10 C IOUT still moved by 0.09% between 80 and 190 us. Both were dropped.
+   10 C IOUT still moved by 0.09% between 80 and 190 us. Both were dropped. A 2 us supply
+   ramp instead of 10 us took more points at ss and stopped with 'Timestep too small' at
+   2.1 us at ff and 0 C.
 
 Ringing from the step size
    A 4 us maximum step alone let cellstep take steps of 0.5 to 1.5 us after the 1 nA step, and
