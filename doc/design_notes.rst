@@ -1418,5 +1418,10 @@ Settling times that the samples set
    trimdac_settle at a 0.5 us maximum step instead of 0.1 us (tran 0.1u 100u) took 14 against
    22 CPU s at tt, but trim_settle_us read 3.66 against 2.53 us and settle_us 4.66 against 4.32 us,
    because the 0.1% band is crossed between samples that far apart. startup_slow at 5 us instead
-   of 3 us moved settle_us from 165.3 to 159.4 us at tt and 0 C. Both changes were withdrawn.
+   of 3 us moved settle_us from 165.3 to 159.4 us at tt and 0 C. Breakpoints 0.2 us apart over
+   the 8 us after each change of tsel, with 1 us steps elsewhere, halved trimdac_settle's time
+   as well, but its settling times still moved by up to 0.21 us (settle_us 4.53 to 4.67 us at
+   ff, against the row's 5 us). The band there is 0.1%, and the truncation error allowed at
+   reltol 1e-4 over the long steps is a good part of it, so the final values moved. All three
+   changes were withdrawn.
 
