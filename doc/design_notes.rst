@@ -1393,25 +1393,26 @@ Steps that the truncation error sets
    brownout at a 4 us instead of a 2 us maximum step took 85.6 against 86.7 CPU s at ss. At
    reltol 1e-5, which stays because of the stop at the dip's falling edge, the truncation error
    and not the maximum step sets its steps, so the change was withdrawn. The bench takes about
-   43 s a run. Getting to 20 s needs the reltol of 1e-4 of the other core benches, that is, the
-   cause of the stop at ff and 70 C found and mended.
+   43 s a run. Getting nearer 20 s needs the reltol of 1e-4 of the other core benches, that
+   is, the cause of the stop at ff and 70 C found and mended.
 
 Trim mirror operating points
    trimdac solves 64 operating points, one a code, at about 1 s each. Four codes to a DC sweep
    of the two low bits, so that three of four points start from the point before, saved 20% at
    ss but doubled the time at ff (69 to 134 s), because the sweep's points needed gmin stepping
    more often than the cold starts from the nodesets (25 against 7 at ss). itl2 of 300 made it
-   slower still. The bench is as before, at 70 to 95 s a run.
+   slower still, and so did the KLU solver (114 against 95 s at ss, with gmin stepping in 69
+   operating points). The bench is as before, at 70 to 95 s a run.
 
 Operating points of the held copies
    The stability and cellloop operating points each need dynamic gmin stepping, even with
    itl1 at 1000 or with g given a nodeset as well. stability keeps both copies in one deck, so
    its transient carries the unpowered held copy and its ac analyses the unpowered closed copy.
-   As a command bench like cellloop it would take about 25 s a run instead of 50 to 56.
+   As a command bench like cellloop it would take about 25 s a run instead of 50 to 61.
 
 Counts after reset
    ngspice's ``reset`` starts the rusage counts again, so the stability deck's last rusage lines
-   hold only the ac analyses (17 to 27 s of 50 to 56). The deck now prints the transient's counts
+   hold only the ac analyses (17 to 27 s of 50 to 61). The deck now prints the transient's counts
    before the reset as well. tools/cpu_table.py reads the last lines of a log only.
 
 Settling times that the samples set
