@@ -22,9 +22,9 @@ let index = 0
 * after gmin and source stepping at ff.
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
-  tran 0.5u 400u 0 4u uic
-  meas tran early avg i(vmeas) from=280u to=290u
-  meas tran late avg i(vmeas) from=390u to=400u
+  tran 0.5u 300u 0 4u uic
+  meas tran early avg i(vmeas) from=180u to=190u
+  meas tran late avg i(vmeas) from=290u to=300u
 
   * a core still moving over the last 100 us or stuck near zero gives no figure
   if abs(late - early) > 3e-3 * abs(late) or abs(late) < 5e-9

@@ -1307,7 +1307,9 @@ the steps, and at trtol 3 a start-up from a 10 us ramp takes about 300 points, m
 the first 20 us. Once the core has settled, the maximum step sets them. The benches had 0.2 to
 1 us there, or no maximum step at all, in which case ngspice takes the print step (0.5 us), so
 most of their points went into waiting for the last 0.3% of settling. They now allow 4 us there
-(2 us in startstate, whose 10% settling time falls in the slow tail). Where a bench looks at
+(2 us in startstate, whose 10% settling time falls in the slow tail). tc now ends at 300 us,
+like cellloop, where IOUT is within 0.008% of its value at 400 us at every corner and both
+ends of the temperature range; its check compares 180 to 190 us against 290 to 300 us. Where a bench looks at
 fine detail late in the run, breakpoints of a dummy PWL source keep the steps short only there
 (cellstep). The runs start with uic wherever every source starts at 0 V, since the initial
 operating point at VDD = 0 took gmin and source stepping at ff.
@@ -1330,7 +1332,7 @@ iterations of the transients show the change better.
 ============== ============= ============= ============= =====================================
 Bench          tt_27C_1v20   ss_0C_1v08    ff_70C_1v32   Newton iterations a run, tt
 ============== ============= ============= ============= =====================================
-tc             215 / 76      233 / 90      180 / 79      22,783 / 10,644
+tc             215 / 74      233 / 81      180 / 66      22,783 / 10,194
 stability      117 / 56      104 / 61      102 / 56      (transient before not counted)
 cellloop       66 / 25       66 / 22       65 / 22       (transient before not counted)
 cellstep       33 / 31       35 / 31       35 / 22       4,310 / 2,757
@@ -1353,8 +1355,8 @@ build/BENCH_new_CORNER on the branch.
 Every figure that the decks and bench/post.py print stayed within 0.02% of its value before,
 except these, each well inside the settling check of its bench.
 
-- tc.box_ppm moved by at most 0.45 ppm/C (150.16 to 149.71 at tt). The bench's check allows
-  0.3% on one temperature's IOUT, which is worth 86 ppm/C.
+- tc.box_ppm moved by at most 1.3 ppm/C (150.16 to 148.84 at tt), and no IOUT by more than
+  0.011%. The bench's check allows 0.3% on one temperature's IOUT, which is worth 86 ppm/C.
 - line.reg_pct_per_v moved by at most 0.045 %/V (1.705 to 1.660 at ff). No IOUT of the staircase
   moved by more than 0.01%, where the check allows 0.1%, worth 0.42 %/V.
 - The startstate settling times moved by at most 0.25 us (80.71 to 80.48 us at ff and 0 C),
@@ -1365,7 +1367,7 @@ except these, each well inside the settling check of its bench.
   step size, see "Ringing from the step size" below. At ss it reads 0 as before.
 
 tc at 20 s
-   tc runs nine start-ups, one for each temperature, at about 350 time points and 7 to 10 s
+   tc runs nine start-ups, one for each temperature, at about 330 time points and 7 to 9 s
    each. 20 s would need the temperatures to share one start-up, which needs an operating point
    that follows the running state from one temperature to the next. We tried two. A DC sweep
    of the temperature (``dc temp 0 70 1``) from the settled voltages at 0 C matched the
@@ -1425,4 +1427,13 @@ Settling times that the samples set
    ff, against the row's 5 us). The band there is 0.1%, and the truncation error allowed at
    reltol 1e-4 over the long steps is a good part of it, so the final values moved. All three
    changes were withdrawn.
+
+Held operating point at the edge
+   stability ending at 300 us like cellloop, with the held voltages taken from 290 to 300 us
+   instead of 390 to 400 us (they differ by less than 0.01%), failed at ss. The first ac
+   analysis's operating point fell through dynamic and true gmin stepping and source stepping
+   into a transient operating point in the zero-current state (IOUT 0.02 nA), and the deck's
+   check voided the run. The bench stays at 400 us. That so small a change of the held voltages
+   decides the solve says the held copy's operating point sits at the edge of convergence at
+   ss, with the old deck as well, so a void stability run at ss points there first.
 
