@@ -1324,7 +1324,7 @@ of a held copy needs dynamic gmin stepping, about 5 to 12 s.
 The table gives CPU seconds a run, before and after, as user + sys of ``signoff sim
 signoff/iref.toml BENCH --corner C -j 1`` divided by its runs (two for the benches at 0 and
 70 C), so signoff's own work of a few seconds is in it. Before is commit ec4519f, after the
-decks of commit 793ce0f, all run on 2026-12-25 between 12:40 and 13:40 UTC with trimdac,
+decks of commit cf67809, all run on 2026-12-25 between 12:40 and 13:50 UTC with trimdac,
 stcell and bmul extracted and the start-up and comparator as schematics. The runs shared
 8 cores with other work, so a time varies by about 20% between runs, and the Newton
 iterations of the transients show the change better.
