@@ -32,7 +32,12 @@ def test_bench_summary_and_table_totals():
     table = cpu_table.bench_table(benches)
     lines = [line.split() for line in table.splitlines()]
     assert ["tc", "2", "42", "21", "30", "2700", "400", "8500"] in lines
-    assert lines[-2][:3] == ["all", "3", "58"]
+    assert lines[-2][:3] == ["all", "4", "65"]
+
+
+def test_blocks_before_a_reset_add_up():
+    run = cpu_table.collect(CASES / "cpu_run")["stability"]["tt_27C_1v20"]
+    assert run == {"seconds": 7.5, "points": 400, "rejected": 20, "iterations": 1500, "decks": 1}
 
 
 @pytest.mark.parametrize("first, second", [(5.0, 9.0), (9.0, 5.0)])
@@ -60,6 +65,7 @@ def test_clock_span_from_deck_to_log(tmp_path):
     ("nopoints", "Transient timepoints"),
     ("text", "unreadable figure 'many'"),
     ("nodecklog", "no log beside the deck"),
+    ("halfblock", "blocks with missing lines"),
 ])
 def test_bad_run_folders_fail(case, message):
     with pytest.raises(cpu_table.TableError, match=message):

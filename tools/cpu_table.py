@@ -8,8 +8,9 @@ bench at one corner, temperature or sample. A deck bench leaves its ngspice log 
 command bench writes its own decks (NAME.sp) and logs (NAME.log) beside its run.log.
 
 By default the seconds are the analysis time that ngspice's `rusage time` prints at the end of
-each deck, with the time points, rejected points and Newton iterations of its transients. ngspice
-measures that time on the clock, so it equals the CPU time of a one-thread run only where every
+each deck, with the time points, rejected points and Newton iterations of its transients (summed
+over the blocks of a deck that prints them again before a reset). ngspice measures that time on
+the clock, so it equals the CPU time of a one-thread run only where every
 run has a core to itself. With --clock the seconds are instead the span from each deck's file to
 its log's last write, which reads runs of decks that print no rusage (older commits).
 """
@@ -47,19 +48,27 @@ def deck_logs(run):
 
 
 def rusage_counts(log):
-    """The last rusage figures of an ngspice log; each must be there and be a number."""
+    """Summed rusage figures of an ngspice log. A deck that runs `reset` starts ngspice's counts
+    again, so it prints them before each reset and at its end, and every block adds up."""
     text = log.read_text(errors="replace")
-    counts = {}
+    found = {}
     for name, pattern in COUNTS.items():
-        found = re.findall(pattern, text)
-        if not found:
+        found[name] = re.findall(pattern, text)
+        if not found[name]:
             raise TableError(f"{log}: no '{pattern.split(' =')[0].replace(chr(92), '')}' line")
-        try:
-            counts[name] = float(found[-1])
-        except ValueError:
-            raise TableError(f"{log}: unreadable figure {found[-1]!r}") from None
-        if counts[name] < 0:
-            raise TableError(f"{log}: negative figure {found[-1]!r}")
+    if len({len(values) for values in found.values()}) != 1:
+        raise TableError(f"{log}: rusage blocks with missing lines")
+    counts = {}
+    for name, values in found.items():
+        numbers = []
+        for value in values:
+            try:
+                numbers.append(float(value))
+            except ValueError:
+                raise TableError(f"{log}: unreadable figure {value!r}") from None
+        if min(numbers) < 0:
+            raise TableError(f"{log}: negative figure {min(numbers)!r}")
+        counts[name] = sum(numbers)
     return counts
 
 

@@ -1,0 +1,2 @@
+* stability
+.end
