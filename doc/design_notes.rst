@@ -1415,7 +1415,7 @@ Operating points of the held copies
 Counts after reset
    ngspice's ``reset`` starts the rusage counts again, so the stability deck's last rusage lines
    hold only the ac analyses (17 to 27 s of 50 to 61). The deck now prints the transient's counts
-   before the reset as well. tools/cpu_table.py reads the last lines of a log only.
+   before the reset as well, and tools/cpu_table.py adds up every block of a log.
 
 Settling times that the samples set
    trimdac_settle at a 0.5 us maximum step instead of 0.1 us (tran 0.1u 100u) took 14 against
