@@ -43,5 +43,6 @@ save i(vout) i(vforce) done code0 code1 code2 code3 code4 code5
 * point at t = 0 converged only through the transient fallback.
 tran 0.5u 900u uic
 wrdata macro.dat i(vout) i(vforce) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+rusage time tranpoints rejected traniter
 .endc
 .end

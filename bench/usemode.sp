@@ -77,5 +77,6 @@ echo "err_pct = $&err_pct"
 echo "code = $&code"
 echo "code_err = $&code_err"
 echo "cmp_en_mv = $&cmp_en_mv"
+rusage time tranpoints rejected traniter
 .endc
 .end
