@@ -5,7 +5,9 @@ IREF100N whole macro: power-up, SAR trim against the forced test current, delive
 * about 10 us after the comparator turns on, and no abstol, trtol or gmin setting cured that.
 * trtol 3 is for a different stop: the start-up's turn-on near VDD = 0.45 V stopped runs at ss
 * and 0 C with the default of 7.
-.options method=gear reltol=1e-5 trtol=3
+* ngspice lowers trtol to 1 in a deck with XSPICE devices unless xtrtol is set. KLU factors the
+* 4,070 equations faster than Sparse.
+.options method=gear reltol=1e-5 trtol=3 xtrtol=3 klu
 
 * supply and tester pins
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -41,7 +43,7 @@ aout [d_done d_rnd d_az d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done rnd az cmp_en 
 save i(vout) i(vforce) done code0 code1 code2 code3 code4 code5
 * Started with uic from every node at 0 V, which the ramp from 0 V implies; an operating
 * point at t = 0 converged only through the transient fallback.
-tran 0.5u 900u uic
+tran 1u 900u uic
 wrdata macro.dat i(vout) i(vforce) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage time tranpoints rejected traniter
 .endc
