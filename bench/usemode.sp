@@ -46,9 +46,10 @@ xdirect vdd 0 dout itest low_src direct direct low_src direct direct low_src low
 
 .control
 save v(vdd) i(vout) i(vdout) cmp_en code0 code1 code2 code3 code4 code5
-* started with uic from every node at 0 V, as in the macro bench, with steps of up to 5 us once
-* the core has settled
-tran 1u 700u 0 5u uic
+* Started with uic from every node at 0 V, as in the macro bench. Steps are held to 1 us: with
+* 5 us a step rejected after the fuse pins crossed VDD / 2 at 5 us stopped the run at ss with
+* 'time reversal', since Icarus cannot step back.
+tran 1u 700u uic
 meas tran iuse avg i(vout) from=650u to=700u
 meas tran idirect avg i(vdout) from=650u to=700u
 meas tran iuse_early avg i(vout) from=550u to=600u
