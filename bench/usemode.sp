@@ -7,7 +7,11 @@ IREF100N in use: TRIM_EN low from power-up, no reset pulse, clock stopped, code 
 .options method=gear reltol=1e-5 trtol=3 xtrtol=3 klu
 
 * supply; RST_N follows the supply and is never pulsed, TRIM_EN and CLK stay low
-vdd vdd 0 pwl(0 0 10u {vdd})
+* The ramps carry an extra corner at 5 us, on the same straight line, where the pins cross the
+* bridges' VDD / 2. Its breakpoint keeps the steps short there: a step rejected after the logic
+* has advanced stops the run with 'time reversal', since Icarus cannot step back, and at ss the
+* run stopped so with KLU and trtol 3 together.
+vdd vdd 0 pwl(0 0 5u {vdd/2} 10u {vdd})
 rrst vdd rst 50
 vlow low_src 0 0
 rten low_src ten 50
@@ -15,10 +19,10 @@ rclk low_src clk 50
 
 * fuse word 010110, so the code in use is 110110 (54)
 vf5 f5 0 0
-vf4 f4 0 pwl(0 0 10u {vdd})
+vf4 f4 0 pwl(0 0 5u {vdd/2} 10u {vdd})
 vf3 f3 0 0
-vf2 f2 0 pwl(0 0 10u {vdd})
-vf1 f1 0 pwl(0 0 10u {vdd})
+vf2 f2 0 pwl(0 0 5u {vdd/2} 10u {vdd})
+vf1 f1 0 pwl(0 0 5u {vdd/2} 10u {vdd})
 vf0 f0 0 0
 
 * ITEST is tied to VSS in use
@@ -39,17 +43,16 @@ aout [d_done d_rnd d_az d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done rnd az cmp_en 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n
 
 * the same macro with code 54 driven directly and the comparator held off
-vdirect direct 0 pwl(0 0 10u {vdd})
+vdirect direct 0 pwl(0 0 5u {vdd/2} 10u {vdd})
 vdout dout dload 0
 xdload dload dload 0 0 sg13_lv_nmos w=2u l=4u
 xdirect vdd 0 dout itest low_src direct direct low_src direct direct low_src low_src low_src dcmp iref_macro
 
 .control
 save v(vdd) i(vout) i(vdout) cmp_en code0 code1 code2 code3 code4 code5
-* Started with uic from every node at 0 V, as in the macro bench. Steps are held to 1 us: with
-* 5 us a step rejected after the fuse pins crossed VDD / 2 at 5 us stopped the run at ss with
-* 'time reversal', since Icarus cannot step back.
-tran 1u 700u uic
+* started with uic from every node at 0 V, as in the macro bench, with steps of up to 5 us once
+* the core has settled
+tran 1u 700u 0 5u uic
 meas tran iuse avg i(vout) from=650u to=700u
 meas tran idirect avg i(vdout) from=650u to=700u
 meas tran iuse_early avg i(vout) from=550u to=600u

@@ -1296,3 +1296,104 @@ Area over the budget
    bias elements with the follower bias; most of what is left is M2's stacks of four 4u x 10u
    copies (two rows of 17.3 um) and the channels between the rows.
 
+
+Whole-macro runs
+~~~~~~~~~~~~~~~~
+
+A macro run spends its time loading transistors. A scratch copy of the tt run with `rusage
+all`, stopped at 480 us, spent 135 of its 150 s of analysis in device load, 6.9 s in KLU's
+factoring of the 4,070 equations (29,526 non-zeros, 1,363 of them fill-in) and 1.6 s solving.
+Every Newton iteration loads all 1,180 transistors at about 9 ms, so a run costs its
+iterations. We compare runs by their iterations as well as by their seconds, because the same
+deck at tt took 239 s at 12:39 UTC and 211 s at 13:16 UTC for the same 26,357 iterations.
+
+The comparator sets the step. In the run at tt with the options below (5,996 accepted points
+over 900 us) the points fall like this:
+
+=================================================================== ======
+Stretch                                                             Points
+=================================================================== ======
+Supply ramp and start-up, 0 to 25 us                                   521
+Comparator turn-on at 150 us and the pin swing until 200 us          1,040
+The twelve clock edges of the search, 350 to 650 us                  3,229
+Comparator power-down at 650 us                                        444
+The 500 us in between, one point a microsecond and 15 at each edge     762
+=================================================================== ======
+
+2,209 of the 3,229 search points lie within 100 ns of an edge. At the az fall of 475 us the
+step stays between 2 and 10 ps for 45 ns: the rising azb couples through the delay devices,
+so azd overshoots to 1.5 V and azs falls to -0.88 V before they switch, and the latch then
+resolves with s2 near its threshold (cmp is high for 43 ns before it settles low). These are
+the comparator's own edges, which the bench cannot soften. The tester pin with its 20 pF and
+the extracted trim mirror's matrix set none of the steps.
+
+Options of the whole-macro decks
+   ngspice lowers trtol to 1 in a deck with XSPICE devices ("Reducing trtol to 1 for xspice
+   'A' devices" in the log) unless xtrtol is set. The macro and usemode decks on main therefore
+   ran at trtol 1, not at the 3 their options ask for, and xtrtol = 3 now gives them 3. KLU
+   replaces Sparse, and the macro's maximum step is 1 us instead of the 0.5 us that main's
+   print step implied. The usemode deck steps up to 5 us once the core has settled. Together
+   they take about a quarter of the iterations off every macro run, with reltol still 1e-5.
+
+   Macro runs of `signoff sim signoff/iref.toml macro --corner C --samples N -j 1` on
+   2026-12-25 (schematic start-up and comparator, extracted stcell, bmul and trim mirror).
+   Before is main's deck at commit 00a83b2 (the same as ecff410) with the rusage line added,
+   after is commit dce6c6b. Seconds are ngspice's analysis time, one run at a time beside
+   other jobs on the 8 cores:
+
+   ============================ ============ ============ ============ ============
+   Run                          Before       After        err_pct      err_pct
+                                s (iter.)    s (iter.)    before (%)   after (%)
+   ============================ ============ ============ ============ ============
+   tt, 27 C, 1.2 V              326 (34,412) 211 (26,357) 0.0778       0.0761
+   tt, 27 C, 1.08 V                          174 (24,802)              0.1376
+   tt, 10 mismatch samples                   159 to 220                0.036 to 0.696
+                                             (23.0 to
+                                             25.6 k)
+   ss, 0 C, 1.08 V              360 (35,965) 252 (27,532) 0.2039       0.2067
+   ss, 27 C, 1.08 V             346 (34,448) 245 (27,138) 0.3786       0.3743
+   ff, 70 C, 1.32 V             FF70S        223 (22,155) FF70E        0.5364
+   ff, 27 C, 1.08 V             FF27S        164 (23,949) FF27E        0.1238
+   ============================ ============ ============ ============ ============
+
+   Before runs started at 12:39 (tt), 12:46 (ss) and FFTIME UTC, after runs at 13:16 (tt with
+   `--samples 10`, ff) and 13:26 UTC (ss). The codes are the same as before at every corner,
+   and no figure moved by more than 0.005%, against the 0.1% band of the bench's own settle
+   figure. The worst of the ten samples (sample 2, 0.696%) is the 0.695% of the clean-clone
+   CI run. In that run the 16 macro runs took 6,150 s; the 16 above took 3,190 s.
+
+   The usemode deck (`signoff sim signoff/iref.toml usemode --corner C -j 1`, commit HASH):
+
+   USEMODE TABLE
+
+Clock from the logic side (failed)
+   A d_osc generating CLK as a digital source saved the 15 points of every quiet clock edge
+   (a further 6% of iterations at tt), but at ss and ff the run stopped at the edge that turns
+   the comparator on (150.011 us) with "time reversal (0.000150011->0.0001483517456) in Icarus
+   Shim VPI". The co-simulated logic had been advanced to the edge inside a 5 us step that
+   ngspice then rejected, and Icarus cannot step back. The pin source's edge breakpoints keep
+   the steps short where the logic advances, so CLK stays a pin source.
+
+5 us steps in the macro run (failed)
+   A 5 us maximum step took 4% of the iterations off at tt and passed at ss, but the run at ff,
+   27 C and 1.08 V stopped at 212.49 us with "Timestep too small, trouble with node tester"
+   after a 1.5 us step, while the pin current climbed back to 98 nA after the turn-on swing.
+   The same deck with a 1 us maximum step runs there, so the macro keeps 1 us.
+
+Time reversal at the in-use power-up
+   With KLU and trtol 3 together, the usemode run at ss stopped with "time reversal
+   (5.004698e-06->5.003865179e-06)": the fuse pins and RST_N follow the supply and cross the
+   bridges' VDD / 2 at 5 us, where the steps were long enough to be rejected after the logic
+   had taken the crossing. KLU alone or trtol 3 alone ran, which only shows how closely the
+   stop follows the steps. The ramps now carry an extra corner at 5 us on the same straight
+   line, so a breakpoint shortens the steps where the pins cross, and the run passes at every
+   corner with both options and 5 us steps.
+
+reltol 1e-4 (not taken)
+   At reltol 1e-4 the tt run stopped at 188.8 us with "Timestep too small, trouble with node
+   tester", while the pin current fell to 5 nA in the swing after turn-on and x climbed towards
+   the clamp diodes' knee. Without the 20 pF it stopped at 186.1 us instead, so the pin
+   capacitor is not the cause, which we did not isolate. Up to the stop the run took 1,113
+   points but 11,014 iterations, about 10 a point, against RELTOL5 iterations for the same
+   188.8 us at 1e-5, so the looser tolerance would not have saved iterations there either.
+   reltol stays 1e-5.
