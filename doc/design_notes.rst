@@ -1324,22 +1324,23 @@ The 500 us in between, one point a microsecond and 15 at each edge     762
 step stays between 2 and 10 ps for 45 ns: the rising azb couples through the delay devices,
 so azd overshoots to 1.5 V and azs falls to -0.88 V before they switch, and the latch then
 resolves with s2 near its threshold (cmp is high for 43 ns before it settles low). These are
-the comparator's own edges, which the bench cannot soften. The tester pin with its 20 pF and
-the extracted trim mirror's matrix set none of the steps.
+the comparator's own edges, which the bench cannot soften. Neither the tester pin with its
+20 pF nor the extracted trim mirror's matrix shows in the profile: factoring takes 5% of the
+time, and the pin current moves smoothly between the edges.
 
 Options of the whole-macro decks
    ngspice lowers trtol to 1 in a deck with XSPICE devices ("Reducing trtol to 1 for xspice
    'A' devices" in the log) unless xtrtol is set. The macro and usemode decks on main therefore
    ran at trtol 1, not at the 3 their options ask for, and xtrtol = 3 now gives them 3. KLU
    replaces Sparse, and the macro's maximum step is 1 us instead of the 0.5 us that main's
-   print step implied. The usemode deck steps up to 5 us once the core has settled. Together
+   print step implied. The usemode deck may step up to 5 us. Together
    they take about a quarter of the iterations off every macro run, with reltol still 1e-5.
 
    Macro runs of `signoff sim signoff/iref.toml macro --corner C --samples N -j 1` on
    2026-12-25 (schematic start-up and comparator, extracted stcell, bmul and trim mirror).
    Before is main's deck at commit 00a83b2 (the same as ecff410) with the rusage line added,
-   after is commit dce6c6b. Seconds are ngspice's analysis time, one run at a time beside
-   other jobs on the 8 cores:
+   after is commit dce6c6b. Seconds are ngspice's analysis time on the shared 8 cores, with
+   up to two of these runs at a time beside other jobs:
 
    ============================ ============ ============ ============ ============
    Run                          Before       After        err_pct      err_pct
@@ -1352,25 +1353,41 @@ Options of the whole-macro decks
                                              25.6 k)
    ss, 0 C, 1.08 V              360 (35,965) 252 (27,532) 0.2039       0.2067
    ss, 27 C, 1.08 V             346 (34,448) 245 (27,138) 0.3786       0.3743
-   ff, 70 C, 1.32 V             FF70S        223 (22,155) FF70E        0.5364
-   ff, 27 C, 1.08 V             FF27S        164 (23,949) FF27E        0.1238
+   ff, 70 C, 1.32 V             225 (29,434) 223 (22,155) 0.5389       0.5364
+   ff, 27 C, 1.08 V             291 (31,672) 164 (23,949) 0.1264       0.1238
    ============================ ============ ============ ============ ============
 
-   Before runs started at 12:39 (tt), 12:46 (ss) and FFTIME UTC, after runs at 13:16 (tt with
-   `--samples 10`, ff) and 13:26 UTC (ss). The codes are the same as before at every corner,
-   and no figure moved by more than 0.005%, against the 0.1% band of the bench's own settle
-   figure. The worst of the ten samples (sample 2, 0.696%) is the 0.695% of the clean-clone
-   CI run. In that run the 16 macro runs took 6,150 s; the 16 above took 3,190 s.
+   Before runs started at 12:39 (tt), 12:46 (ss) and 13:57 UTC (ff), after runs at 13:16 (tt
+   with `--samples 10`, ff) and 13:26 UTC (ss). Every corner run lands the same code as before,
+   and no err_pct moved by more than 0.005, against the 0.1% band of the bench's own settle
+   figure. At ff_70C_1v32, the worst corner, the search still runs 32, 48, 40, 36, 38 and 37,
+   the forced current stays within 0.03% of 100 nA over the second half of every bit, and
+   IOUT settles to within 0.01 nA of its final 100.52 nA by 700 us.
+   The worst of the ten samples (sample 2, 0.696%) matches the 0.695% of the clean-clone CI
+   run. In that run the 16 macro runs took 6,150 s, and the 16 above took 3,190 s. The
+   macro deck has changed only in its comments since dce6c6b.
 
-   The usemode deck (`signoff sim signoff/iref.toml usemode --corner C -j 1`, commit HASH):
+   The usemode runs (`signoff sim signoff/iref.toml usemode --corner C -j 1`), before on
+   main's deck as above, after on commit 734ca2c:
 
-   USEMODE TABLE
+   ================ ============ ============ ============ ============
+   Run              Before       After        err_pct      err_pct
+                    s (iter.)    s (iter.)    before (%)   after (%)
+   ================ ============ ============ ============ ============
+   tt_27C_1v20      88 (5,212)   70 (3,871)   0.0006       0.0020
+   ss_0C_1v08       139 (6,438)  67 (4,805)   0.0002       0.0009
+   ff_70C_1v32      88 (4,240)   59 (3,820)   0.0031       0.0011
+   ================ ============ ============ ============ ============
+
+   Before runs started at 12:59 (tt), 14:02 (ss) and 14:04 UTC (ff), after runs at 13:57 to
+   13:59 UTC. The code is 54 and IOUT moved by at most 0.01 nA in every run, against the 0.3%
+   settle check of the bench.
 
 Clock from the logic side (failed)
    A d_osc generating CLK as a digital source saved the 15 points of every quiet clock edge
    (a further 6% of iterations at tt), but at ss and ff the run stopped at the edge that turns
    the comparator on (150.011 us) with "time reversal (0.000150011->0.0001483517456) in Icarus
-   Shim VPI". The co-simulated logic had been advanced to the edge inside a 5 us step that
+   Shim VPI". The co-simulated logic had been advanced to the edge inside a long step that
    ngspice then rejected, and Icarus cannot step back. The pin source's edge breakpoints keep
    the steps short where the logic advances, so CLK stays a pin source.
 
@@ -1394,6 +1411,6 @@ reltol 1e-4 (not taken)
    tester", while the pin current fell to 5 nA in the swing after turn-on and x climbed towards
    the clamp diodes' knee. Without the 20 pF it stopped at 186.1 us instead, so the pin
    capacitor is not the cause, which we did not isolate. Up to the stop the run took 1,113
-   points but 11,014 iterations, about 10 a point, against RELTOL5 iterations for the same
-   188.8 us at 1e-5, so the looser tolerance would not have saved iterations there either.
-   reltol stays 1e-5.
+   points and 11,014 iterations in 40 s, against 2,040 points and 7,721 iterations in 61 s for
+   the same 188.8 us at 1e-5 (scratch runs at 12:55 and 14:00 UTC). The looser tolerance could
+   thus save about a third of a run, but only once that stop is mended, so reltol stays 1e-5.
