@@ -45,7 +45,7 @@ let op_na = 0
 let bias_db = 0
 let cell_db = 0
 
-tran 0.5u 400u uic
+tran 0.5u 400u 0 4u uic
 meas tran settled_pb avg v(xcore.pb) from=390u to=400u
 meas tran settled_fb avg v(xcore.fb) from=390u to=400u
 meas tran settled_vb avg v(xcore.vb) from=390u to=400u
@@ -56,16 +56,17 @@ alterparam hold_pb = $&settled_pb
 alterparam hold_fb = $&settled_fb
 alterparam guess_vb = $&settled_vb
 alterparam guess_pg = $&settled_pg
+* reset starts ngspice's counts again, so the transient's are printed here
+rusage time tranpoints rejected traniter
 destroy all
 reset
 
-op
-let const.op_na = i(vmeas) * 1e9
-destroy all
-
+* Every ac analysis solves its own operating point, and the load's drain current still holds
+* it afterwards, so no separate op is run for IOUT.
 ac dec 20 1 1g
 let bias_ratio = db(i(vpd) / i(vpb))
 let const.bias_db = vecmax(bias_ratio)
+let const.op_na = @n.xload.nsg13_lv_nmos[ids] * 1e9
 destroy all
 
 alter vpb ac = 0
@@ -91,5 +92,6 @@ end
 echo "bias_db = $&bias_db"
 echo "cell_db = $&cell_db"
 echo "loop_db = $&loop_db"
+rusage time tranpoints rejected traniter
 .endc
 .end

@@ -24,7 +24,7 @@ xloadb loadb loadb vss vss sg13_lv_nmos w=2u l=4u
 .save i(vmeasa) i(vmeasb)
 
 .control
-tran 0.05u 300u 0 1u uic
+tran 0.05u 300u 0 2u uic
 meas tran early_a avg i(vmeasa) from=280u to=290u
 meas tran final_a avg i(vmeasa) from=290u to=300u
 meas tran early_b avg i(vmeasb) from=280u to=290u
@@ -34,5 +34,6 @@ if abs(final_a - early_a) > 3e-3 * abs(final_a) or abs(final_b - early_b) > 3e-3
   let invalid = unsettled_run
 end
 wrdata startstate.dat abs(i(vmeasa)) abs(i(vmeasb))
+rusage time tranpoints rejected traniter
 .endc
 .end

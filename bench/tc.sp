@@ -16,11 +16,15 @@ xload load load vss vss sg13_lv_nmos w=2u l=4u
 let iout = vector(9)
 let celsius_at = vector(9)
 let index = 0
+* The truncation error sets the steps of the start-up. Once the core has settled, a 4 us
+* maximum step still leaves points in every 10 us window of the meas lines. With uic the run
+* starts from 0 V everywhere, the state at VDD = 0 that the initial operating point found
+* after gmin and source stepping at ff.
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp = $celsius
-  tran 0.5u 400u
-  meas tran early avg i(vmeas) from=280u to=290u
-  meas tran late avg i(vmeas) from=390u to=400u
+  tran 0.5u 300u 0 4u uic
+  meas tran early avg i(vmeas) from=180u to=190u
+  meas tran late avg i(vmeas) from=290u to=300u
 
   * a core still moving over the last 100 us or stuck near zero gives no figure
   if abs(late - early) > 3e-3 * abs(late) or abs(late) < 5e-9
@@ -44,5 +48,6 @@ let iout_70c_na = iout[8] * 1e9
 echo "iout_0c_na = $&iout_0c_na"
 echo "iout_27c_na = $&iout_27c_na"
 echo "iout_70c_na = $&iout_70c_na"
+rusage time tranpoints rejected traniter
 .endc
 .end

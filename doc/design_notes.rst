@@ -1297,6 +1297,266 @@ Area over the budget
    copies (two rows of 17.3 um) and the channels between the rows.
 
 
+Short benches
+~~~~~~~~~~~~~
+
+Most short benches spend their time in transients of the core, at about 7 to 10 ms a Newton
+iteration for the roughly 1,000 PSP devices of the extracted blocks, and the rest in operating
+points. Two things set the count of time points. During a start-up the truncation error sets
+the steps, and at trtol 3 a start-up from a 10 us ramp takes about 300 points, most of them in
+the first 20 us. Once the core has settled, the maximum step sets them. The benches had 0.2 to
+1 us there, or no maximum step at all, in which case ngspice takes the print step (0.5 us), so
+most of their points went into waiting for the last 0.3% of settling. They now allow 4 us there
+(2 us in startstate, whose 10% settling time falls in the slow tail). tc now ends at 300 us,
+like cellloop, where IOUT is within 0.008% of its value at 400 us at every corner and both
+ends of the temperature range; its check compares 180 to 190 us against 290 to 300 us. Where a bench looks at
+fine detail late in the run, breakpoints of a dummy PWL source keep the steps short only there
+(cellstep). The runs start with uic wherever every source starts at 0 V, since the initial
+operating point at VDD = 0 took gmin and source stepping at ff.
+
+cellloop now runs two decks, the closed core's settling transient and the held probe copy's ac
+analysis, so neither carries the other copy's devices. The stability deck, which can run only
+one netlist, keeps both copies in both analyses. Both take the held copy's IOUT from the drain
+current of its load after the ac analysis (``@n.xload.nsg13_lv_nmos[ids]``), which still holds
+the ac analysis's own operating point, instead of solving a separate one. Every operating point
+of a held copy needs dynamic gmin stepping, about 5 to 12 s.
+
+The table gives CPU seconds a run, before and after, as user + sys of ``signoff sim
+signoff/iref.toml BENCH --corner C -j 1`` divided by its runs (two for the benches at 0 and
+70 C), so signoff's own work of a few seconds is in it. Before is commit ec4519f, after the
+decks of commit cf67809, all run on 2026-12-25 between 12:40 and 13:50 UTC with trimdac,
+stcell and bmul extracted and the start-up and comparator as schematics. The runs shared
+8 cores with other work, so a time varies by about 20% between runs, and the Newton
+iterations of the transients show the change better.
+
+============== ============= ============= ============= =====================================
+Bench          tt_27C_1v20   ss_0C_1v08    ff_70C_1v32   Newton iterations a run, tt
+============== ============= ============= ============= =====================================
+tc             215 / 74      233 / 81      180 / 66      22,783 / 10,194
+stability      117 / 56      104 / 61      102 / 56      (transient before not counted)
+cellloop       66 / 25       66 / 22       65 / 22       (transient before not counted)
+cellstep       33 / 31       35 / 31       35 / 22       4,310 / 2,757
+startstate     43 / 41       36 / 30       37 / 41       1,913 / 1,620
+line           54 / 21       42 / 24       45 / 20       5,069 / 1,690
+coreop         23 / 16       27 / 18       23 / 14       2,523 / 1,172
+power          34 / 23                                   2,287 / 1,331
+trimdac        88            95            69            (operating points only)
+brownout                     43
+startup                      17
+trimdac_settle 22
+startup_slow   29
+icomp                        12
+============== ============= ============= ============= =====================================
+
+The last six were not changed (see below), and where only one corner is given it is the one
+that was timed. The runs are build/BENCH_base_CORNER in a worktree of ec4519f and
+build/BENCH_new_CORNER on the branch.
+
+Every figure that the decks and bench/post.py print stayed within 0.02% of its value before,
+except these, each well inside the settling check of its bench.
+
+- tc.box_ppm moved by at most 1.3 ppm/C (150.16 to 148.84 at tt), and no IOUT by more than
+  0.011%. The bench's check allows 0.3% on one temperature's IOUT, which is worth 86 ppm/C.
+- line.reg_pct_per_v moved by at most 0.045 %/V (1.705 to 1.660 at ff). No IOUT of the staircase
+  moved by more than 0.01%, where the check allows 0.1%, worth 0.42 %/V.
+- The startstate settling times moved by at most 0.25 us (80.71 to 80.48 us at ff and 0 C),
+  where the steps were 1 us before.
+- cellstep.iout_shift_pct moved by at most 0.03 points, where the check allows 0.3% of IOUT.
+- cellstep.ringing_pct fell from 3.32 to 2.61% at ff and 0 C, from 2.87 to 2.37% at ff and
+  70 C, and from 1.19 to 0.66% and 1.28 to 0.85% at tt. The readings before were high by the
+  step size, see "Ringing from the step size" below. At ss it reads 0 as before.
+
+tc at 20 s
+   tc runs nine start-ups, one for each temperature, at about 330 time points and 7 to 9 s
+   each. 20 s would need the temperatures to share one start-up, which needs an operating point
+   that follows the running state from one temperature to the next. We tried two. A DC sweep
+   of the temperature (``dc temp 0 70 1``) from the settled voltages at 0 C matched the
+   transients within 0.03% at tt, but at ss its second point and at ff its first fell through
+   gmin and source stepping into a transient operating point, several seconds a point. Starting
+   each temperature's transient from the last one's settled voltages (.ic on pb, vb, pg, fb and g,
+   200 us) needed gmin stepping in every initial operating point, at ff after true gmin stepping
+   had failed, so a temperature cost about 8 s, no less than a fresh start-up, and at ss and
+   10 C IOUT still moved by 0.09% between 80 and 190 us. Both were dropped. A 2 us supply
+   ramp instead of 10 us took more points at ss and stopped with 'Timestep too small' at
+   2.1 us at ff and 0 C.
+
+Ringing from the step size
+   A 4 us maximum step alone let cellstep take steps of 0.5 to 1.5 us after the 1 nA step, and
+   ringing_pct read 1.1 and 2.2% at ss, where it reads 0 with short steps. The maximum step
+   cannot change within one transient, so breakpoints keep the steps short. A PULSE source
+   set no breakpoints after its first period (ngspice 45), so vgrid is a PWL. With breakpoints
+   0.5 us apart over 25 us ringing_pct read 2.81% at ff and 0 C, 0.4 us apart 2.72%, 0.2 us apart
+   over 10 us 2.61%, and a run at 0.05 us everywhere 2.53%. The uniform 0.2 us step of before read
+   3.32%, so the figure before was 0.8 points high, and the grid of 0.2 us is within 0.1 points of
+   the fine run. At tt and 0 C the fine run reads 0.70%, the grid 0.66% and the step of before
+   1.19%.
+
+Steps that the truncation error sets
+   brownout at a 4 us instead of a 2 us maximum step took 85.6 against 86.7 CPU s at ss. At
+   reltol 1e-5, which stays because of the stop at the dip's falling edge, the truncation error
+   and not the maximum step sets its steps, so the change was withdrawn. The bench takes about
+   43 s a run. Getting nearer 20 s needs the reltol of 1e-4 of the other core benches, that
+   is, the cause of the stop at ff and 70 C found and mended.
+
+Trim mirror operating points
+   trimdac solves 64 operating points, one a code, at about 1 s each. Four codes to a DC sweep
+   of the two low bits, so that three of four points start from the point before, saved 20% at
+   ss but doubled the time at ff (69 to 134 s), because the sweep's points needed gmin stepping
+   more often than the cold starts from the nodesets (25 against 7 at ss). itl2 of 300 made it
+   slower still, and so did the KLU solver (114 against 95 s at ss, with gmin stepping in 69
+   operating points). The bench is as before, at 70 to 95 s a run.
+
+Operating points of the held copies
+   The stability and cellloop operating points each need dynamic gmin stepping, even with
+   itl1 at 1000 or with g given a nodeset as well. stability keeps both copies in one deck, so
+   its transient carries the unpowered held copy and its ac analyses the unpowered closed copy.
+   As a command bench like cellloop it would take about 25 s a run instead of 50 to 61.
+
+Counts after reset
+   ngspice's ``reset`` starts the rusage counts again, so the stability deck's last rusage lines
+   hold only the ac analyses (17 to 27 s of 50 to 61). The deck now prints the transient's counts
+   before the reset as well, and tools/cpu_table.py adds up every block of a log.
+
+Settling times that the samples set
+   trimdac_settle at a 0.5 us maximum step instead of 0.1 us (tran 0.1u 100u) took 14 against
+   22 CPU s at tt, but trim_settle_us read 3.66 against 2.53 us and settle_us 4.66 against 4.32 us,
+   because the 0.1% band is crossed between samples that far apart. startup_slow at 5 us instead
+   of 3 us moved settle_us from 165.3 to 159.4 us at tt and 0 C. Breakpoints 0.2 us apart over
+   the 8 us after each change of tsel, with 1 us steps elsewhere, halved trimdac_settle's time
+   as well, but its settling times still moved by up to 0.21 us (settle_us 4.53 to 4.67 us at
+   ff, against the row's 5 us). The band there is 0.1%, and the truncation error allowed at
+   reltol 1e-4 over the long steps is a good part of it, so the final values moved. All three
+   changes were withdrawn.
+
+Held operating point at the edge
+   stability ending at 300 us like cellloop, with the held voltages taken from 290 to 300 us
+   instead of 390 to 400 us (they differ by less than 0.01%), failed at ss. The first ac
+   analysis's operating point fell through dynamic and true gmin stepping and source stepping
+   into a transient operating point in the zero-current state (IOUT 0.02 nA), and the deck's
+   check voided the run. The bench stays at 400 us. That so small a change of the held voltages
+   decides the solve says the held copy's operating point sits at the edge of convergence at
+   ss, with the old deck as well, so a void stability run at ss points there first.
+
+
+Whole-macro runs
+~~~~~~~~~~~~~~~~
+
+A macro run spends its time loading transistors. A scratch copy of the tt run with `rusage
+all`, stopped at 480 us, spent 135 of its 150 s of analysis in device load, 6.9 s in KLU's
+factoring of the 4,070 equations (29,526 non-zeros, 1,363 of them fill-in) and 1.6 s solving.
+Every Newton iteration loads all 1,180 transistors at about 9 ms, so a run costs its
+iterations. We compare runs by their iterations as well as by their seconds, because the same
+deck at tt took 239 s at 12:39 UTC and 211 s at 13:16 UTC for the same 26,357 iterations.
+
+The comparator sets the step. In the run at tt with the options below (5,996 accepted points
+over 900 us) the points fall like this:
+
+=================================================================== ======
+Stretch                                                             Points
+=================================================================== ======
+Supply ramp and start-up, 0 to 25 us                                   521
+Comparator turn-on at 150 us and the pin swing until 200 us          1,040
+The twelve clock edges of the search, 350 to 650 us                  3,229
+Comparator power-down at 650 us                                        444
+The 500 us in between, one point a microsecond and 15 at each edge     762
+=================================================================== ======
+
+2,209 of the 3,229 search points lie within 100 ns of an edge. At the az fall of 475 us the
+step stays between 2 and 10 ps for 45 ns: the rising azb couples through the delay devices,
+so azd overshoots to 1.5 V and azs falls to -0.88 V before they switch, and the latch then
+resolves with s2 near its threshold (cmp is high for 43 ns before it settles low). These are
+the comparator's own edges, which the bench cannot soften. Neither the tester pin with its
+20 pF nor the extracted trim mirror's matrix shows in the profile: factoring takes 5% of the
+time, and the pin current moves smoothly between the edges.
+
+Options of the whole-macro decks
+   ngspice lowers trtol to 1 in a deck with XSPICE devices ("Reducing trtol to 1 for xspice
+   'A' devices" in the log) unless xtrtol is set. The macro and usemode decks on main therefore
+   ran at trtol 1, not at the 3 their options ask for, and xtrtol = 3 now gives them 3. KLU
+   replaces Sparse, and the macro's maximum step is 1 us instead of the 0.5 us that main's
+   print step implied. The usemode deck may step up to 5 us. Together
+   they take about a quarter of the iterations off every macro run, with reltol still 1e-5.
+
+   Macro runs of `signoff sim signoff/iref.toml macro --corner C --samples N -j 1` on
+   2026-12-25 (schematic start-up and comparator, extracted stcell, bmul and trim mirror).
+   Before is main's deck at commit 00a83b2 (the same as ecff410) with the rusage line added,
+   after is commit dce6c6b. Seconds are ngspice's analysis time on the shared 8 cores, with
+   up to two of these runs at a time beside other jobs:
+
+   ============================ ============ ============ ============ ============
+   Run                          Before       After        err_pct      err_pct
+                                s (iter.)    s (iter.)    before (%)   after (%)
+   ============================ ============ ============ ============ ============
+   tt, 27 C, 1.2 V              326 (34,412) 211 (26,357) 0.0778       0.0761
+   tt, 27 C, 1.08 V                          174 (24,802)              0.1376
+   tt, 10 mismatch samples                   159 to 220                0.036 to 0.696
+                                             (23.0 to
+                                             25.6 k)
+   ss, 0 C, 1.08 V              360 (35,965) 252 (27,532) 0.2039       0.2067
+   ss, 27 C, 1.08 V             346 (34,448) 245 (27,138) 0.3786       0.3743
+   ff, 70 C, 1.32 V             225 (29,434) 223 (22,155) 0.5389       0.5364
+   ff, 27 C, 1.08 V             291 (31,672) 164 (23,949) 0.1264       0.1238
+   ============================ ============ ============ ============ ============
+
+   Before runs started at 12:39 (tt), 12:46 (ss) and 13:57 UTC (ff), after runs at 13:16 (tt
+   with `--samples 10`, ff) and 13:26 UTC (ss). Every corner run lands the same code as before,
+   and no err_pct moved by more than 0.005, against the 0.1% band of the bench's own settle
+   figure. At ff_70C_1v32, the worst corner, the search still runs 32, 48, 40, 36, 38 and 37,
+   the forced current stays within 0.03% of 100 nA over the second half of every bit, and
+   IOUT settles to within 0.01 nA of its final 100.52 nA by 700 us.
+   The worst of the ten samples (sample 2, 0.696%) matches the 0.695% of the clean-clone CI
+   run. In that run the 16 macro runs took 6,150 s, and the 16 above took 3,190 s. The
+   macro deck has changed only in its comments since dce6c6b.
+
+   The usemode runs (`signoff sim signoff/iref.toml usemode --corner C -j 1`), before on
+   main's deck as above, after on commit 734ca2c:
+
+   ================ ============ ============ ============ ============
+   Run              Before       After        err_pct      err_pct
+                    s (iter.)    s (iter.)    before (%)   after (%)
+   ================ ============ ============ ============ ============
+   tt_27C_1v20      88 (5,212)   70 (3,871)   0.0006       0.0020
+   ss_0C_1v08       139 (6,438)  67 (4,805)   0.0002       0.0009
+   ff_70C_1v32      88 (4,240)   59 (3,820)   0.0031       0.0011
+   ================ ============ ============ ============ ============
+
+   Before runs started at 12:59 (tt), 14:02 (ss) and 14:04 UTC (ff), after runs at 13:57 to
+   13:59 UTC. The code is 54 and IOUT moved by at most 0.01 nA in every run, against the 0.3%
+   settle check of the bench.
+
+Clock from the logic side (failed)
+   A d_osc generating CLK as a digital source saved the 15 points of every quiet clock edge
+   (a further 6% of iterations at tt), but at ss and ff the run stopped at the edge that turns
+   the comparator on (150.011 us) with "time reversal (0.000150011->0.0001483517456) in Icarus
+   Shim VPI". The co-simulated logic had been advanced to the edge inside a long step that
+   ngspice then rejected, and Icarus cannot step back. The pin source's edge breakpoints keep
+   the steps short where the logic advances, so CLK stays a pin source.
+
+5 us steps in the macro run (failed)
+   A 5 us maximum step took 4% of the iterations off at tt and passed at ss, but the run at ff,
+   27 C and 1.08 V stopped at 212.49 us with "Timestep too small, trouble with node tester"
+   after a 1.5 us step, while the pin current climbed back to 98 nA after the turn-on swing.
+   The same deck with a 1 us maximum step runs there, so the macro keeps 1 us.
+
+Time reversal at the in-use power-up
+   With KLU and trtol 3 together, the usemode run at ss stopped with "time reversal
+   (5.004698e-06->5.003865179e-06)": the fuse pins and RST_N follow the supply and cross the
+   bridges' VDD / 2 at 5 us, where the steps were long enough to be rejected after the logic
+   had taken the crossing. KLU alone or trtol 3 alone ran, which only shows how closely the
+   stop follows the steps. The ramps now carry an extra corner at 5 us on the same straight
+   line, so a breakpoint shortens the steps where the pins cross, and the run passes at every
+   corner with both options and 5 us steps.
+
+reltol 1e-4 (not taken)
+   At reltol 1e-4 the tt run stopped at 188.8 us with "Timestep too small, trouble with node
+   tester", while the pin current fell to 5 nA in the swing after turn-on and x climbed towards
+   the clamp diodes' knee. Without the 20 pF it stopped at 186.1 us instead, so the pin
+   capacitor is not the cause, which we did not isolate. Up to the stop the run took 1,113
+   points and 11,014 iterations in 40 s, against 2,040 points and 7,721 iterations in 61 s for
+   the same 188.8 us at 1e-5 (scratch runs at 12:55 and 14:00 UTC). The looser tolerance could
+   thus save about a third of a run, but only once that stop is mended, so reltol stays 1e-5.
+
+
 Trim sweep
 ~~~~~~~~~~
 
