@@ -66,6 +66,7 @@ def test_clock_span_from_deck_to_log(tmp_path):
     ("text", "unreadable figure 'many'"),
     ("nodecklog", "no log beside the deck"),
     ("halfblock", "blocks with missing lines"),
+    ("nocommandlog", "no run.log or command.log"),
 ])
 def test_bad_run_folders_fail(case, message):
     with pytest.raises(cpu_table.TableError, match=message):

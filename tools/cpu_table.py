@@ -5,7 +5,7 @@
 
 RUN_FOLDER defaults to build/signoff/iref. Every folder RUN_FOLDER/spec/BENCH/RUN is one run of a
 bench at one corner, temperature or sample. A deck bench leaves its ngspice log as run.log there; a
-command bench writes its own decks (NAME.sp) and logs (NAME.log) beside its run.log.
+command bench writes its own decks (NAME.sp) and logs (NAME.log) beside its command.log.
 
 By default the seconds are the analysis time that ngspice's `rusage time` prints at the end of
 each deck, with the time points, rejected points and Newton iterations of its transients (summed
@@ -34,11 +34,13 @@ class TableError(ValueError):
 def deck_logs(run):
     """(deck, log) pairs of ngspice runs in one run folder."""
     log = run / "run.log"
-    if not log.is_file():
-        raise TableError(f"{run}: no run.log")
     own = sorted(path for path in run.glob("*.sp") if path.name != "run.sp")
     if not own:
+        if not log.is_file():
+            raise TableError(f"{run}: no run.log")
         return [(run / "run.sp", log)]
+    if not log.is_file() and not (run / "command.log").is_file():
+        raise TableError(f"{run}: no run.log or command.log")
     pairs = []
     for deck in own:
         if not deck.with_suffix(".log").is_file():
