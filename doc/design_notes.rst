@@ -1297,6 +1297,78 @@ Area over the budget
    copies (two rows of 17.3 um) and the channels between the rows.
 
 
+CPU time
+--------
+
+CI's machines can have two cores, and CI must finish within two hours, so the whole of
+``.ci/run`` must stay under 12,000 CPU seconds (user + sys). The clean-clone CI of commit
+ecff410 took 17,950. The table gives its runs by bench, measured from the run folders as the
+span from each run's deck to its log (single-thread runs on 8 busy cores).
+
+==================  =====  ==========  ==========
+Bench               Runs   CPU s       A run
+==================  =====  ==========  ==========
+trimsweep           43     8,170       about 190
+macro               16     6,150       about 385
+tc                  3      580         190
+cellloop            6      460         75
+usemode             3      360         120
+trimdac             3      300         100
+stability           3      300         100
+startstate          6      270         45
+brownout            6      270         45
+cellstep            6      260         45
+each other bench           under 160
+==================  =====  ==========  ==========
+
+A time point costs about 30 ms in the macro and the trim sweep alike, so the levers were fewer
+points, not cheaper ones. The trim sweep now computes its code from one run at the centre code
+and steps the supply within each run, the macro runs at the trtol that its deck always asked
+for, and the short benches take long steps once the core has settled. tools/cpu_table.py types
+the tables below out of a signoff run's folders from ngspice's own rusage counts.
+
+The clean-clone ``.ci/run`` of commit 56c4160 (2026-12-25, 14:21 to 14:38 UTC, 8 cores) took
+7,261 CPU seconds (7,210 user and 51 sys) and 17.1 minutes. Its signoff run of
+signoff/iref.toml gives the table below, in seconds of ngspice analysis a bench (``python3
+tools/cpu_table.py build/signoff/iref`` in that clone). The rest of the 7,261 s is signoff's own
+netlisting and extraction, the fault runs, the three block configurations' DRC, LVS and
+extraction, and ``make all``. stcell, bmul and trimdac are simulated as their extracted
+layouts, the start-up, comparator and code buffers as schematics.
+
+==============  ====  =======  =====  =======  ======  ========  ==========
+Bench           Runs  Seconds  A run  Largest  Points  Rejected  Iterations
+==============  ====  =======  =====  =======  ======  ========  ==========
+brownout        6     160      27     31       7542    1095      27705
+cellloop        6     66       11     14       1958    423       6867
+cellstep        6     104      17     22       4823    805       16841
+coreop          6     43       7      9        2109    424       7097
+icomp           3     30       10     11       15643   3746      56542
+line            3     34       11     14       1702    224       5045
+macro           16    2689     168    196      116086  24293     389364
+power           1     13       13     13       376     89        1331
+stability       3     116      39     40       1171    237       4137
+startstate      6     130      22     25       2876    457       9769
+startup         6     60       10     13       3196    229       9370
+startup_slow    6     89       15     20       2924    66        14189
+tc              3     209      70     75       8858    1932      30661
+trimdac         3     221      74     81       0       0         0
+trimdac_settle  3     41       14     14       3468    89        7797
+trimsweep       43    1951     45     95       66170   10849     219634
+usemode         3     179      60     65       2830    602       12496
+all             123   6133
+==============  ====  =======  =====  =======  ======  ========  ==========
+
+The 40 mismatch samples of the trim sweep take 36 to 51 s each and the three nominal sweeps 80
+to 95 s, the macro runs 144 to 196 s. Every figure of the run agrees with the clean-clone CI of
+commit 5c33ada within its bench's own settle check, except cell_step_ringing, which read high
+before by the step size (see "Ringing from the step size" below). Eight benches still take
+more than 20 s a run, each for a reason given below: tc (nine start-ups, "tc at 20 s"),
+trimdac (64 operating points, "Trim mirror operating points"), stability (the held copy's
+operating points), usemode (a whole-macro run, "Whole-macro runs"), brownout (its truncation
+error at reltol 1e-5, "Steps that the truncation error sets"), startstate (2 us steps in the
+slow tail of its 10% settling), cellstep (the breakpoint grid over its ringing) and
+startup_slow (at most 20.3 s, whose 3 us step sets its settling time).
+
 Short benches
 ~~~~~~~~~~~~~
 

@@ -387,3 +387,50 @@ stcell, bmul and trim mirror, unless a row names another run.
      - coreop finds M6 by its gate on g and drain on fb, and M4 by its gate and drain on VB,
        since LVS leaves the inner nets of M4's two alike strings unnamed.
      - tests/test_coreop.py. The model bench is not built yet.
+
+Review of the drawn core and the CPU plan
+-----------------------------------------
+
+A review of the drawn core read every netlist and bench and the run folders of the clean-clone
+CI of commit ecff410, and a fresh reader checked the plan's CPU paragraph by hand. The cases on
+CI time and the figure labels are answered here. The start-up cases of the same reviews belong
+to the start-up work and are not listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y4
+     - CI took 17,950 CPU seconds, about 150 minutes on a two-core machine against CI's two
+       hours. The trim sweeps took 8,170 s and the whole-macro runs 6,150 s.
+     - serious
+     - A CPU budget by bench (doc/design_notes.rst, "CPU time"). The trim sweeps now take 1,951 s and the macro runs 2,689 s of ngspice analysis. ``make sim`` builds
+       the layouts and runs the whole macro once at tt without the mismatch samples.
+     - The clean-clone ``.ci/run`` of commit 56c4160 (2026-12-25, 14:21 to 14:38 UTC, 8 cores): 7,261 CPU s user + sys, 17.1 minutes. doc/design_notes.rst,
+       "CPU time", holds its table by bench.
+   * - Y5
+     - The pending row signoff_sim_label claimed that signoff labels extracted rows 'layout'. Both
+       signoff run and signoff sim label them 'schematic', which is right while the start-up and
+       comparator are schematics.
+     - minor
+     - The row is gone. The README's results table and the datasheet's characteristics name the
+       blocks that each figure simulates as extracted layouts (stcell, bmul and trimdac) and as
+       schematics (startup, icomp and the code buffers).
+     - README.md and doc/datasheet.rst, typed out by tools/results_table.py from the signoff run of
+       signoff/iref.toml in the clean-clone ``.ci/run`` of commit 56c4160 (2026-12-25, 14:21 to 14:38 UTC, 8 cores).
+   * - Z5
+     - The levers first named (a shorter start-up, a three-run search, tolerances) left CI at
+       13,200 to 16,300 CPU seconds, with about 8,700 s in other benches and no lever for them.
+     - blocking
+     - The trim search computes its code from the centre code and confirms it, every grid run
+       steps the supply from a saved state, the macro's points were profiled (device load is
+       90% of the time, the comparator's auto-zero edges set the step) before any tolerance
+       moved, and the short benches take long steps once the core has settled. The sample
+       counts stay at 40 and 10.
+     - The signoff run in the clean-clone ``.ci/run`` of commit 56c4160 (2026-12-25, 14:21 to 14:38 UTC, 8 cores): trim sweeps 36 to
+       95 s, macro runs 144 to 196 s, 6,133 s of analysis in all, every sample count kept.

@@ -30,13 +30,13 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-25 07:42 UTC (finished 08:10 UTC) on
-commit 5c33ada, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
+Figures from `signoff run signoff/iref.toml` started 2026-12-25 14:21 UTC (finished 14:38 UTC) on
+commit 56c4160, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
 (not signed off): every row it failed stands on signoff/pending. tools/results_table.py types the
-table out of that run's build/signoff/iref. stcell, bmul and trimdac are simulated as their
-extracted layouts (Magic, capacitance only); startup and icomp are schematics with estimated
-wire loads. signoff labels every row "schematic" in values.csv, also where the [[cell]] entries
-make it simulate extracted netlists (signoff/pending, signoff_sim_label). A row shown as 'not
+table out of that run's build/signoff/iref. The last column names the blocks that each row
+simulates as extracted layouts (Magic, capacitance only) and as schematics with estimated wire
+loads. signoff itself labels every row "schematic" in values.csv, which is right while the
+start-up and comparator are schematics. A row shown as 'not
 built' has no bench yet, and 'no value' marks a row whose bench voided a run (the 1 ms ramp at ss,
 see signoff/pending), which leaves signoff no figure at any corner. Each corner runs at its own supply and
 temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff 1.32 V and 70 C), except sar_trim at 27 C
@@ -45,24 +45,24 @@ and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which s
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-25 08:10 UTC -->
-| Row | Limit | tt | ss | ff | From |
+<!-- tools/results_table.py, run finished 2026-12-25 14:38 UTC -->
+| Row | Limit | tt | ss | ff | Simulated as |
 |---|---|---|---|---|---|
-| function_tt | ≤ 2 % | 0.0778 |  |  | schematic |
-| function | ≤ 2 % | 0.0778 | 0.204 | 0.539 | schematic |
-| sar_trim | ≤ 2 % | 0.135 | 0.379 | 0.126 | schematic |
-| sar_trim_mismatch | ≤ 2 % | 0.695 (worst of 10 samples) |  |  | schematic |
-| trimmed_window | ≤ 8 % | 1.09 | 1.65 | 1.81 | schematic |
-| mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | schematic |
-| tc_untrimmed | ≤ 1000 ppm/C | 150 | 335 | 327 | schematic |
-| line_regulation | ≤ 3 %/V | 1.66 | 1.83 | 1.71 | schematic |
-| startup_time | ≤ 50 us | 8.25 | 11.1 | 6.75 | schematic |
-| startup_no_zero_state | ≥ 50 nA | 101 | 102 | 95.9 | schematic |
-| loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.81 | schematic |
-| power | ≤ 1.5 uW | 0.667 |  |  | schematic |
-| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
-| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | schematic |
-| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.974 | schematic |
+| function_tt | ≤ 2 % | 0.0761 |  |  | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| function | ≤ 2 % | 0.0761 | 0.207 | 0.536 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| sar_trim | ≤ 2 % | 0.138 | 0.374 | 0.124 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| sar_trim_mismatch | ≤ 2 % | 0.696 (worst of 10 samples) |  |  | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| trimmed_window | ≤ 8 % | 1.09 | 1.65 | 1.82 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| mismatch_yield | ≥ 0.95 |  | 1 (mean of 40 samples) |  | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| tc_untrimmed | ≤ 1000 ppm/C | 149 | 335 | 328 | bmul, stcell, trimdac extracted; startup schematic |
+| line_regulation | ≤ 3 %/V | 1.65 | 1.84 | 1.66 | bmul, stcell, trimdac extracted; startup schematic |
+| startup_time | ≤ 50 us | 8.25 | 11.1 | 6.75 | bmul, stcell, trimdac extracted; startup schematic |
+| startup_no_zero_state | ≥ 50 nA | 101 | 102 | 95.9 | bmul, stcell, trimdac extracted; startup schematic |
+| loop_stability | ≤ 0 dB | -1.68 | -1.63 | -1.81 | bmul, stcell, trimdac extracted; startup schematic |
+| power | ≤ 1.5 uW | 0.667 |  |  | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| trim_range_down | ≥ 30 % | 30.7 | 30.7 | 30.7 | trimdac extracted |
+| trim_range_up | ≥ 30 % | 30.7 | 30.7 | 30.7 | trimdac extracted |
+| trim_step | ≤ 1 % | 0.975 | 0.976 | 0.974 | trimdac extracted |
 | model_agreement | ≤ 1.5 % | not built |  |  |  |
 | model_yield | printed | not built |  |  |  |
 | output_noise | printed | not built |  |  |  |
@@ -73,34 +73,34 @@ signoff/pending.
 | logic_hold_slack | ≥ 0 ns | not built |  |  |  |
 | logic_derate | ≥ 5 % | not built |  |  |  |
 | logic_route | ≤ 0 | not built |  |  |  |
-| trimmed_window_sar | ≤ 8 % | 2.07 | 2.67 | 2.74 | schematic |
-| trim_code_margin | ≥ 8, ≤ 55 | 30 | 29 | 35 | schematic |
-| trim_select_settle | ≤ 5 us | 4.32 | 4.34 | 4.53 | schematic |
-| trim_leak | ≤ 15 pA | 0.19 | 0.0302 | 1.97 | schematic |
-| comparator_decision | ≤ 25 us | 1.06 | 7.44 | 0.572 | schematic |
-| comparator_bits | ≤ 0 | 0 | 0 | 0 | schematic |
-| comparator_on | ≤ 5 uA | 3.46 | 2.91 | 3.31 | schematic |
-| comparator_off | ≤ 1 nA | 0.145 |  |  | schematic |
-| comparator_off_corners | ≤ 5 nA | 0.145 | 0.0204 | 2.15 | schematic |
-| comparator_pin_settle | ≤ 0.2 % | 0.09 | 0.05 | 0.03 | schematic |
-| comparator_offset | ≥ -0.4, ≤ 0.4 % | -0.101 | -0.103 | 0.102 | schematic |
-| use_current | ≤ 0.5 % | 0.000565 | 0.000243 | 0.0031 | schematic |
-| use_code | ≤ 0 | 0 | 0 | 0 | schematic |
-| startup_settle | ≤ 50 us | 56.1* | 61.3* | 51.9* | schematic |
-| startup_peak | ≤ 1.5 | 15.6* | 16.6* | 13.8* | schematic |
-| startup_slow_settle | ≤ 50 us | no value |  |  |  |
-| startup_slow_final | ≥ 50 nA | no value |  |  |  |
-| brownout_settle | ≤ 50 us | 14.6 | 36.6 | 24.2 | schematic |
-| brownout_final | ≥ 50 nA | 101 | 102 | 95.8 | schematic |
-| core_m5_margin | ≥ 50 mV | 2.5* | -2.88* | 4.68* | schematic |
-| core_m6_margin | ≥ 50 mV | 202 | 302 | 104 | schematic |
-| core_fb_leg_margin | ≥ 50 mV | 278 | 67.8 | 483 | schematic |
-| start_state_final | ≥ 50 nA | 101 | 102 | 95.9 | schematic |
-| start_state_settle | printed | 84.6 | 74.5 | 86.9 | schematic |
-| cell_loop_margin | ≥ 45 deg | 66.3 | 69.7 | 62.7 | schematic |
-| cell_step_ringing | ≤ 20 % | 1.28 | 0 | 3.32 | schematic |
-| core_vb_leakage | ≤ 2 % | 0.763 | 0.281 | 1.97 | schematic |
-| core_fb_leakage | ≤ 2 % | 0.006 | 0.003 | 0.013 | schematic |
+| trimmed_window_sar | ≤ 8 % | 2.07 | 2.66 | 2.74 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| trim_code_margin | ≥ 8, ≤ 55 | 30 | 29 | 35 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| trim_select_settle | ≤ 5 us | 4.32 | 4.34 | 4.53 | trimdac extracted |
+| trim_leak | ≤ 15 pA | 0.19 | 0.0302 | 1.97 | trimdac extracted |
+| comparator_decision | ≤ 25 us | 1.06 | 7.44 | 0.572 | icomp schematic |
+| comparator_bits | ≤ 0 | 0 | 0 | 0 | icomp schematic |
+| comparator_on | ≤ 5 uA | 3.46 | 2.91 | 3.31 | icomp schematic |
+| comparator_off | ≤ 1 nA | 0.145 |  |  | icomp schematic |
+| comparator_off_corners | ≤ 5 nA | 0.145 | 0.0204 | 2.15 | icomp schematic |
+| comparator_pin_settle | ≤ 0.2 % | 0.09 | 0.05 | 0.03 | icomp schematic |
+| comparator_offset | ≥ -0.4, ≤ 0.4 % | -0.101 | -0.103 | 0.102 | icomp schematic |
+| use_current | ≤ 0.5 % | 0.00202 | 0.000891 | 0.00112 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| use_code | ≤ 0 | 0 | 0 | 0 | bmul, stcell, trimdac extracted; icomp, startup schematic |
+| startup_settle | ≤ 50 us | 56.1* | 61.3* | 51.9* | bmul, stcell, trimdac extracted; startup schematic |
+| startup_peak | ≤ 1.5 | 15.6* | 16.6* | 13.8* | bmul, stcell, trimdac extracted; startup schematic |
+| startup_slow_settle | ≤ 50 us | no value |  |  | bmul, stcell, trimdac extracted; startup schematic |
+| startup_slow_final | ≥ 50 nA | no value |  |  | bmul, stcell, trimdac extracted; startup schematic |
+| brownout_settle | ≤ 50 us | 14.6 | 36.6 | 24.2 | bmul, stcell, trimdac extracted; startup schematic |
+| brownout_final | ≥ 50 nA | 101 | 102 | 95.8 | bmul, stcell, trimdac extracted; startup schematic |
+| core_m5_margin | ≥ 50 mV | 2.5* | -2.88* | 4.68* | bmul, stcell, trimdac extracted; startup schematic |
+| core_m6_margin | ≥ 50 mV | 202 | 302 | 104 | bmul, stcell, trimdac extracted; startup schematic |
+| core_fb_leg_margin | ≥ 50 mV | 278 | 67.8 | 483 | bmul, stcell, trimdac extracted; startup schematic |
+| start_state_final | ≥ 50 nA | 101 | 102 | 95.9 | bmul, stcell, trimdac extracted; startup schematic |
+| start_state_settle | printed | 84.3 | 74.4 | 86.6 | bmul, stcell, trimdac extracted; startup schematic |
+| cell_loop_margin | ≥ 45 deg | 66.3 | 69.7 | 62.7 | bmul, stcell, trimdac extracted; startup schematic |
+| cell_step_ringing | ≤ 20 % | 0.854 | 0 | 2.61 | bmul, stcell, trimdac extracted; startup schematic |
+| core_vb_leakage | ≤ 2 % | 0.763 | 0.281 | 1.97 | bmul, stcell, trimdac extracted; startup schematic |
+| core_fb_leakage | ≤ 2 % | 0.006 | 0.003 | 0.013 | bmul, stcell, trimdac extracted; startup schematic |
 
 ## Use
 
@@ -109,12 +109,14 @@ signoff/pending.
 | `make` | builds everything from source: the trim logic for d_cosim (build/rtl), the gm/ID tables (build/gmid) and the drawn layouts (build/gds) |
 | `make layout` | draws the core's leaf blocks (trimdac, stcell, bmul) from the kit's PCells with layout/draw_core.py into build/gds/BLOCK.gds, regenerating a netlist first when its generator changed |
 | `make layout-png` | redraws doc/BLOCK_layout.png from the GDS with layout/snapshot.py; not used by CI |
-| `make sim` | runs the whole macro at tt, 27 C, 1.2 V with the SAR co-simulated and prints the code and IOUT |
+| `make sim` | builds the logic and layouts, then runs the whole macro once at tt, 27 C, 1.2 V with the SAR co-simulated (no mismatch samples) and prints the code and IOUT; about 3 minutes on one core (3 min 1 s, 182 CPU s, on a fresh clone of commit 56c4160, 2026-12-25 14:45 UTC) |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on each configuration in signoff/ |
 | `make plots` | redraws the datasheet plots from the last signoff run (needs matplotlib) |
 | `make crossings` | runs the tc, line, stability, startup, trimdac, icomp and power benches once at six further corner crossings (signoff/crossings/iref.toml) and writes runs/crossings.rst; not used by CI, and it fails while a run stops |
 
-`bash .ci/run` installs what CI needs (pytest) and calls `make test`.
+`bash .ci/run` installs what CI needs (pytest) and calls `make test`. On a clean clone of commit
+56c4160 it took 7,261 CPU s (user + sys) and 17.1 minutes on 8 cores (2026-12-25 14:21 to 14:38
+UTC), so about an hour on two cores.
 
 ## Tools
 
@@ -179,9 +181,8 @@ run. In short:
   0.008 mm2.
 - Every bench drives VDD from an ideal source: 10 ohm of source resistance stopped the icomp
   and brownout benches.
-- CI took 28.7 minutes on 8 cores for commit 5c33ada but 32.4 minutes for commit e552f40 with
-  fewer benches, against 30; the trim sweep's 40 mismatch samples on the extracted trim mirror
-  and the whole-macro runs take most of it.
+- Eight benches take more than 20 CPU s a run (trimdac, tc, usemode, stability, brownout,
+  startstate, cellstep and startup_slow, at most 81 s); doc/design_notes.rst, "CPU time", says why.
 - Not built: the Python model of errors and noise, the self-checking logic bench and reset
   test, the OpenROAD flow on trim_ctrl, and the faults that come with them.
 
