@@ -1421,8 +1421,7 @@ icomp                        12
 ============== ============= ============= ============= =====================================
 
 The last six were not changed (see below), and where only one corner is given it is the one
-that was timed. The runs are build/BENCH_base_CORNER in a worktree of ec4519f and
-build/BENCH_new_CORNER on the branch.
+that was timed. These run folders were scratch and are not kept.
 
 Every figure that the decks and bench/post.py print stayed within 0.02% of its value before,
 except these, each well inside the settling check of its bench.
@@ -1543,15 +1542,15 @@ time, and the pin current moves smoothly between the edges.
 
 Options of the whole-macro decks
    ngspice lowers trtol to 1 in a deck with XSPICE devices ("Reducing trtol to 1 for xspice
-   'A' devices" in the log) unless xtrtol is set. The macro and usemode decks on main therefore
+   'A' devices" in the log) unless xtrtol is set. The macro and usemode decks therefore
    ran at trtol 1, not at the 3 their options ask for, and xtrtol = 3 now gives them 3. KLU
-   replaces Sparse, and the macro's maximum step is 1 us instead of the 0.5 us that main's
+   replaces Sparse, and the macro's maximum step is 1 us instead of the 0.5 us that the old
    print step implied. The usemode deck may step up to 5 us. Together
    they take about a quarter of the iterations off every macro run, with reltol still 1e-5.
 
    Macro runs of `signoff sim signoff/iref.toml macro --corner C --samples N -j 1` on
    2026-12-25 (schematic start-up and comparator, extracted stcell, bmul and trim mirror).
-   Before is main's deck at commit 00a83b2 (the same as ecff410) with the rusage line added,
+   Before is the deck of commit 00a83b2 (the same as ecff410) with the rusage line added,
    after is commit dce6c6b. Seconds are ngspice's analysis time on the shared 8 cores, with
    up to two of these runs at a time beside other jobs:
 
@@ -1581,7 +1580,7 @@ Options of the whole-macro decks
    macro deck has changed only in its comments since dce6c6b.
 
    The usemode runs (`signoff sim signoff/iref.toml usemode --corner C -j 1`), before on
-   main's deck as above, after on commit 734ca2c:
+   the deck of commit 00a83b2, after on commit 734ca2c:
 
    ================ ============ ============ ============ ============
    Run              Before       After        err_pct      err_pct
