@@ -70,7 +70,7 @@ Characteristics
 ---------------
 
 The figures below come from ``signoff run signoff/iref.toml`` in the clean-clone CI run of
-commit 56c4160 (started 2026-12-25 14:21 UTC, finished 14:38 UTC). tools/results_table.py types
+commit a277fea (started 2026-12-25 14:48 UTC, finished 15:07 UTC). tools/results_table.py types
 the rows out of that run, and the last column names the blocks that each row simulates as
 extracted layouts and as schematics.
 Each corner runs at its own supply and temperature (tt 1.2 V and 27 C, ss 1.08 V and 0 C, ff
@@ -79,7 +79,7 @@ of 0 and 70 C. Figures marked with an asterisk miss their limit and are listed i
 signoff/pending. Rows of parts not built yet (the model, the logic bench and the flow) are left
 out.
 
-.. tools/results_table.py, run finished 2026-12-25 14:38 UTC
+.. tools/results_table.py, run finished 2026-12-25 15:07 UTC
 
 .. list-table::
    :header-rows: 1

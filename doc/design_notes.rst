@@ -1358,6 +1358,10 @@ usemode         3     179      60     65       2830    602       12496
 all             123   6133
 ==============  ====  =======  =====  =======  ======  ========  ==========
 
+A second clean-clone run, of commit a277fea with only documents changed (14:48 to 15:07 UTC),
+gave the same figures in 8,002 CPU s (7,948 user and 54 sys) and 18.9 minutes, 6,830 s of them
+ngspice analysis, so the CPU time of one commit spreads by about 10% between runs.
+
 The 40 mismatch samples of the trim sweep take 36 to 51 s each and the three nominal sweeps 80
 to 95 s, the macro runs 144 to 196 s. Every figure of the run agrees with the clean-clone CI of
 commit 5c33ada within its bench's own settle check, except cell_step_ringing, which read high

@@ -30,8 +30,8 @@ comes from fuse pins.
 
 ## Results
 
-Figures from `signoff run signoff/iref.toml` started 2026-12-25 14:21 UTC (finished 14:38 UTC) on
-commit 56c4160, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
+Figures from `signoff run signoff/iref.toml` started 2026-12-25 14:48 UTC (finished 15:07 UTC) on
+commit a277fea, the run inside the clean-clone `.ci/run` of that commit, verdict SIGNOFF OPEN
 (not signed off): every row it failed stands on signoff/pending. tools/results_table.py types the
 table out of that run's build/signoff/iref. The last column names the blocks that each row
 simulates as extracted layouts (Magic, capacitance only) and as schematics with estimated wire
@@ -45,7 +45,7 @@ and 1.08 V, line_regulation at 27 C, and the rows with two temperatures, which s
 project's signoff/iref.toml. An asterisk marks a miss; every miss and every part not built is on
 signoff/pending.
 
-<!-- tools/results_table.py, run finished 2026-12-25 14:38 UTC -->
+<!-- tools/results_table.py, run finished 2026-12-25 15:07 UTC -->
 | Row | Limit | tt | ss | ff | Simulated as |
 |---|---|---|---|---|---|
 | function_tt | ≤ 2 % | 0.0761 |  |  | bmul, stcell, trimdac extracted; icomp, startup schematic |
@@ -115,8 +115,8 @@ signoff/pending.
 | `make crossings` | runs the tc, line, stability, startup, trimdac, icomp and power benches once at six further corner crossings (signoff/crossings/iref.toml) and writes runs/crossings.rst; not used by CI, and it fails while a run stops |
 
 `bash .ci/run` installs what CI needs (pytest) and calls `make test`. On a clean clone of commit
-56c4160 it took 7,261 CPU s (user + sys) and 17.1 minutes on 8 cores (2026-12-25 14:21 to 14:38
-UTC), so about an hour on two cores.
+a277fea it took 8,002 CPU s (user + sys) and 18.9 minutes on 8 cores (2026-12-25 14:48 to 15:07
+UTC), and on one of commit 56c4160 7,261 CPU s and 17.1 minutes, so about an hour on two cores.
 
 ## Tools
 
