@@ -4,10 +4,10 @@ IREF100N whole macro: power-up, SAR trim against the forced test current, delive
 * reltol 1e-5: at 1e-4 some mismatch samples stop with 'timestep too small' on the test pin
 * about 10 us after the comparator turns on, and no abstol, trtol or gmin setting cured that.
 * The nominal run at tt stops so at 188.8 us, in the pin swing after turn-on.
-* trtol 3 is for a different stop: the start-up's turn-on near VDD = 0.45 V stopped runs at ss
-* and 0 C with the default of 7.
-* ngspice lowers trtol to 1 in a deck with XSPICE devices unless xtrtol is set. KLU instead of
-* Sparse for the 4,070 equations.
+* trtol 3 as in the core benches, where the start-up's turn-on near VDD = 0.45 V stopped runs
+* at ss and 0 C with the default of 7. ngspice lowers trtol to 1 in a deck with XSPICE devices
+* unless xtrtol is set, so this deck ran at 1 until xtrtol=3 came in. KLU instead of Sparse for
+* the 4,070 equations.
 .options method=gear reltol=1e-5 trtol=3 xtrtol=3 klu
 
 * supply and tester pins

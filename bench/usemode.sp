@@ -1,9 +1,9 @@
 IREF100N in use: TRIM_EN low from power-up, no reset pulse, clock stopped, code from the fuse pins
 .include $ROOT/netlist/iref_core.spice
 .include $ROOT/netlist/iref_macro.spice
-* A tighter truncation error than the default 7: the start-up's turn-on near VDD = 0.45 V
-* stopped runs with 'Timestep too small' at ss and 0 C. xtrtol keeps it at 3, where ngspice would
-* lower it to 1 for the XSPICE devices.
+* trtol 3 as in the core benches, where the start-up's turn-on near VDD = 0.45 V stopped runs
+* with 'Timestep too small' at ss and 0 C with the default of 7. xtrtol keeps it at 3, where
+* ngspice would lower it to 1 for the XSPICE devices.
 .options method=gear reltol=1e-5 trtol=3 xtrtol=3 klu
 
 * supply; RST_N follows the supply and is never pulsed, TRIM_EN and CLK stay low

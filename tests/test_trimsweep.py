@@ -70,10 +70,16 @@ def fake_run(decks, ends, levels):
     return run
 
 
-def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
-    decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [103e-9]))
+def faked_decks(monkeypatch, ends, levels, decks=None):
+    """The decks that run_point writes, by name, each answered by a record with these segments."""
+    decks = {} if decks is None else decks
+    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, ends, levels))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return decks
+
+
+def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
+    decks = faked_decks(monkeypatch, [300], [103e-9])
     name, found = trimsweep.run_point(tmp_path, "* header", "start_c32", 32, [27], [1.08])
     assert name == "start_c32_t27"
     assert found == {(27, 1.08): pytest.approx(103e-9, rel=1e-5)}
@@ -93,9 +99,7 @@ def test_start_up_run_saves_its_end_state(tmp_path, monkeypatch):
 
 
 def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypatch):
-    decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300, 500, 700], [101e-9, 102e-9, 99e-9]))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = faked_decks(monkeypatch, [300, 500, 700], [101e-9, 102e-9, 99e-9])
     name, found = trimsweep.run_point(tmp_path, "* header", "point_c5", 5, [0, 70], VDDS, ".ic v(a)=1")
     assert name == "point_c5_t0_70"
     assert found == {(temp, vdd): pytest.approx(current, rel=1e-5) for temp in (0, 70)
@@ -120,21 +124,19 @@ def test_grid_run_starts_from_the_state_and_steps_the_supply(tmp_path, monkeypat
 
 
 def test_run_at_27_c_releases_for_a_shorter_time(tmp_path, monkeypatch):
-    decks = {}
-    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [150], [101e-9]))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = faked_decks(monkeypatch, [150], [101e-9])
     _, found = trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [27], [1.08], ".ic v(a)=1")
     assert found == {(27, 1.08): pytest.approx(101e-9, rel=1e-5)}
     assert "vdd vdd 0 pwl(0u 1.08)" in decks["trim_c30_t27"]
     assert "tran 2u 150u 0 20u" in decks["trim_c30_t27"]
-    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300], [101e-9]))
+    faked_decks(monkeypatch, [300], [101e-9], decks)
     trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [0], [1.08], ".ic v(a)=1")
     assert "tran 2u 300u 0 20u" in decks["trim_c30_t0"]
     # a deck that holds 27 C and another temperature releases for the longer time
     trimsweep.run_point(tmp_path, "* header", "trim_c30", 30, [27, 70], [1.08], ".ic v(a)=1")
     assert "tran 2u 300u 0 20u" in decks["trim_c30_t27_70"]
     # and so does one at 27 C that starts at another supply than the saved state's
-    monkeypatch.setattr(trimsweep, "run_deck", fake_run(decks, [300, 500], [101e-9, 102e-9]))
+    faked_decks(monkeypatch, [300, 500], [101e-9, 102e-9], decks)
     trimsweep.run_point(tmp_path, "* header", "point_c30", 30, [27], [1.2, 1.32], ".ic v(a)=1")
     assert "vdd vdd 0 pwl(0u 1.2 300u 1.2 302u 1.32)" in decks["point_c30_t27"]
     assert "tran 2u 500u 0 20u" in decks["point_c30_t27"]
