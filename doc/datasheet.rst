@@ -38,7 +38,7 @@ Pins
      - trim clock from the tester (20 kHz, one bit a clock)
    * - RST_N
      - in
-     - active-low reset of the trim logic
+     - active-low reset of the trim logic, pulsed low before each trim
    * - FUSE[5:0]
      - in
      - trim code while TRIM_EN is low; the code in use is FUSE xor 100000, so blank fuses give 32
@@ -52,9 +52,10 @@ Pins
 Trim
 ----
 
-The tester forces 100 nA into ITEST, raises TRIM_EN and clocks CLK at 20 kHz. TRIM_EN passes
-a two-stage synchroniser, and at the third rising CLK edge the comparator turns on and the trim
-output is steered to it. The SAR waits four more clocks
+The tester pulses RST_N low, forces 100 nA into ITEST, raises TRIM_EN and clocks CLK at
+20 kHz. The trim logic powers up in any state, and without the RST_N pulse DONE can rise with a
+wrong code. TRIM_EN passes a two-stage synchroniser, and at the third rising CLK edge the
+comparator turns on and the trim output is steered to it. The SAR waits four more clocks
 (200 us) while the 20 pF of the test pin settles, then decides one bit a clock from the MSB. The
 comparator is auto-zeroed while CLK is high and sampled at the next rising edge. During the search
 half a unit is added to the test side, so the search lands on the nearest code. After the sixth
@@ -392,6 +393,10 @@ out.
      - 0.013
      - ≤ 2 %
      - bmul, stcell, trimdac extracted; startup schematic
+
+On a 1 ms supply ramp the core starts late. 300 us after the ramp IOUT is still near zero at ss
+(0.86 and 0.57 nA at 0 and 70 C, extracted core, signoff run in the clean-clone CI of commit
+e552f40) and at tt and 27 C, so the bias must not be relied on that soon after a slow ramp.
 
 .. figure:: iout_untrimmed.png
 

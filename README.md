@@ -169,7 +169,8 @@ Everything that is not built or not met stands in signoff/pending, which CI prin
 run. In short:
 
 - The start-up overshoots (peak up to 16.6 times the final current at 0 C), settles in up
-  to 61.3 us at 0 C and does not settle on the 1 ms ramp at ss (rows of the project's own).
+  to 61.3 us at 0 C and starts late on a 1 ms ramp: 300 us after the ramp IOUT is still near
+  zero at ss (0 and 70 C) and at tt and 27 C (rows of the project's own).
   The locked startup_time and startup_no_zero_state are met, and a supply-dip memory brings the
   core back from a 0.4 V brownout within 36.6 us. Repeated and shallower dips are not covered.
 - Core targets of the project's own (coreop bench): M5's margin over VDSsat misses 50 mV
