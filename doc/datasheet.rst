@@ -395,8 +395,9 @@ out.
      - bmul, stcell, trimdac extracted; startup schematic
 
 On a 1 ms supply ramp the core starts late. 300 us after the ramp IOUT is still near zero at ss
-(0.86 and 0.57 nA at 0 and 70 C, extracted core, signoff run in the clean-clone CI of commit
-e552f40) and at tt and 27 C, so the bias must not be relied on that soon after a slow ramp.
+(0.86 and 0.57 nA at 0 and 70 C, stcell, bmul and trimdac extracted, start-up schematic, signoff
+run in the clean-clone CI of commit e552f40) and at tt and 27 C, so the bias must not be relied
+on that soon after a slow ramp.
 
 .. figure:: iout_untrimmed.png
 
